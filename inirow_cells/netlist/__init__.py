@@ -1,0 +1,1 @@
+"""Schematics rendered from the same design objects that the layout drawers use."""

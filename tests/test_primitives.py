@@ -1,0 +1,86 @@
+"""The primitives as drawn: common centroid, binary weights, imbalance, schematic agreement."""
+import numpy as np
+import pytest
+
+from inirow_cells.cells import CELLS
+from inirow_cells.draw.vias import cut_positions
+from inirow_cells.netlist.render import merge_parallel, render_cell
+from inirow_cells.primitives.cc_pair import CcPair
+from inirow_cells.primitives.moscap_array import MoscapArray
+from inirow_cells.tech import GRID, on_grid, rule
+
+
+def finger_centres(pair: CcPair):
+    """x centre (um) of every finger of each gate net, as drawn by the row drawer."""
+    cv, _ = pair.draw()
+    row = pair.row()
+    out = {}
+    polys = [b for b in cv.shapes["poly"] if abs(b.w - pair.l) < 1e-9]
+    xs = sorted({round(b.cx, 4) for b in polys})
+    gates = [g for isl in row.islands for g in isl.gates]
+    assert len(xs) == len(gates)
+    for x, g in zip(xs, gates):
+        out.setdefault(g, []).append(x)
+    return out
+
+
+@pytest.mark.parametrize("fingers", [4, 8])
+def test_cc_pair_devices_share_their_centroid(fingers):
+    c = finger_centres(CcPair(fingers=fingers))
+    assert len(c["G1"]) == len(c["G2"]) == fingers
+    assert abs(np.mean(c["G1"]) - np.mean(c["G2"])) < 1e-6
+    assert len(c["VSS"]) == 2          # one dummy at each end
+
+
+def test_cc_pair_imbalance_is_drawn_and_netlisted():
+    p = CcPair(w=2.0, imbalance=0.05)
+    assert p.widths() == (2.05, 1.95)
+    assert p.drawn_imbalance() == pytest.approx(0.05)
+    text = render_cell(p)
+    assert "W=2.050" in text and "W=1.950" in text
+    cv, _ = p.draw()
+    heights = sorted({round(b.h, 3) for b in cv.shapes["diff"]})
+    assert heights == [1.95, 2.05]
+
+
+def test_moscap_bits_are_binary_and_centred():
+    a = MoscapArray(bits=6)
+    cen = a.unit_centres()
+    allpts = np.array([p for pts in cen.values() for p in pts])
+    centre = allpts.mean(axis=0)
+    for k in range(6):
+        pts = np.array(cen[k])
+        assert len(pts) == 2 ** k
+        assert np.allclose(pts.mean(axis=0), centre, atol=0.003), k
+
+
+def test_moscap_schematic_counts_units():
+    devs = merge_parallel(MoscapArray(bits=6).devices())
+    m = {d.s: d.m for d in devs}
+    assert m == {f"c[{k}]": 2 ** k for k in range(6)}
+    assert all(d.d == d.s and d.g == "node" and d.b == "VSS" for d in devs)
+
+
+def test_merge_keeps_unequal_devices_apart_in_either_order():
+    devs = CcPair(w=2.0, imbalance=0.05).devices()
+    for order in (devs, devs[::-1]):
+        merged = merge_parallel(order)
+        by_gate = {d.g: (d.w, d.m) for d in merged}
+        assert by_gate["G1"] == (2.05, 4) and by_gate["G2"] == (1.95, 4)
+
+
+@pytest.mark.parametrize("lo, hi", [(0.0, 0.17), (0.0, 0.34), (0.1025, 1.0), (0.0, 5.003)])
+def test_cuts_on_grid_spaced_and_inside(lo, hi):
+    xs = cut_positions(lo, hi, rule("licon.1"), rule("licon.2"))
+    h = rule("licon.1") / 2
+    assert all(on_grid(x - h) for x in xs)
+    assert xs[0] - h >= lo - 1e-9 and xs[-1] + h <= hi + 1e-9
+    assert all(b - a >= rule("licon.1") + rule("licon.2") - 1e-9 for a, b in zip(xs, xs[1:]))
+
+
+def test_every_cell_draws_and_labels_its_ports():
+    for name, d in CELLS.items():
+        cv, rings = d.draw()
+        labels = {t for _, t, _, _ in cv.labels}
+        assert labels == set(d.ports), name
+        assert rings
