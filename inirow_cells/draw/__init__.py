@@ -1,1 +1,1 @@
-"""Drawing layer on klayout.db: a canvas, contacts and vias, MOS rows, routes and pin labels."""
+"""Drawing layer on klayout.db: a canvas, contacts and vias, MOS rows and pin labels."""
