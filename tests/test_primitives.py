@@ -46,6 +46,11 @@ def test_cc_pair_imbalance_is_drawn_and_netlisted():
 def test_moscap_bits_are_binary_and_centred():
     a = MoscapArray(bits=6)
     cen = a.unit_centres()
+    cv, _ = a.draw()
+    drawn = sorted((round(b.cx, 4), round(b.y1 + 0.13 + a.w / 2, 4)) for b in cv.shapes["poly"]
+                   if abs(b.w - a.l) < 1e-9)
+    placed = sorted((round(x, 4), round(y, 4)) for pts in cen.values() for x, y in pts)
+    assert drawn == placed          # the centres tested below are the drawn fingers
     allpts = np.array([p for pts in cen.values() for p in pts])
     centre = allpts.mean(axis=0)
     for k in range(6):

@@ -102,6 +102,16 @@ class MosRow:
         return out
 
 
+def island_width(nf: int, l: float) -> float:
+    """Diffusion length (um) of an island of nf fingers of channel length l."""
+    return snap(2 * SEG_END + nf * l + (nf - 1) * SEG_INNER)
+
+
+def gate_centre(x0: float, f: int, l: float) -> float:
+    """x centre (um) of finger f of an island whose diffusion starts at x0."""
+    return snap(x0 + SEG_END + f * (l + SEG_INNER) + l / 2)
+
+
 def check_length(where: str, what: str, value, least: float) -> None:
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise DesignError(f"{where}: {what} = {value!r} is not a number")
@@ -130,7 +140,7 @@ def draw_row(cv: Canvas, row: MosRow, x0: float, yc: float) -> RowGeom:
     for isl in row.islands:
         nf = len(isl.gates)
         y1 = snap(yc - snap(isl.w / 2))
-        d = Box(x, y1, snap(x + 2 * SEG_END + nf * L + (nf - 1) * SEG_INNER), y1 + isl.w)
+        d = Box(x, y1, snap(x + island_width(nf, L)), y1 + isl.w)
         geo.diffs.append(cv.box("diff", d))
         gx = snap(x + SEG_END)
         for f in range(nf + 1):
@@ -141,8 +151,7 @@ def draw_row(cv: Canvas, row: MosRow, x0: float, yc: float) -> RowGeom:
             ys = licon_column(cv, cx, d.y1 + rule("licon.5c"), d.y2 - rule("licon.5c"))
             strips.append((isl.segments[f], cx, ys[0] - LICON / 2, ys[-1] + LICON / 2))
         for f in range(nf):
-            fx = snap(gx + f * (L + SEG_INNER))
-            fingers.append((isl.gates[f], isl.sides[f], snap(fx + L / 2), d))
+            fingers.append((isl.gates[f], isl.sides[f], gate_centre(x, f, L), d))
         x = snap(d.x2 + rule("difftap.3"))
     yt = max(b.y2 for b in geo.diffs)
     yb = min(b.y1 for b in geo.diffs)
@@ -214,7 +223,6 @@ def draw_row(cv: Canvas, row: MosRow, x0: float, yc: float) -> RowGeom:
     hullb = Box(min(b.x1 for b in geo.diffs), yb, max(b.x2 for b in geo.diffs), yt)
     ib = hullb.grown(rule("nsd.5a"))
     cv.box(imp, ib)
-    geo.bbox = hullb
     allb = [ib] + list(geo.buses.values()) + [b for v in geo.bars.values() for b in v]
     allb += [Box(b.x1, b.y1 - 0.02, b.x2, b.y2 + 0.02) for b in bar_spans["top"] + bar_spans["bottom"]]
     bx = allb[0]

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from .. import DesignError
 from ..draw.canvas import Box, Canvas
 from ..draw.labels import pin
-from ..draw.mos import Island, MosRow, RowGeom, check_length, draw_row
+from ..draw.mos import Island, MosRow, draw_row
 from ..draw.vias import licon_row, licon_column, mcon_row, mcon_column
 from ..tech import rule, snap
 
@@ -104,8 +104,6 @@ class GuardRing:
         }
 
     def validate(self) -> None:
-        check_length(self.name, "w", self.w, 0.42)
-        check_length(self.name, "l", self.l, 0.15)
         for r in self.rows().values():
             r.validate(self.name)
 

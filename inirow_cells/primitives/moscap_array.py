@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from .. import DesignError
 from ..draw.canvas import Box, Canvas
 from ..draw.labels import pin
-from ..draw.mos import Island, MosRow, RowGeom, check_length, draw_row, SEG_END, SEG_INNER, BUS_FIRST
+from ..draw.mos import Island, MosRow, RowGeom, check_length, draw_row, gate_centre, island_width
 from ..draw.vias import via1_at
 from ..tech import DEVICES, rule, snap
 from .guard_ring import Ring, ring_around
@@ -71,29 +71,28 @@ class MoscapArray:
             devs += r.devices(f"C{i}_")
         return devs
 
+    def placements(self) -> list[tuple[int, int, float, float]]:
+        """(bit, units, x of the diffusion's left edge, y centre) of each row, in um."""
+        out = []
+        y = 0.0
+        for k, n in self.row_order():
+            out.append((k, n, snap(-island_width(n, self.l) / 2), snap(y + self.w / 2)))
+            y = snap(y + self.w + ROW_GAP)
+        return out
+
     def unit_centres(self) -> dict[int, list[tuple[float, float]]]:
-        """Gate centres (um) of each bit's units, as drawn; for the centroid test."""
-        self.draw()
-        return self._centres
+        """Gate centres (um) of each bit's units, where draw() places them."""
+        centres: dict[int, list[tuple[float, float]]] = {}
+        for k, n, x0, yc in self.placements():
+            centres.setdefault(k, []).extend((gate_centre(x0, f, self.l), yc) for f in range(n))
+        return centres
 
     def draw(self) -> tuple[Canvas, list[Ring]]:
         self.validate()
         cv = Canvas(self.name)
-        rows = self.rows()
         geos: list[tuple[int, RowGeom]] = []
-        centres: dict[int, list[tuple[float, float]]] = {}
-        y = 0.0
-        for (k, n), r in zip(self.row_order(), rows):
-            width = 2 * SEG_END + n * self.l + (n - 1) * SEG_INNER
-            x0 = snap(-width / 2)
-            yc = snap(y + self.w / 2)
-            g = draw_row(cv, r, x0, yc)
-            geos.append((k, g))
-            for f in range(n):
-                centres.setdefault(k, []).append(
-                    (x0 + SEG_END + f * (self.l + SEG_INNER) + self.l / 2, yc))
-            y = snap(y + self.w + ROW_GAP)
-        object.__setattr__(self, "_centres", centres)
+        for (k, n, x0, yc), r in zip(self.placements(), self.rows()):
+            geos.append((k, draw_row(cv, r, x0, yc)))
         xmin = min(g.bbox.x1 for _, g in geos)
         xmax = max(g.bbox.x2 for _, g in geos)
         # control lines on the left, c[0] nearest; the node line on the right
