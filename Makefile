@@ -1,8 +1,9 @@
-# inirow-cells: build every layout and schematic from source, check, sign off.
+# inirow-cells: build every layout and schematic from source, check, sign off
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all layouts netlists check-guard-ring pytest test signoff pending clean
+.PHONY: all layouts netlists check-guard-ring check-fingers pytest test signoff pending \
+        pair-mismatch clean
 
 all: layouts netlists signoff
 
@@ -15,13 +16,23 @@ netlists:
 check-guard-ring: layouts
 	$(PYTHON) -m inirow_cells.checks.guard_ring $(BUILD)/gds
 
+check-fingers: layouts netlists
+	$(PYTHON) -m inirow_cells.checks.fingers $(BUILD)/gds $(BUILD)/spice
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: layouts netlists check-guard-ring pytest signoff
+test: layouts netlists check-guard-ring check-fingers pytest signoff
 
 signoff: layouts netlists
 	signoff run signoff/comparator.toml
+
+# Outside CI: cc_pair's offset over 100 seeded samples, schematic against extracted (review M1)
+pair-mismatch: layouts netlists
+	signoff extract signoff/comparator.toml cc_pair --to $(BUILD)/extracted
+	$(PYTHON) -m inirow_cells.studies.pair_mismatch --samples 100 \
+	  --schematic $(BUILD)/spice/cc_pair.spice --extracted $(BUILD)/extracted/cc_pair.spice \
+	  --out $(BUILD)/studies/pair_mismatch --report doc/reports/pair_mismatch.md
 
 pending:
 	@cat signoff/pending

@@ -55,7 +55,6 @@ class Device:
     model: str
     w: float
     l: float
-    m: int = 1
 
 
 @dataclass(frozen=True)
