@@ -110,11 +110,15 @@ def test_empty_folder_fails(tmp_path):
     assert rc == 1 and "nothing was checked" in out
 
 
+# four cc_pairs and two arrays with one ring each, guard_ring with two
+RINGS_BUILT = 8
+
+
 def test_built_cells_pass(tmp_path):
     subprocess.run([sys.executable, "-m", "inirow_cells.build", "layouts", "--out", str(tmp_path)],
                    cwd=ROOT, check=True, capture_output=True)
     rc, out = run(tmp_path / "gds")
-    assert rc == 0 and out.count("guard ring closed") == 4
+    assert rc == 0 and out.count("guard ring closed") == RINGS_BUILT
 
 
 def test_fault_patch_opens_every_ring(tmp_path):
@@ -129,4 +133,4 @@ def test_fault_patch_opens_every_ring(tmp_path):
                    cwd=copy, check=True, capture_output=True)
     r = subprocess.run([sys.executable, "-m", "inirow_cells.checks.guard_ring", "build/gds"],
                        cwd=copy, capture_output=True, text=True)
-    assert r.returncode == 1 and r.stdout.count("guard ring open") == 4
+    assert r.returncode == 1 and r.stdout.count("guard ring open") == RINGS_BUILT

@@ -1,10 +1,13 @@
-"""The primitives as drawn: common centroid, binary weights, imbalance, schematic agreement."""
+"""Primitives as drawn and netlisted."""
+import re
+from collections import Counter
+
 import numpy as np
 import pytest
 
 from inirow_cells.cells import CELLS
 from inirow_cells.draw.vias import cut_positions
-from inirow_cells.netlist.render import merge_parallel, render_cell
+from inirow_cells.netlist.render import render_cell
 from inirow_cells.primitives.cc_pair import CcPair
 from inirow_cells.primitives.moscap_array import MoscapArray
 from inirow_cells.tech import GRID, on_grid, rule
@@ -60,18 +63,16 @@ def test_moscap_bits_are_binary_and_centred():
 
 
 def test_moscap_schematic_counts_units():
-    devs = merge_parallel(MoscapArray(bits=6).devices())
-    m = {d.s: d.m for d in devs}
-    assert m == {f"c[{k}]": 2 ** k for k in range(6)}
+    devs = MoscapArray(bits=6).devices()
+    assert Counter(d.s for d in devs) == {f"c[{k}]": 2 ** k for k in range(6)}
     assert all(d.d == d.s and d.g == "node" and d.b == "VSS" for d in devs)
 
 
-def test_merge_keeps_unequal_devices_apart_in_either_order():
-    devs = CcPair(w=2.0, imbalance=0.05).devices()
-    for order in (devs, devs[::-1]):
-        merged = merge_parallel(order)
-        by_gate = {d.g: (d.w, d.m) for d in merged}
-        assert by_gate["G1"] == (2.05, 4) and by_gate["G2"] == (1.95, 4)
+def test_schematic_writes_one_instance_a_finger():
+    text = render_cell(CcPair(w=2.0, imbalance=0.05))
+    fingers = Counter(re.findall(r" (G1|G2|VSS) \S+ VSS \S+ W=([0-9.]+) ", text))
+    assert fingers == {("G1", "2.050"): 4, ("G2", "1.950"): 4, ("VSS", "2.050"): 2}
+    assert not re.search(r"(?i)\sm\s*=", text)
 
 
 @pytest.mark.parametrize("lo, hi", [(0.0, 0.17), (0.0, 0.34), (0.1025, 1.0), (0.0, 5.003)])

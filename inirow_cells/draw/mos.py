@@ -1,18 +1,4 @@
-"""A MOS row with fingers: diffusion islands side by side, gate bars above or below, and one
-met1 bus a source/drain net.
-
-Cross-section of a row (top to bottom):
-
-    gate bars whose side is "top"        poly bar, licons, npc, li, mcons, met1
-    buses of the nets in `up`            met1, one a net, innermost first
-    diffusion islands                    a vertical li strip on every source/drain segment
-    buses of the nets in `down`
-    gate bars whose side is "bottom"
-
-A segment's li strip runs from its licon column to its own bus and ends there on an mcon;
-it passes under the buses nearer the diffusion without a cut. Gate fingers run through the bus
-band to their bar. All lengths in um.
-"""
+"""A MOS row with fingers: diffusion islands, gate bars and one met1 bus a net."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -129,7 +115,12 @@ class RowGeom:
 
 
 def draw_row(cv: Canvas, row: MosRow, x0: float, yc: float) -> RowGeom:
-    """Draw `row` with its first island's left edge at x0 and islands centred on yc."""
+    """Draw `row` with its first island's left edge at x0 and islands centred on yc.
+
+    From the top: bars of gates on the "top" side, buses of the nets in `up` (innermost
+    first), the islands, buses of `down`, bars on the "bottom" side. A segment's li strip
+    passes under the nearer buses without a cut and ends on an mcon at its own bus.
+    """
     row.validate(cv.name)
     geo = RowGeom()
     L = row.l

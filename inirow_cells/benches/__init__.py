@@ -1,0 +1,1 @@
+"""Simulation decks that the project renders and runs."""

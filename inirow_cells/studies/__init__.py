@@ -1,0 +1,1 @@
+"""Studies run outside CI, each writing its report."""

@@ -1,36 +1,54 @@
 # inirow-cells
 
-Matched analog layout primitives on SKY130 (`sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`
-only), drawn with `klayout.db`, and the blocks built from them; the first block is a trimmed
-StrongARM comparator for calibrated comparator arrays. The specification is
-`signoff/comparator.limits.toml` (locked); what is not met yet is `signoff/pending`.
+Matched analog layout primitives on SKY130, drawn with `klayout.db` from the 1.8 V devices
+`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` only, and the blocks built from them.
+The first block is a trimmed StrongARM comparator for calibrated comparator arrays. Its
+specification is the locked `signoff/comparator.limits.toml`, and what is not met yet stands in
+`signoff/pending`.
 
 ## Commands
 
 | command | does |
 |---|---|
 | `make` | builds every layout (`build/gds/`) and schematic (`build/spice/`) from source and runs the sign-off |
-| `make test` | the test command: layouts, schematics, `make check-guard-ring`, pytest, then `signoff run signoff/comparator.toml` |
+| `make test` | the test command: layouts, schematics, `make check-guard-ring`, `make check-fingers`, pytest, then `signoff run signoff/comparator.toml` |
 
-Other targets: `layouts`, `netlists`, `check-guard-ring`, `pytest`, `signoff`, `pending`, `clean`.
-CI is `.ci/run`: it installs what the project uses, runs `make test` and prints `signoff/pending`.
+Other targets are `layouts`, `netlists`, `check-guard-ring`, `check-fingers`, `pytest`,
+`signoff`, `pending` and `clean`. `make pair-mismatch` runs outside CI. It simulates cc_pair's
+offset over 100 seeded mismatch samples on the schematic and on the extracted netlist and writes
+`doc/reports/pair_mismatch.md`. CI is `.ci/run`, which installs what the project uses, runs
+`make test` and prints `signoff/pending`.
 
 ## Tools it needs
 
-- `signoff`, the sign-off command on this machine (DRC in KLayout and Magic, LVS with Magic and
-  netgen, extraction, the specification's benches, the faults). Its last line is the verdict, and
-  only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
-- Python 3.11 with jinja2, numpy, scipy, klayout and pytest (`pyproject.toml`); SKY130A under
-  `$PDK_ROOT`; GNU make and patch.
+We sign off with `signoff`, the sign-off command on this machine. It runs DRC in KLayout and
+Magic, LVS with Magic and netgen, extraction, the specification's benches and the faults. Its
+last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every
+failure is on `signoff/pending`.
+
+Besides it we need Python 3.11 with jinja2, numpy, scipy, klayout and pytest
+(`pyproject.toml`), ngspice, SKY130A under `$PDK_ROOT`, GNU make and patch.
 
 ## Cells
 
+Each cell is drawn and netlisted from one design object in `inirow_cells/cells.py`. Schematics
+are written one instance a finger, as extraction gives them, because the kit's mismatch model
+ignores `m`. Rule values live in `inirow_cells/tech.py`, each named by its rule.
+
 | cell | file | what |
 |---|---|---|
-| `cc_pair` | `inirow_cells/primitives/cc_pair.py` | common-centroid pair A B B A, end dummies, imbalance dW/W |
+| `cc_pair` | `inirow_cells/primitives/cc_pair.py` | common-centroid nfet pair A B B A, 4 fingers of 1 x 0.15 um a device, end dummies |
 | `moscap_array` | `inirow_cells/primitives/moscap_array.py` | 6-bit binary nfet MOS-capacitor array |
-| `guard_ring` | `inirow_cells/primitives/guard_ring.py` | p+ ring (nfet inside), n+ ring in n-well (pfet inside) |
+| `guard_ring` | `inirow_cells/primitives/guard_ring.py` | p+ ring around an nfet, n+ ring in n-well around a pfet |
+| `cc_pair_imbalanced` | as cc_pair | dW/W = 0.2 |
+| `cc_pair_p` | as cc_pair | pfet pair in an n+ ring |
+| `cc_pair_8f` | as cc_pair | 8 fingers a device |
+| `moscap_array_4b` | as moscap_array | 4 bits |
 
-Each is drawn and netlisted from one design object (`inirow_cells/cells.py` holds the sign-off
-sizes). Layout rule values live in `inirow_cells/tech.py`, each named by its rule.
-Review findings and the tests that cover them: `docs/review.md`. Run times: `docs/budget.md`.
+The last four are variants that pytest draws, signed off beside the sign-off sizes so that a
+size we test is also clean in DRC and LVS.
+
+## Documents
+
+The review findings and the tests or runs that cover them are in `doc/design_review.rst`. Run
+times are in `doc/budget.md`, and reports of runs outside CI in `doc/reports/`.
