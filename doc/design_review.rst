@@ -1,35 +1,210 @@
-# Design review table
+Design review table
+===================
 
-Each finding of the design review of the plan (first round) and of the second review (issue 5),
-with the test or run that covers it now, or the step of the order of work (architecture
-section 8) that builds it. "Run 3c96968" is `.ci/run` on a clean clone of that commit,
-2026-12-22.
+We keep one row a finding of the design reviews: the first round on the plan (O, L, B, G), the
+second review's cases (R2) and the review at the first landing (M). Each row says what fails,
+how badly, what we changed, and which test or run covers it now. A part that does not exist yet
+says "not built yet" with the step of the order of work (architecture, section 8) that builds
+it.
 
-## First round
+Severity is **high** where a binding row or a fault's catch would be judged wrongly, or CI would
+overrun its budget. It is **medium** where a figure or a part is off but no row would pass
+falsely, and **low** for the documents and the order of work.
 
-| id | finding, short | covered now by | still to build |
-|---|---|---|---|
-| O1 | pfet trim units nearly off at nodes precharged to VDD | the unit is an nfet, gate on the node, source and drain on the control line, body VSS: `tests/test_primitives.py::test_moscap_schematic_counts_units`; `signoff lvs` on moscap_array, run 3c96968 | step 2: per-unit shift at the five corners beside `trim_ends --schematic` |
-| O2 | splitting bits between X and O arrays breaks the carry | not built yet | steps 2, 3: every bit on X and O units in one ratio; trim_sweep at five corners |
-| O3 | no drift equation | not built yet | steps 2, 4: drift equation in sizing, drift bench |
-| O4 | a rendered deck cannot name extracted devices | not built yet | step 5: noise as a `command` bench, renumbered-netlist test |
-| O5 | energy misses the clock driver and end-code toggles | not built yet | step 2: inverter-driven CLK on its own supply, capacitor test |
-| L1 | Verilator model restarts every transient | not built yet | step 6: held code read from the bit lines |
-| L2 | = O5 | not built yet | step 2 |
-| L3 | doubled-LSB fault caught only while 2 x LSB > 1.2 mV | the array is B = 6 (`moscap_array`, bits 6) | steps 2, 4: sizing test on 2 x LSB, the fault's catch |
-| L4 | a bracket that misses is silently clamped | not built yet | step 2: edge decisions checked, behavioural comparator test |
-| L5 | residual sits at 1 step by construction | not built yet | step 6: neighbour-across-zero step, post-processing tests |
-| B1 | trim_sweep and its fault past 60 min | not built yet | steps 2, 4: seeded bisection, fault timed in `docs/budget.md` |
-| B2 | B and the unit cannot be chosen before corner data | no trim array sized yet; the sign-off size of `moscap_array` is a drawing test, not a choice | step 2: the per-corner table |
-| B3 | 2 cores, not 8 | `docs/budget.md`: CI wall time 19 s on `taskset -c 0,1`, run 3c96968 | every bench adds its line |
-| B4 | noise row has no decision count | not built yet | step 5 |
-| B5 | order of work did not fit three-hour issues | this issue's runs: `signoff run --only drc,lvs,pex` (seconds), one whole `signoff run`, `.ci/run` 19 s | each issue's runs |
-| G1 | a guard ring alone cannot pass LVS | `guard_ring` encloses an nfet in the p+ ring and a pfet in the n+ ring, bodies on the rings: `signoff lvs` passes on guard_ring, run 3c96968 | - |
+Two runs are named below.
 
-## Second review (issue 5): cases read from the plan, nothing simulated yet
+* Run 9107b1c is ``.ci/run`` on a clean clone of commit 9107b1c with ``taskset -c 0,1`` and an
+  empty HOME. It took 29 s, 102 tests passed, and the verdict was SIGNOFF OPEN with drc, lvs
+  and pex passing on all seven cells.
+* Run 5532914 is ``make pair-mismatch`` at commit 5532914 (clean tree). Its report is
+  ``doc/reports/pair_mismatch.md``.
 
-| id | case | held for the plan | rule for the part, and where it waits |
-|---|---|---|---|
-| R2-1 | calibration takes one noisy decision a bit, bench has no noise | yes: noise up to 0.8 mV rms against a step near 0.7 mV reverses a near-zero decision often, and a noiseless bench cannot see it | the mismatch bench carries the comparator's input noise; the loop decides each bit by majority of N decisions, N chosen for 0.8 mV rms; row `comparator:spec:calibration` (step 6) |
-| R2-2 | noise bench leaves out reset kT/C and latch devices' noise | yes: the plan sizes every source at the static preamp-phase point, where reset switches and latch nfets are off; kT/C of 20 fF at 125 C is 0.52 mV a node | reset kT/C added on XP, XN, OP, ON each cycle; latch devices sized where they conduct; both in the `.noise` prediction too; row `comparator:spec:noise` (step 5) |
-| R2-3 | delay timed to the first output edge | yes: the plan times CLK to the first output's 50 %, and an SR latch's second output follows later | each case starts with the opposite decision held; CLK 50 % to the later of the two outputs' 50 %; row `comparator:spec:delay` (steps 2, 3) |
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - O1
+     - pfet trim units are nearly off at nodes precharged to VDD, so their weight moves 10x
+       over the corners
+     - high
+     - the unit is an nfet, gate on the node, source and drain on the control line, body VSS
+     - ``tests/test_primitives.py::test_moscap_schematic_counts_units``, ``signoff lvs`` on
+       moscap_array in run 9107b1c. The per-unit shift at five corners is not built yet
+       (step 2).
+   * - O2
+     - magnitude bits split between X and O arrays break the carry (step 7 to 8 goes
+       negative at fs_hot)
+     - high
+     - every bit drives X and O units in one fixed ratio
+     - not built yet (steps 2 and 3, trim_sweep at five corners)
+   * - O3
+     - no drift equation, and the permitted sigma fails the drift row
+     - high
+     - a drift equation in the sizing code, untrimmed sigma bounded near 3.5 mV, O-node weight
+       favoured
+     - not built yet (steps 2 and 4)
+   * - O4
+     - a rendered deck cannot name extracted devices for per-device trnoise
+     - high
+     - noise is a ``command`` bench that reads ``$SIGNOFF_NETLIST``
+     - not built yet (step 5, with a renumbered-netlist test)
+   * - O5
+     - energy from an ideal clock source misses the driver's C x V^2, and end codes never
+       toggle at +/-10 mV
+     - high
+     - CLK from an inverter on its own metered supply, inputs about each code's own threshold,
+       output changes counted
+     - not built yet (step 2, with the bare-capacitor test)
+   * - L1
+     - the Verilator model restarts at every transient and after ``reset``
+     - high
+     - read the bit lines the cell sees at the end of the loop, hold them with sources
+     - not built yet (step 6)
+   * - L2
+     - the same as O5
+     - high
+     - as O5
+     - as O5
+   * - L3
+     - the doubled-LSB fault is caught only while 2 x LSB > 1.2 mV at some corner
+     - high
+     - B = 6, LSB at the strongest corner 0.72 to 1.1 mV, the 0.6 mV stretch row left unmet
+     - the array is drawn with B = 6 (``inirow_cells/cells.py``). The sizing test on 2 x LSB
+       and the fault's catch are not built yet (steps 2 and 4).
+   * - L4
+     - a bisection bracket that misses the threshold is clamped silently
+     - high
+     - full bracket +/-95.6 mV, both edge decisions checked, an edge result is a failed
+       measure
+     - not built yet (step 2, with the behavioural comparator test)
+   * - L5
+     - the calibration residual sits at its 1-step limit by construction
+     - high
+     - the step is the distance to the neighbour across zero, both thresholds at 0.001 mV
+     - not built yet (step 6)
+   * - B1
+     - trim_sweep and its fault take CI past 60 minutes
+     - high
+     - seeded bisection, per-bench CPU budget
+     - not built yet (steps 2 and 4)
+   * - B2
+     - B and the unit cannot be chosen before corner data
+     - medium
+     - a schematic sizing study at five corners comes before any layout
+     - not built yet (step 2, issue 3)
+   * - B3
+     - on 2 cores CI ran about two hours
+     - high
+     - a budget on 2 cores, ``doc/budget.md``
+     - run 9107b1c (29 s), recorded in ``doc/budget.md``
+   * - B4
+     - the noise row has no decision count, so it is either too costly or fails at random
+     - high
+     - levels at +/-1 and +/-2 predicted sigma, N set for a false miss under 0.1 %
+     - not built yet (step 5)
+   * - B5
+     - the order of work did not fit three-hour issues
+     - low
+     - the order was split into sizing study, layout, benches
+     - each issue names its runs; this issue's are run 9107b1c and run 5532914
+   * - G1
+     - a guard ring alone cannot pass LVS, because its schematic holds no device
+     - medium
+     - the ring's own cell encloses one device whose body is the ring's net
+     - ``signoff lvs`` on guard_ring in run 9107b1c
+
+Second review
+-------------
+
+Nothing was simulated for these three cases, because none of the benches exists yet. Each rule
+also stands in the reason of its row on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R2-1
+     - calibration takes one noisy decision a bit, and its bench has no noise. With 0.8 mV rms
+       against a 0.7 mV step the search ends a step off often, which a noiseless bench cannot
+       show.
+     - high
+     - the mismatch bench carries the comparator's input noise, and the loop decides each bit
+       by majority of N decisions
+     - not built yet (step 6, row calibration)
+   * - R2-2
+     - the noise bench sizes every source at the preamp-phase point, where the reset switches
+       and latch nfets are off. The reset kT/C of 20 fF at 125 C alone is 0.52 mV a node.
+     - high
+     - reset kT/C added on XP, XN, OP and ON each cycle, latch devices sized where they
+       conduct, both in the prediction too
+     - not built yet (step 5, row noise)
+   * - R2-3
+     - delay is timed to the first output edge, while the SR latch's second output follows
+       later
+     - high
+     - each case starts with the opposite decision held, timed from CLK 50 % to the later
+       output's 50 %
+     - not built yet (steps 2 and 3, row delay)
+
+Review at the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - M1
+     - the schematic wrote ``m=4``, and the kit's mismatch ignores ``m``, so schematic Monte
+       Carlo drew the spread of one finger (0.43 against 0.21 relative current spread)
+     - high
+     - every rendered schematic writes one instance a finger, as extraction does, and no
+       instance carries ``m=``
+     - ``make check-fingers`` (instances against gate fingers read from the GDS, per device
+       kind, and any ``m=`` fails) with ``tests/test_fingers.py``, and
+       ``tests/test_primitives.py::test_schematic_writes_one_instance_a_finger``. Run 5532914
+       gave an offset sigma of 15.18 mV on the schematic against 14.68 mV extracted (ratio
+       0.968, limit 25 %), and the Pelgrom hand figure is 14.43 mV
+       (``tests/test_pair_mismatch.py::test_spread_matches_pelgrom``).
+   * - M2
+     - own Monte Carlo was not repeatable with ``set rndseed`` inside ``.control``
+     - medium
+     - every own deck that draws seeds with ``setseed N`` before its sample loop
+     - ``tests/test_pair_mismatch.py::test_two_runs_print_equal_figures`` and
+       ``::test_deck_seeds_before_the_loop``
+   * - M3
+     - the MOS-capacitor array is 3 % gate and has no dummies. Four arrays alone would take
+       1,160 um2 against the 800 um2 area row.
+     - medium
+     - a compact array with interleaved units and dummy units at the row and column ends
+     - not built yet (step 3, issue 8)
+   * - M4
+     - the review table was kept as ``docs/review.md``, not where the specification names it
+     - low
+     - the documents are in ``doc/``, and this table is ``doc/design_review.rst`` with the four
+       columns
+     - this file
+   * - M5
+     - only the sign-off sizes went through signoff, not the imbalanced pair, the p-kind pair
+       or other bit counts
+     - medium
+     - cc_pair_imbalanced (dW/W 0.2), cc_pair_p, cc_pair_8f and moscap_array_4b are in the
+       signoff library
+     - drc, lvs and pex pass on all seven cells in run 9107b1c

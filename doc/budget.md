@@ -1,20 +1,31 @@
 # Run-time budget
 
-Budget of architecture section 5: 7,070 CPU-s, CI within 60 min on 2 cores.
+The budget of architecture section 5 is 7,070 CPU-s, and CI must end within 60 minutes on 2
+cores.
 
 ## Measured
 
-Run: `.ci/run` on a clean clone of commit 3c96968, 2026-12-22, `taskset -c 0,1`, empty HOME.
+The run is `.ci/run` on a clean clone of commit 9107b1c, with `taskset -c 0,1` and an empty HOME
+(run 9107b1c in the review table).
 
 | part | runs | clock cycles | s a cycle | measured | budget (CPU-s) |
 |---|---|---|---|---|---|
-| layouts, netlists, check-guard-ring | 1 | - | - | under 2 s | 600 (build, pytest, drc, lvs, pex together) |
-| pytest (55 tests) | 1 | - | - | 8.1 s | (in the 600) |
-| signoff drc, 3 cells | 1 | - | - | 4 s | (in the 600) |
-| signoff lvs, 3 cells | 1 | - | - | 2 s | (in the 600) |
-| signoff pex, 3 cells | 1 | - | - | 2 s | (in the 600) |
-| fault guard_ring_segment_deleted | 1 | - | - | 2 s | (in the 1900 of faults) |
-| **CI wall time** | | | | **19 s** | 3,600 s |
+| layouts, netlists, check-guard-ring, check-fingers (7 cells) | 1 | - | - | under 3 s | 600 for build, pytest, drc, lvs and pex |
+| pytest (102 tests, 4 ngspice runs among them) | 1 | - | - | 16.8 s | in the 600 |
+| signoff drc, 7 cells | 1 | - | - | 4 s | in the 600 |
+| signoff lvs, 7 cells | 1 | - | - | 3 s | in the 600 |
+| signoff pex, 7 cells | 1 | - | - | 3 s | in the 600 |
+| fault guard_ring_segment_deleted | 1 | - | - | 2 s | in the 1,900 of faults |
+| **CI wall time** | | | | **29 s** | 3,600 s |
 
-No bench is built yet: the rows of the specification are on `signoff/pending`, and the bench
-columns (runs x clock cycles x seconds a cycle) are filled as each bench lands.
+The pytest ngspice runs are the cc_pair mismatch deck, twice with 5 samples and once with 100,
+each a single-threaded ngspice process.
+
+No comparator bench is built yet. Its rows are on `signoff/pending`, and the bench columns
+(runs x clock cycles x seconds a cycle) are filled as each bench lands.
+
+## Outside CI
+
+| run | measured |
+|---|---|
+| `make pair-mismatch`, 100 samples on each of two netlists (run 5532914) | 9 s |
