@@ -1,5 +1,4 @@
-"""The guard-ring check: closed rings pass; a gap in any side, an absent ring, a missing or
-garbled layout or declaration fail, and the command says "guard ring open"."""
+"""Guard-ring check on drawn cases and on the built cells."""
 import json
 import shutil
 import subprocess
