@@ -63,7 +63,7 @@ def one_to_pfet(text):
                          ids=["schematic one short", "schematic one over", "kind swapped"])
 def test_one_finger_off_fails(built, tmp_path, edit):
     gds, spice = copy_cell(built, tmp_path, edit=edit)
-    with pytest.raises(CheckError, match="fingers differ"):
+    with pytest.raises(CheckError, match="counts differ"):
         check_cell(gds, spice, "cc_pair")
 
 

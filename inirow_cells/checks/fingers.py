@@ -105,7 +105,7 @@ def check_cell(gds: Path, spice: Path, cell: str) -> str:
         raise CheckError(f"{cell}: no device drawn or written")
     summary = ", ".join(f"{k} {written[k]} written, {drawn[k]} drawn" for k in sorted(DEVICES))
     if drawn != written:
-        raise CheckError(f"{cell}: fingers differ: {summary}")
+        raise CheckError(f"{cell}: counts differ, {summary}")
     return f"{cell}: {summary}"
 
 
