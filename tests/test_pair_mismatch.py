@@ -1,8 +1,6 @@
 """Tests of the cc_pair mismatch study."""
 import math
-import os
 import re
-import shutil
 import statistics
 import subprocess
 import sys
@@ -162,27 +160,15 @@ HAND_SAMPLES = 100
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """The study's deck on the rendered schematic, all runs at once, one thread each."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    pdk_root = os.environ.get("PDK_ROOT", "")
-    assert pdk_root, "PDK_ROOT is not set"
-
+    """The study's deck on the rendered schematic."""
     folder = tmp_path_factory.mktemp("pair_mismatch")
     netlist = folder / "cc_pair.spice"
     netlist.write_text(render_cell(CELLS["cc_pair"]))
+    pdk_root = pm.check_inputs({"schematic": netlist})
 
-    plan = {"first": REPEAT_SAMPLES, "second": REPEAT_SAMPLES, "hand": HAND_SAMPLES}
-    processes = {name: pm.start_run(netlist, folder / name, samples, pm.SEED, pdk_root)
-                 for name, samples in plan.items()}
-    try:
-        values = {name: pm.finish_run(processes[name], folder / name, plan[name])
-                  for name in plan}
-    finally:
-        for process in processes.values():
-            if process.poll() is None:
-                process.kill()
-                process.communicate()
-    return folder, pdk_root, values
+    plan = {"first": (netlist, REPEAT_SAMPLES), "second": (netlist, REPEAT_SAMPLES),
+            "hand": (netlist, HAND_SAMPLES)}
+    return folder, pdk_root, pm.run_decks(plan, folder, pm.SEED, pdk_root)
 
 
 def sample_lines(folder: Path) -> list[str]:

@@ -5,9 +5,14 @@ from pathlib import Path
 
 import jinja2
 
-TEMPLATES = Path(__file__).parent / "templates"
-ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                         undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+def environment(folder: Path) -> jinja2.Environment:
+    """Jinja2 for SPICE: an undefined name is an error, the last newline is kept."""
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(folder)),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+ENV = environment(Path(__file__).parent / "templates")
 
 
 def render_cell(design, template: str = "mos_cell.spice.j2") -> str:

@@ -13,13 +13,10 @@ import sys
 import time
 from pathlib import Path
 
-import jinja2
-
 from ..cells import CELLS
+from ..netlist.render import environment
 
-TEMPLATES = Path(__file__).resolve().parents[1] / "benches" / "templates"
-ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                         undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+ENV = environment(Path(__file__).resolve().parents[1] / "benches" / "templates")
 
 SEED = 7
 TOLERANCE = 0.25
@@ -136,6 +133,23 @@ def finish_run(process: subprocess.Popen, folder: Path, samples: int) -> list[fl
         raise StudyError(f"{folder}: {error}") from None
 
 
+def run_decks(plan: dict[str, tuple[Path, int]], out: Path, seed: int,
+              pdk_root: str) -> dict[str, list[float]]:
+    """Samples of each named (netlist, samples) run, all at once, one thread each."""
+    processes, values = {}, {}
+    try:
+        for name, (netlist, samples) in plan.items():
+            processes[name] = start_run(netlist, out / name, samples, seed, pdk_root)
+        for name, (_, samples) in plan.items():
+            values[name] = finish_run(processes[name], out / name, samples)
+    finally:
+        for process in processes.values():
+            if process.poll() is None:
+                process.kill()
+                process.communicate()
+    return values
+
+
 def check_inputs(netlists: dict[str, Path]) -> str:
     """PDK_ROOT, once netlists and ngspice are there."""
     for name, path in netlists.items():
@@ -231,19 +245,7 @@ def figure_lines(run: dict, figures: dict) -> list[str]:
 
 def study(paths: dict[str, Path], out: Path, samples: int, seed: int) -> dict:
     pdk_root = check_inputs(paths)
-
-    # Both netlists at once, one thread each
-    processes, values = {}, {}
-    try:
-        for name in NETLISTS:
-            processes[name] = start_run(paths[name], out / name, samples, seed, pdk_root)
-        for name in NETLISTS:
-            values[name] = finish_run(processes[name], out / name, samples)
-    finally:
-        for process in processes.values():
-            if process.poll() is None:
-                process.kill()
-                process.communicate()
+    values = run_decks({name: (paths[name], samples) for name in NETLISTS}, out, seed, pdk_root)
 
     figures = {}
     for name in NETLISTS:
