@@ -2,16 +2,19 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all layouts netlists check-guard-ring check-fingers pytest test signoff pending \
-        pair-mismatch clean
+.PHONY: all layouts netlists benches check-guard-ring check-fingers pytest test signoff pending \
+        pair-mismatch sizing clean
 
-all: layouts netlists signoff
+all: layouts netlists benches signoff
 
 layouts:
 	$(PYTHON) -m inirow_cells.build layouts --out $(BUILD)
 
 netlists:
 	$(PYTHON) -m inirow_cells.build netlists --out $(BUILD)
+
+benches:
+	$(PYTHON) -m inirow_cells.benches.render --out $(BUILD)/benches
 
 check-guard-ring: layouts
 	$(PYTHON) -m inirow_cells.checks.guard_ring $(BUILD)/gds
@@ -22,9 +25,9 @@ check-fingers: layouts netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: layouts netlists check-guard-ring check-fingers pytest signoff
+test: layouts netlists benches check-guard-ring check-fingers pytest signoff
 
-signoff: layouts netlists
+signoff: layouts netlists benches
 	signoff run signoff/comparator.toml
 
 # Outside CI: cc_pair's offset over 100 seeded samples, schematic against extracted (review M1)
@@ -33,6 +36,10 @@ pair-mismatch: layouts netlists
 	$(PYTHON) -m inirow_cells.studies.pair_mismatch --samples 100 \
 	  --schematic $(BUILD)/spice/cc_pair.spice --extracted $(BUILD)/extracted/cc_pair.spice \
 	  --out $(BUILD)/studies/pair_mismatch --report doc/reports/pair_mismatch.md
+
+# Outside CI: the comparator's benches at the five corners beside the hand equations
+sizing: netlists benches
+	$(PYTHON) -m inirow_cells.sizing.study --out $(BUILD)/sizing --report doc/sizing.md --workers 2
 
 pending:
 	@cat signoff/pending

@@ -37,20 +37,27 @@ First round
      - high
      - the unit is an nfet, gate on the node, source and drain on the control line, body VSS
      - ``tests/test_primitives.py::test_moscap_schematic_counts_units``, ``signoff lvs`` on
-       moscap_array in run 9107b1c. The per-unit shift at five corners is not built yet
-       (step 2).
+       moscap_array in run 9107b1c. The schematic LSB at five corners is in ``doc/sizing.md``
+       (run RUNSIZ), and ``tests/test_sizing.py::test_lsb_spread_leaves_the_range`` holds its
+       spread.
    * - O2
      - magnitude bits split between X and O arrays break the carry (step 7 to 8 goes
        negative at fs_hot)
      - high
-     - every bit drives X and O units in one fixed ratio
-     - not built yet (steps 2 and 3, trim_sweep at five corners)
+     - every bit drives X and O units in one fixed ratio (1:1). Each control-line inverter
+       has one nfet and one pfet finger for every four units of its bit. With one pfet finger
+       for every bit, an off bit-5 line followed its node and the 31 to 32 step read 3.7 mV
+       against 0.6 mV at sf_cold.
+     - trim_sweep at five corners on the schematic in run RUNCI (step_min 0.50 mV, step_max
+       1.04 mV), and ``doc/sizing.md``. The carry steps within 50 % of the mean are not tested
+       yet.
    * - O3
      - no drift equation, and the permitted sigma fails the drift row
      - high
-     - a drift equation in the sizing code, untrimmed sigma bounded near 3.5 mV, O-node weight
-       favoured
-     - not built yet (steps 2 and 4)
+     - a drift equation in the sizing code (``drift_bound``), which states the bound it uses.
+       X:O is 1:1, so O-node weight is not favoured beyond that.
+     - ``tests/test_sizing.py::test_drift_bound_follows_the_swing``. The hand bound and the
+       predicted drift are in ``doc/sizing.md``. The drift bench is not built yet (step 4).
    * - O4
      - a rendered deck cannot name extracted devices for per-device trnoise
      - high
@@ -62,7 +69,9 @@ First round
      - high
      - CLK from an inverter on its own metered supply, inputs about each code's own threshold,
        output changes counted
-     - not built yet (step 2, with the bare-capacitor test)
+     - ``tests/test_benches.py::test_clock_driver_reads_the_capacitor``,
+       ``tests/test_benches.py::test_energy_counts_every_toggle`` and
+       ``tests/test_benches.py::test_comparator_that_stops_toggling_fails``
    * - L1
      - the Verilator model restarts at every transient and after ``reset``
      - high
@@ -77,14 +86,17 @@ First round
      - the doubled-LSB fault is caught only while 2 x LSB > 1.2 mV at some corner
      - high
      - B = 6, LSB at the strongest corner 0.72 to 1.1 mV, the 0.6 mV stretch row left unmet
-     - the array is drawn with B = 6 (``inirow_cells/cells.py``). The sizing test on 2 x LSB
-       and the fault's catch are not built yet (steps 2 and 4).
+     - ``tests/test_sizing.py::test_doubled_lsb_is_caught_at_the_strongest_corner`` on the
+       schematic at five corners. The fault's catch is not built yet (step 4).
    * - L4
      - a bisection bracket that misses the threshold is clamped silently
      - high
      - full bracket +/-95.6 mV, both edge decisions checked, an edge result is a failed
-       measure
-     - not built yet (step 2, with the behavioural comparator test)
+       measure. A bisection trial that gets no decision is taken as the threshold only if half
+       a resolution either side decides each way.
+     - ``tests/test_benches.py::test_threshold_outside_the_bracket_fails`` and
+       ``tests/test_benches.py::test_no_decision_gives_no_figure`` on a behavioural
+       comparator
    * - L5
      - the calibration residual sits at its 1-step limit by construction
      - high
@@ -93,18 +105,21 @@ First round
    * - B1
      - trim_sweep and its fault take CI past 60 minutes
      - high
-     - seeded bisection, per-bench CPU budget
-     - not built yet (steps 2 and 4)
+     - seeded bisection, per-bench CPU budget. The prediction is extrapolated from the two
+       codes before, because the interpolation of OP - ON from two trials missed by up to
+       0.5 mV at loaded codes.
+     - ``tests/test_seeded.py::test_seeded_agrees_with_full`` at three codes a corner, and
+       ``doc/budget.md``. trim_sweep is over its budget (see there).
    * - B2
      - B and the unit cannot be chosen before corner data
      - medium
      - a schematic sizing study at five corners comes before any layout
-     - not built yet (step 2, issue 3)
+     - ``doc/sizing.md`` (run RUNSIZ)
    * - B3
      - on 2 cores CI ran about two hours
      - high
      - a budget on 2 cores, ``doc/budget.md``
-     - run 9107b1c (29 s), recorded in ``doc/budget.md``
+     - run RUNCI, recorded in ``doc/budget.md``
    * - B4
      - the noise row has no decision count, so it is either too costly or fails at random
      - high
@@ -124,8 +139,8 @@ First round
 Second review
 -------------
 
-Nothing was simulated for these three cases, because none of the benches exists yet. Each rule
-also stands in the reason of its row on ``signoff/pending``.
+R2-1 and R2-2 are not simulated yet, because their benches do not exist. Their rules stand in
+the reasons of their rows on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +172,8 @@ also stands in the reason of its row on ``signoff/pending``.
      - high
      - each case starts with the opposite decision held, timed from CLK 50 % to the later
        output's 50 %
-     - not built yet (steps 2 and 3, row delay)
+     - ``tests/test_benches.py::test_delay_is_the_worst_of_six``, and delay/schematic at
+       ss_hot in run RUNCI (2.35 ns)
 
 Review at the first landing
 ---------------------------

@@ -4,6 +4,7 @@ from __future__ import annotations
 from .primitives.cc_pair import CcPair
 from .primitives.guard_ring import GuardRing
 from .primitives.moscap_array import MoscapArray
+from .sizing.comparator import design as comparator_design
 
 # Sign-off sizes, then the variants that pytest draws (review M5)
 CELLS = {
@@ -15,4 +16,5 @@ CELLS = {
     "cc_pair_p": CcPair(name="cc_pair_p", w=1.0, l=0.15, fingers=4, kind="p"),
     "cc_pair_8f": CcPair(name="cc_pair_8f", w=1.0, l=0.15, fingers=8),
     "moscap_array_4b": MoscapArray(name="moscap_array_4b", w=0.42, l=0.30, bits=4),
+    "trimmed_comparator": comparator_design(),
 }

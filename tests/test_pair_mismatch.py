@@ -9,7 +9,9 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES
+from inirow_cells.blocks.comparator import Fet
 from inirow_cells.cells import CELLS
+from inirow_cells.sizing.comparator import read_kit
 from inirow_cells.netlist.render import render_cell
 from inirow_cells.studies import pair_mismatch as pm
 
@@ -130,28 +132,8 @@ def test_deck_seeds_before_the_loop():
 
 def pelgrom_sigma_mv(pdk_root: str, w: float, l: float, fingers: int) -> float:
     """Sigma of vos from the kit's vth0 mismatch term, one instance a finger."""
-    combined = Path(pdk_root) / "sky130A/libs.tech/combined"
-    library = (combined / "sky130.lib.spice").read_text()
-    tt_mm = library[library.index(".lib tt_mm"):library.index(".endl tt_mm")]
-    assert ".param mismatch_factor=1" in tt_mm and ".param MC_MM_SWITCH=1" in tt_mm
-
-    # Matching constant, in V um
-    models_global = (combined / "continuous/models_global.spice").read_text()
-    a_vt = float(re.search(r"sw_mm_vth0_sky130_fd_pr__nfet_01v8 = ([0-9.e+-]+)",
-                           models_global).group(1))
-
-    # The term divides by sqrt(l*w*mult), then delvto scales it by a geometry factor
-    models_fet = (combined / "continuous/models_fet.spice").read_text()
-    start = re.search(r"\.subckt\s+sky130_fd_pr__nfet_01v8\s+d g s b", models_fet).start()
-    subckt = models_fet[start:models_fet.index(".ends", start)]
-    assert ("sw_mm_vth0_sky130_fd_pr__nfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)"
-            "/sqrt(l*w*mult)") in subckt
-    geometry = re.search(r"delvto = \{swx_vth\*([0-9.*/+()wl]+)\}", subckt).group(1)
-    factor = eval(geometry, {"__builtins__": {}}, {"w": w, "l": l})
-
-    # One finger, the mean of a side's fingers, the difference of two sides
-    finger = a_vt / math.sqrt(w * l) * factor
-    return finger / math.sqrt(fingers) * math.sqrt(2) * 1000
+    kit = read_kit(pdk_root)
+    return kit.sigma_vth("n", Fet(w, l, fingers)) * math.sqrt(2) * 1000
 
 
 REPEAT_SAMPLES = 5

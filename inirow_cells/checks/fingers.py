@@ -8,6 +8,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..build import laid_out
+from ..cells import CELLS
 from ..tech import DEVICES, layer
 from .guard_ring import CheckError, read_top
 
@@ -120,15 +122,19 @@ def main(argv=None) -> int:
     if not schematics:
         print(f"fingers differ: no schematic in {spice_folder}")
         return 1
-    failed = 0
+    failed = compared = 0
     for spice in schematics:
         cell = spice.stem
+        if cell in CELLS and not laid_out(CELLS[cell]):
+            print(f"fingers not compared: {cell} is not laid out yet")
+            continue
+        compared += 1
         try:
             print("fingers match: " + check_cell(gds_folder / f"{cell}.gds", spice, cell))
         except CheckError as err:
             print(f"fingers differ: {err}")
             failed += 1
-    print(f"{len(schematics)} cells checked, {failed} failed")
+    print(f"{compared} cells checked, {failed} failed")
     return 1 if failed else 0
 
 

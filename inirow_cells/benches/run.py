@@ -1,0 +1,235 @@
+"""Running a rendered comparator bench in ngspice outside signoff."""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from typing import NamedTuple
+
+from .render import SETTINGS
+
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "comparator.limits.toml"
+KIT = "sky130A/libs.tech/combined"
+
+FIGURE_LINE = re.compile(r"^(\w+) =(.*)$")
+ERROR_LINE = re.compile(r"\berror\b|\babort|\bfatal\b|singular matrix|timestep too small"
+                        r"|no convergence|iteration limit", re.IGNORECASE)
+FAILURE_LINE = re.compile(r"no decision|does not hold|bracket edge|decisions toggled")
+
+
+class BenchError(Exception):
+    """A bench run that gave no usable figures. failures holds the deck's own echoed failure
+    lines, empty when ngspice itself failed."""
+
+    def __init__(self, message: str, failures: list[str] | None = None):
+        super().__init__(message)
+        self.failures = failures or []
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+class Job(NamedTuple):
+    folder: Path
+    deck: str
+    netlist: str
+    corner: Corner | str
+    steps: int
+
+
+@dataclass
+class Outcome:
+    folder: Path
+    figures: dict[str, float] | None
+    error: BenchError | None
+
+    def value(self) -> dict[str, float]:
+        if self.error is not None:
+            raise self.error
+        return self.figures
+
+
+# Corners
+
+def read_corners(path: Path = LIMITS) -> dict[str, Corner]:
+    try:
+        with open(path, "rb") as file:
+            tables = tomllib.load(file).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    corners = {}
+    for table in tables:
+        try:
+            corner = Corner(str(table["name"]), str(table["process"]), float(table["vdd"]),
+                            float(table["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise BenchError(f"{path}: corner {table!r} is incomplete ({error})") from None
+        corners[corner.name] = corner
+    if not corners:
+        raise BenchError(f"{path} holds no [[corner]] table")
+    return corners
+
+
+CORNERS = read_corners()
+
+
+# Run folder
+
+def kit_root(pdk_root: str | None = None) -> Path:
+    pdk_root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    for name in ("sky130.lib.spice", "spinit"):
+        path = Path(pdk_root) / KIT / name
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return Path(pdk_root)
+
+
+def header(corner: Corner, pdk_root: Path) -> str:
+    # What signoff puts in front of a deck: models, cells, supply, temperature, options
+    return (f".lib {pdk_root / KIT / 'sky130.lib.spice'} {corner.process}\n"
+            f".include dut.spice\n"
+            f".param vdd={corner.vdd:g}\n"
+            f".temp {corner.temp:g}\n"
+            f".option reltol=1e-4\n")
+
+
+def write_run(folder: Path, deck_text: str, netlist_text: str, corner: Corner | str,
+              pdk_root: str | None = None) -> Path:
+    root = kit_root(pdk_root)
+    if isinstance(corner, str):
+        if corner not in CORNERS:
+            raise BenchError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+        corner = CORNERS[corner]
+    if not deck_text.startswith("*"):
+        raise BenchError(f"{folder}: the deck does not start with a title line")
+    title, rest = deck_text.split("\n", 1) if "\n" in deck_text else (deck_text, "")
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(root / KIT / "spinit", folder / ".spiceinit")
+    (folder / "dut.spice").write_text(netlist_text)
+    (folder / "deck.sp").write_text(f"{title}\n{header(corner, root)}{rest}")
+    return folder
+
+
+# ngspice
+
+def time_out(steps: int) -> float:
+    # Loading the kit's models takes about 5 s, then each clock cycle about 0.5 s on one core
+    return 10 + 3 * steps
+
+
+def steps_bound(name: str, bits: int, first: int | None = None, last: int | None = None,
+                max_steps: int = SETTINGS["max_steps"], cycles: int = SETTINGS["cycles"]) -> int:
+    """Most clock-cycle transients that a bench may run; the count its time-out is made from."""
+    top = 2 ** bits - 1
+    full = 2 + max_steps
+    if name == "trim_ends":
+        return 2 * full
+    if name == "trim_sweep":
+        first = -top if first is None else first
+        last = top if last is None else last
+        # Seeded search, then the full bracket when the seeded one does not hold
+        return full + (last - first) * (4 + max_steps + full)
+    if name == "delay":
+        return 3 * full + 6
+    if name == "energy":
+        return 3 * (full + cycles + 1)
+    raise BenchError(f"no step bound for bench {name!r}")
+
+
+def start(folder: Path) -> subprocess.Popen:
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    folder = Path(folder)
+    if not (folder / "deck.sp").is_file():
+        raise BenchError(f"{folder / 'deck.sp'} is missing")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.out", "w") as out:
+        return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT)
+
+
+def finish(process: subprocess.Popen, folder: Path, steps_limit: int) -> dict[str, float]:
+    seconds = time_out(steps_limit)
+    try:
+        process.wait(timeout=seconds)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise BenchError(f"{folder}: ngspice ran past {seconds:.0f} s") from None
+
+    text = (Path(folder) / "ngspice.out").read_text(errors="replace")
+    if process.returncode != 0:
+        raise BenchError(f"{folder}: ngspice exit status {process.returncode}", failures(text))
+    try:
+        return parse(text)
+    except BenchError as error:
+        raise BenchError(f"{folder}: {error}", error.failures) from None
+
+
+def run(job: Job) -> Outcome:
+    try:
+        write_run(job.folder, job.deck, job.netlist, job.corner)
+        return Outcome(Path(job.folder), finish(start(job.folder), job.folder, job.steps), None)
+    except BenchError as error:
+        return Outcome(Path(job.folder), None, error)
+
+
+def run_many(jobs: list[Job], workers: int = 2) -> list[Outcome]:
+    """Outcomes in the order of the jobs, at most workers ngspice runs at a time."""
+    jobs = [Job(*job) for job in jobs]
+    folders = [Path(job.folder).resolve() for job in jobs]
+    if len(set(folders)) != len(folders):
+        raise BenchError("two jobs share a run folder")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run, jobs))
+
+
+# Output
+
+def failures(text: str) -> list[str]:
+    return [line.strip() for line in text.splitlines() if FAILURE_LINE.search(line)]
+
+
+def parse(text: str) -> dict[str, float]:
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    failed = failures(text)
+    if errors:
+        raise BenchError(f"ngspice printed {errors[0]!r}", failed)
+
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.rstrip())
+        if not match:
+            continue
+        name, value_text = match.groups()
+        try:
+            value = float(value_text)
+        except ValueError:
+            raise BenchError(f"garbled figure line {line.strip()!r}", failed) from None
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name} is not a finite number: {value_text}", failed)
+        if name in figures:
+            raise BenchError(f"figure {name} printed twice", failed)
+        figures[name] = value
+
+    if failed and figures:
+        raise BenchError(f"figures printed beside the failure {failed[0]!r}", failed)
+    if not figures:
+        reason = f", {failed[0]!r}" if failed else ""
+        raise BenchError(f"no figures printed{reason}", failed)
+    return figures

@@ -1,0 +1,235 @@
+{#- Circuit and control-script pieces that every comparator bench shares. -#}
+
+{% macro circuit(bits, clock="source") -%}
+* supply and inputs
+.param vcm={{ vcm }}
+VDD vdd 0 {vdd}
+VCM cm 0 {vcm}
+VALTP altp cm pulse(0 0 0 1p 1p 1n 2n)
+VALTN altn cm pulse(0 0 0 1p 1p 1n 2n)
+
+* Each half of the differential input is its own source about vcm, because alter keeps six
+* digits and vcm + vd/2 would round vd to a microvolt
+VINP inp altp 0
+VINN inn altn 0
+
+* trim bits, set by alter
+{% for side in "pn" -%}
+{% for k in range(bits) -%}
+VT{{ side | upper }}{{ k }} t{{ side }}[{{ k }}] 0 0
+{% endfor -%}
+{% endfor %}
+{%- if clock == "source" %}
+* clock: reset until {{ t_rise }} ns, then one evaluation
+VCLK clk 0 pulse(0 {vdd} {{ t_rise }}n {{ t_edge }}p {{ t_edge }}p {{ t_high }}n {{ 2 * t_high }}n)
+{%- else %}
+* clock from a bench inverter on its own metered supply (review O5)
+VDDCLK vddclk 0 {vdd}
+{{ clock_driver() }}
+{%- endif %}
+
+* device under test, outputs loaded with {{ load_ff }} fF each
+XDUT vdd 0 clk inp inn outp outn {% for side in "pn" %}{% for k in range(bits) %}t{{ side }}[{{ k }}] {% endfor %}{% endfor %}trimmed_comparator
+CLOADP outp 0 {{ load_ff }}f
+CLOADN outn 0 {{ load_ff }}f
+
+* the SR latch starts holding OUTN, or OUTP with hold=1
+.param hold=0
+.ic v(outp)={vdd * hold} v(outn)={vdd * (1 - hold)}
+{%- endmacro %}
+
+
+{% macro clock_driver() -%}
+VCLKIN clkin 0 pulse({vdd} 0 {{ t_rise }}n {{ driver_edge }}p {{ driver_edge }}p {{ t_high }}n {{ 2 * t_high }}n)
+{% for f in range(clock_fingers) -%}
+XCLKP{{ f }} clk clkin vddclk vddclk sky130_fd_pr__pfet_01v8 W={{ clock_wp }} L=0.15
+XCLKN{{ f }} clk clkin 0 0 sky130_fd_pr__nfet_01v8 W={{ clock_wn }} L=0.15
+{% endfor -%}
+{%- endmacro %}
+
+
+{% macro energy(cycles) -%}
+* energy a cycle from VDD and the clock driver's supply, over {{ cycles }} cycles after the first
+destroy all
+tran {{ t_step }}p {{ (cycles + 1) * 2 * t_high + t_rise }}n
+meas tran qdd integ i(vdd) from={{ t_rise + 2 * t_high }}n to={{ t_rise + (cycles + 1) * 2 * t_high }}n
+meas tran qclk integ i(vddclk) from={{ t_rise + 2 * t_high }}n to={{ t_rise + (cycles + 1) * 2 * t_high }}n
+let e_cycle = -(qdd + qclk) * vsupply / {{ cycles }}
+{%- endmacro %}
+
+
+{% macro start(names=()) -%}
+* One thread a run, because ngspice starts two OpenMP threads without it
+set num_threads=1
+option noinit
+
+* Every vector is made here, before any analysis, so that it outlives each run's plot
+let vsupply = 0
+let half = 0
+let low = 0
+let high = 0
+let vd = 0
+let dec = 0
+let code = 0
+let mag = 0
+let bit = 0
+let level = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let th = 0
+let ok = 0
+let failed = 0
+let steps = 0
+let dlo = 0
+let dhi = 0
+let guess = 0
+let last = 0
+let vop = 0
+let von = 0
+let voutp = 0
+let voutn = 0
+let e_cycle = 0
+let fallbacks = 0
+let n = 0
+{% for name in names -%}
+let {{ name }} = 0
+{% endfor %}
+* supply from the header's vdd
+op
+let vsupply = v(vdd)
+let half = vsupply / 2
+
+* a decision: latch and outputs in the outer quarters of the supply, never a stalled latch
+let low = vsupply / 4
+let high = 3 * vsupply / 4
+destroy all
+{%- endmacro %}
+
+
+{% macro set_code() -%}
+* trim code: positive loads the P side, negative the N side
+let mag = abs(code)
+{% for k in range(bits) -%}
+let bit = floor(mag / {{ 2 ** k }}) - 2 * floor(mag / {{ 2 ** (k + 1) }})
+let level = bit * vsupply * (code gt 0)
+alter vtp{{ k }} dc = $&level
+let level = bit * vsupply * (code lt 0)
+alter vtn{{ k }} dc = $&level
+{% endfor -%}
+{%- endmacro %}
+
+
+{% macro decide() -%}
+* one clock cycle at vd: dec is 1 (OUTP), -1 (OUTN) or 0 (no decision)
+let level = vd / 2
+alter vinp dc = $&level
+let level = -vd / 2
+alter vinn dc = $&level
+destroy all
+tran {{ t_step }}p {{ t_stop }}n
+let last = length(time) - 1
+let vop = v(xdut.op)[last]
+let von = v(xdut.on)[last]
+let voutp = v(outp)[last]
+let voutn = v(outn)[last]
+let dec = 0
+if vop < low & von > high & voutp > high & voutn < low
+  let dec = 1
+end
+if von < low & vop > high & voutn > high & voutp < low
+  let dec = -1
+end
+let steps = steps + 1
+{%- endmacro %}
+
+
+{% macro metastable() -%}
+* No decision inside the bracket puts the threshold within nanovolts of vd, so it is taken
+* there once half a resolution either side decides each way; anything else fails.
+let mid = vd
+let vd = mid - {{ resolution / 2000 }}
+{{ decide() }}
+let dlo = dec
+let vd = mid + {{ resolution / 2000 }}
+{{ decide() }}
+let dhi = dec
+let lo = mid
+let hi = mid
+if dlo <> -1 | dhi <> 1
+  let failed = 1
+  echo bisection: no decision at $&mid V, decisions $&dlo $&dhi half a resolution either side
+end
+{%- endmacro %}
+
+
+{% macro bisect(width) -%}
+* halve [lo, hi] until it is {{ width }} mV wide or the count runs out
+let n = 0
+while (hi - lo) > {{ width / 1000 }} * 1.0001 & n < {{ max_steps }}
+  * Off centre by a sixteenth of a resolution, so that a balanced circuit's symmetric bracket
+  * never tries its exact threshold
+  let vd = (lo + hi) / 2 + {{ resolution / 16000 }}
+  {{ decide() | indent(2) }}
+  if dec = 0
+    {{ metastable() | indent(4) }}
+    break
+  end
+  if dec = 1
+    let hi = vd
+  else
+    let lo = vd
+  end
+  let n = n + 1
+end
+let th = (lo + hi) / 2
+{%- endmacro %}
+
+
+{% macro full(label) -%}
+* {{ label }}: full bracket +/-{{ bracket }} mV, both edge decisions first (review L4)
+let ok = 1
+let vd = -{{ bracket / 1000 }}
+{{ decide() }}
+let dlo = dec
+let vd = {{ bracket / 1000 }}
+{{ decide() }}
+let dhi = dec
+if dlo <> -1 | dhi <> 1
+  let ok = 0
+  let failed = 1
+  echo {{ label }}: the full bracket does not hold, decisions $&dlo $&dhi at its edges
+end
+if ok = 1
+  let lo = -{{ bracket / 1000 }}
+  let hi = {{ bracket / 1000 }}
+  {{ bisect(resolution) | indent(2) }}
+  if (th + {{ bracket / 1000 }}) < {{ resolution / 1000 }} | ({{ bracket / 1000 }} - th) < {{ resolution / 1000 }}
+    let failed = 1
+    echo {{ label }}: threshold within one resolution of the bracket edge
+  end
+end
+{%- endmacro %}
+
+
+{% macro seeded(label) -%}
+* {{ label }}: +/-2 resolutions about the prediction in guess, both ends confirmed, else the full bracket (review B1)
+let ok = 0
+let lo = guess - {{ 2 * resolution / 1000 }}
+let hi = guess + {{ 2 * resolution / 1000 }}
+let vd = lo
+{{ decide() }}
+let dlo = dec
+let vd = hi
+{{ decide() }}
+let dhi = dec
+if dlo = -1 & dhi = 1
+  let ok = 1
+  {{ bisect(resolution) | indent(2) }}
+end
+if ok = 0
+  let fallbacks = fallbacks + 1
+  echo {{ label }}: seeded bracket did not hold, full bracket follows
+  {{ full(label) | indent(2) }}
+end
+{%- endmacro %}

@@ -1,0 +1,372 @@
+"""Tests of the comparator benches and their runner, on a behavioural comparator."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES
+from inirow_cells.benches import run as br
+from inirow_cells.benches.render import ENV, SETTINGS, bracket_mv, render_bench
+from inirow_cells.blocks.comparator import TrimmedComparator
+
+DESIGN = TrimmedComparator()
+TOP = 2 ** DESIGN.bits - 1
+BRACKET = bracket_mv(DESIGN.bits)
+RESOLUTION = SETTINGS["resolution"]
+
+# The case subckt puts every threshold this far above its params
+OFF_GRID_MV = 0.00037
+
+# Two full-bracket thresholds or a seeded and a full one, each within half its last bracket
+STEP_TOLERANCE = 0.018
+
+GOOD = (CASES / "trim_ends_ngspice.out").read_text()
+
+
+def behavioural(**params) -> str:
+    """The behavioural comparator with some of its params changed."""
+    text = (CASES / "behavioural_comparator.spice").read_text()
+    for name, value in params.items():
+        text, count = re.subn(rf"(?<=\s){name}=\S+", f"{name}={value}", text, count=1)
+        assert count == 1, f"no param {name} in the behavioural comparator"
+    return text
+
+
+def threshold_mv(code: int, th0=0.37, lsb=1.0, curve=0.0, jump=0.0, jump_code=64) -> float:
+    return th0 + lsb * code + curve * code ** 2 + (jump if code >= jump_code else 0) + OFF_GRID_MV
+
+
+# Clock driver alone and with a bare capacitor, from the benches' own macros
+CLOCK_DECK = """\
+* clock driver energy, {{ "20 fF" if load else "nothing" }} on CLK
+{% import "comparator.j2" as bench with context %}
+VDD vdd 0 {vdd}
+VDDCLK vddclk 0 {vdd}
+{{ bench.clock_driver() }}
+{% if load %}CLOAD clk 0 20f{% endif %}
+
+.control
+{{ bench.start() }}
+{{ bench.energy(cycles) }}
+let e_cycle = 1e15 * e_cycle
+echo per_cycle_fj = $&e_cycle
+.endc
+.end
+"""
+
+
+def clock_deck(load: bool) -> str:
+    return ENV.from_string(CLOCK_DECK).render(SETTINGS, load=load)
+
+
+def bench_job(folder, bench, params, **changes) -> br.Job:
+    steps = br.steps_bound(bench, DESIGN.bits, changes.get("first"), changes.get("last"))
+    return br.Job(folder, render_bench(bench, DESIGN, **changes), behavioural(**params), "tt",
+                  steps)
+
+
+PLAN = {
+    # trim_ends
+    "ends_top_outside": ("trim_ends", dict(th0=33.6, lsb=1.0), {}),
+    "ends_bottom_outside": ("trim_ends", dict(th0=-33.6, lsb=1.0), {}),
+    "ends_top_inside": ("trim_ends", dict(th0=26.25, lsb=1.1), {}),
+    "ends_bottom_inside": ("trim_ends", dict(th0=-26.88, lsb=1.09), {}),
+    # trim_sweep over a few codes
+    "sweep_rising": ("trim_sweep", dict(curve=0.03), dict(first=-3, last=3)),
+    "sweep_falling": ("trim_sweep", dict(curve=-0.03), dict(first=-3, last=3)),
+    "sweep_negative": ("trim_sweep", dict(jump=-1.3, jump_code=1), dict(first=-2, last=3)),
+    "sweep_past_limit": ("trim_sweep", dict(jump=0.22, jump_code=1), dict(first=-2, last=3)),
+    # delay
+    "delay_top_slow": ("delay", dict(delay_slope=0.004), {}),
+    "delay_bottom_slow": ("delay", dict(delay_slope=-0.004), {}),
+    # energy
+    "energy": ("energy", {}, {}),
+    "energy_stops": ("energy", dict(stop=100), {}),
+    # a comparator that never decides
+    **{f"undecided_{bench}": (bench, dict(decides=0), dict(first=-2, last=2)
+                              if bench == "trim_sweep" else {})
+       for bench in ("trim_ends", "trim_sweep", "delay", "energy")},
+}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Every ngspice run of this file, two at a time."""
+    out = tmp_path_factory.mktemp("benches")
+    jobs = [bench_job(out / name, bench, params, **changes)
+            for name, (bench, params, changes) in PLAN.items()]
+    netlist = behavioural()
+    for load in (False, True):
+        name = "clock_loaded" if load else "clock_bare"
+        jobs.append(br.Job(out / name, clock_deck(load), netlist, "tt", SETTINGS["cycles"] + 2))
+    names = [Path(job.folder).name for job in jobs]
+    return dict(zip(names, br.run_many(jobs, workers=2)))
+
+
+def output(outcome: br.Outcome) -> str:
+    return (outcome.folder / "ngspice.out").read_text()
+
+
+def echoed_thresholds(outcome: br.Outcome) -> dict[int, float]:
+    """Thresholds in mV that trim_sweep echoes, by code."""
+    found = re.findall(r"^code (-?\d+) threshold (\S+)$", output(outcome), re.MULTILINE)
+    return {int(code): 1000 * float(value) for code, value in found}
+
+
+def echoed_delays(outcome: br.Outcome) -> list[tuple[int, float]]:
+    found = re.findall(r"^code (-?\d+) overdrive \S+ mV delay (\S+) ns$", output(outcome),
+                       re.MULTILINE)
+    return [(int(code), float(value)) for code, value in found]
+
+
+# trim_ends
+
+@pytest.mark.parametrize("name, th0, label, edges", [
+    ("ends_top_outside", 33.6, "top code", "-1 -1"),
+    ("ends_bottom_outside", -33.6, "bottom code", "1 1"),
+])
+def test_threshold_outside_the_bracket_fails(runs, name, th0, label, edges):
+    code = TOP if label == "top code" else -TOP
+    assert threshold_mv(code, th0) == pytest.approx(math.copysign(BRACKET + 1, th0) + OFF_GRID_MV)
+
+    outcome = runs[name]
+    with pytest.raises(br.BenchError, match="no figures printed"):
+        outcome.value()
+    assert outcome.error.failures == [
+        f"{label}: the full bracket does not hold decisions {edges} at its edges"]
+    assert "range_mv" not in output(outcome)
+
+
+@pytest.mark.parametrize("name, th0, lsb", [("ends_top_inside", 26.25, 1.1),
+                                            ("ends_bottom_inside", -26.88, 1.09)])
+def test_threshold_inside_the_bracket_is_found(runs, name, th0, lsb):
+    figures = runs[name].value()
+    top, bottom = threshold_mv(TOP, th0, lsb), threshold_mv(-TOP, th0, lsb)
+    assert max(top, -bottom) == pytest.approx(BRACKET - 0.05, abs=1e-3)
+    assert figures["top_mv"] == pytest.approx(top, abs=RESOLUTION)
+    assert figures["bottom_mv"] == pytest.approx(bottom, abs=RESOLUTION)
+
+
+@pytest.mark.parametrize("name, th0, lsb, side", [("ends_top_inside", 26.25, 1.1, "bottom"),
+                                                  ("ends_bottom_inside", -26.88, 1.09, "top")])
+def test_range_is_the_smaller_end(runs, name, th0, lsb, side):
+    figures = runs[name].value()
+    top, bottom = threshold_mv(TOP, th0, lsb), threshold_mv(-TOP, th0, lsb)
+    smaller = -figures["bottom_mv"] if side == "bottom" else figures["top_mv"]
+    assert abs(top + bottom) > 10
+    assert figures["range_mv"] == pytest.approx(smaller, abs=1e-3)
+    assert figures["range_mv"] == pytest.approx(min(top, -bottom), abs=RESOLUTION)
+
+
+# trim_sweep
+
+@pytest.mark.parametrize("name, curve, largest_at", [("sweep_rising", 0.03, 2),
+                                                     ("sweep_falling", -0.03, -3)])
+def test_unequal_steps(runs, name, curve, largest_at):
+    figures = runs[name].value()
+    steps = {code: threshold_mv(code + 1, curve=curve) - threshold_mv(code, curve=curve)
+             for code in range(-3, 3)}
+    assert max(steps, key=steps.get) == largest_at
+    assert figures["step_max_mv"] == pytest.approx(max(steps.values()), abs=STEP_TOLERANCE)
+    assert figures["step_min_mv"] == pytest.approx(min(steps.values()), abs=STEP_TOLERANCE)
+
+    # the largest step where the curve puts it
+    thresholds = echoed_thresholds(runs[name])
+    assert sorted(thresholds) == list(range(-3, 4))
+    measured = {code: thresholds[code + 1] - thresholds[code] for code in range(-3, 3)}
+    assert max(measured, key=measured.get) == largest_at
+
+
+def test_negative_step(runs):
+    figures = runs["sweep_negative"].value()
+    assert figures["step_min_mv"] == pytest.approx(-0.3, abs=STEP_TOLERANCE)
+    assert figures["step_min_mv"] < 0
+    assert figures["step_max_mv"] == pytest.approx(1.0, abs=STEP_TOLERANCE)
+
+
+def test_step_past_the_limit(runs):
+    # One resolution past 1.2 mV, so that the bisection's error cannot pull it under
+    figures = runs["sweep_past_limit"].value()
+    assert figures["step_max_mv"] > 1.2
+    assert figures["step_max_mv"] == pytest.approx(1.22, abs=STEP_TOLERANCE)
+    assert figures["step_min_mv"] == pytest.approx(1.0, abs=STEP_TOLERANCE)
+
+
+# delay
+
+@pytest.mark.parametrize("name, slow_code", [("delay_top_slow", TOP),
+                                             ("delay_bottom_slow", -TOP)])
+def test_delay_is_the_worst_of_six(runs, name, slow_code):
+    figures = runs[name].value()
+    delays = echoed_delays(runs[name])
+    assert sorted(code for code, _ in delays) == sorted([-TOP, 0, TOP] * 2)
+    assert figures["decision_ns"] == pytest.approx(max(value for _, value in delays), abs=1e-5)
+    assert {code for code, value in delays if value == max(v for _, v in delays)} == {slow_code}
+
+    # the regeneration starts at 1.2 crossing times, 0.004 ns a code later at the slow end
+    zero = [value for code, value in delays if code == 0]
+    assert figures["decision_ns"] - max(zero) == pytest.approx(1.2 * 0.004 * TOP, rel=0.02)
+
+
+# A comparator that never decides
+
+@pytest.mark.parametrize("bench", ["trim_ends", "trim_sweep", "delay", "energy"])
+def test_no_decision_gives_no_figure(runs, bench):
+    outcome = runs[f"undecided_{bench}"]
+    with pytest.raises(br.BenchError):
+        outcome.value()
+    assert any("does not hold decisions 0 0" in line for line in outcome.error.failures)
+    assert not re.search(r"^\w+ = ", output(outcome), re.MULTILINE)
+
+
+# energy
+
+def test_clock_driver_reads_the_capacitor(runs):
+    bare = runs["clock_bare"].value()["per_cycle_fj"]
+    loaded = runs["clock_loaded"].value()["per_cycle_fj"]
+    assert bare > 0
+    assert loaded - bare == pytest.approx(20e-15 * 1.8 ** 2 * 1e15, rel=0.02)
+
+
+def test_energy_counts_every_toggle(runs):
+    figures = runs["energy"].value()
+    toggles = re.findall(r"^code (-?\d+) energy \S+ J toggles (\d+) of (\d+)$",
+                         output(runs["energy"]), re.MULTILINE)
+    cycles = str(SETTINGS["cycles"])
+    assert toggles == [(str(code), cycles, cycles) for code in (-TOP, 0, TOP)]
+
+    # The behavioural comparator draws nothing, so its decision costs the bare clock driver
+    # Loose, because the bare driver's few fJ move by about 10 % with the transient's time steps.
+    bare = runs["clock_bare"].value()["per_cycle_fj"]
+    assert figures["per_decision_fj"] == pytest.approx(bare, rel=0.15)
+
+
+def test_comparator_that_stops_toggling_fails(runs):
+    outcome = runs["energy_stops"]
+    with pytest.raises(br.BenchError, match="no figures printed"):
+        outcome.value()
+    assert len(outcome.error.failures) == 3
+    assert all(re.fullmatch(r"code -?\d+: only [0-7] of 8 decisions toggled", line)
+               for line in outcome.error.failures)
+    assert "per_decision_fj" not in output(outcome)
+
+
+# Output parsing
+
+def test_good_output_parses():
+    assert br.parse(GOOD) == {"top_mv": 41.7958, "bottom_mv": -21.1984, "range_mv": 21.1984}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("trim_ends_garbled_figure.out", "garbled figure line 'range_mv = abc'"),
+    ("trim_ends_error_line.out", "ngspice printed 'Error: no such vector th_top'"),
+    ("trim_ends_empty.out", "no figures printed"),
+])
+def test_garbled_output_fails(case, message):
+    with pytest.raises(br.BenchError, match=re.escape(message)):
+        br.parse((CASES / case).read_text())
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", ""])
+def test_non_finite_figure_fails(value):
+    with pytest.raises(br.BenchError):
+        br.parse(GOOD.replace("range_mv = 21.1984", f"range_mv = {value}"))
+
+
+def test_lower_case_error_fails():
+    text = GOOD.replace("bisection steps 32", "bisection steps 32\nmeasure tp: error: out of interval")
+    with pytest.raises(br.BenchError, match="printed"):
+        br.parse(text)
+
+
+def test_figure_twice_fails():
+    with pytest.raises(br.BenchError, match="twice"):
+        br.parse(GOOD + "range_mv = 21.1984\n")
+
+
+def test_figure_beside_a_failure_fails():
+    text = GOOD.replace("bisection steps 32", "top code: threshold within one resolution of "
+                                              "the bracket edge")
+    with pytest.raises(br.BenchError, match="beside") as caught:
+        br.parse(text)
+    assert caught.value.failures == ["top code: threshold within one resolution of the "
+                                     "bracket edge"]
+
+
+def test_measure_lines_are_no_figures():
+    text = "tclk                =  2.250000e-10\n" + GOOD
+    assert "tclk" not in br.parse(text)
+
+
+# Runner
+
+def test_corners_follow_the_limits():
+    assert {name: (c.process, c.vdd, c.temp) for name, c in br.CORNERS.items()} == {
+        "tt": ("tt", 1.8, 27), "ss_hot": ("ss", 1.62, 125), "ff_cold": ("ff", 1.98, -40),
+        "sf_cold": ("sf", 1.62, -40), "fs_hot": ("fs", 1.98, 125)}
+
+
+def test_run_folder_header(tmp_path):
+    pdk_root = os.environ["PDK_ROOT"]
+    br.write_run(tmp_path, "* title\nVDD vdd 0 {vdd}\n", "* cell\n", "ss_hot", pdk_root)
+    lines = (tmp_path / "deck.sp").read_text().splitlines()
+    assert lines == ["* title",
+                     f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice ss",
+                     ".include dut.spice", ".param vdd=1.62", ".temp 125",
+                     ".option reltol=1e-4", "VDD vdd 0 {vdd}"]
+    assert (tmp_path / "dut.spice").read_text() == "* cell\n"
+    assert (tmp_path / ".spiceinit").is_file()
+
+
+def test_missing_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(br.BenchError, match="PDK_ROOT is not set"):
+        br.write_run(tmp_path, "* title\n", "", "tt")
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(br.BenchError, match="not one of"):
+        br.write_run(tmp_path, "* title\n", "", "tt_hot", os.environ["PDK_ROOT"])
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    (tmp_path / "deck.sp").write_text("* title\n.end\n")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(br.BenchError, match="ngspice is not on PATH"):
+        br.start(tmp_path)
+
+
+def test_missing_ngspice_fails_in_run_many(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    job = br.Job(tmp_path / "run", "* title\n.end\n", "", "tt", 1)
+    outcome, = br.run_many([job], workers=1)
+    with pytest.raises(br.BenchError, match="ngspice is not on PATH"):
+        outcome.value()
+
+
+def fake_ngspice(folder: Path, code: str) -> subprocess.Popen:
+    with open(folder / "ngspice.out", "w") as out:
+        return subprocess.Popen([sys.executable, "-c", code], stdout=out,
+                                stderr=subprocess.STDOUT)
+
+
+def test_time_out_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(br, "time_out", lambda steps: 0.5)
+    with pytest.raises(br.BenchError, match="ran past"):
+        br.finish(fake_ngspice(tmp_path, "import time; time.sleep(30)"), tmp_path, 1)
+
+
+def test_exit_status_fails(tmp_path):
+    code = f"import sys; print({GOOD!r}); sys.exit(1)"
+    with pytest.raises(br.BenchError, match="exit status 1"):
+        br.finish(fake_ngspice(tmp_path, code), tmp_path, 1)
+
+
+def test_shared_run_folder_fails(tmp_path):
+    job = br.Job(tmp_path / "run", "* title\n.end\n", "", "tt", 1)
+    with pytest.raises(br.BenchError, match="share a run folder"):
+        br.run_many([job, job])

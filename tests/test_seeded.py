@@ -1,0 +1,75 @@
+"""Seeded bisection against the full bracket on the comparator's schematic (review B1)."""
+import re
+
+import pytest
+
+from inirow_cells.benches import run as bench_run
+from inirow_cells.benches.render import ENV, SETTINGS, bracket_mv
+from inirow_cells.cells import CELLS
+from inirow_cells.netlist.render import render_cell
+from inirow_cells.sizing.comparator import CORNERS
+
+DESIGN = CELLS["trimmed_comparator"]
+CODES = (-40, 1, 62)
+
+# The sweep's own seeding: two full thresholds, the step's trend, then the seeded bracket
+DECK = """* seeded against full bisection at code {{ code }}
+{% import "comparator.j2" as bench with context %}
+{{ bench.circuit(bits) }}
+
+.control
+{{ bench.start(["prev", "seeded_th"]) }}
+let code = {{ code - 2 }}
+{{ bench.set_code() }}
+{{ bench.full("code " ~ (code - 2)) }}
+let prev = th
+let code = {{ code - 1 }}
+{{ bench.set_code() }}
+{{ bench.full("code " ~ (code - 1)) }}
+let guess = 2 * th - prev
+let code = {{ code }}
+{{ bench.set_code() }}
+{{ bench.seeded("seeded") }}
+let seeded_th = th
+{{ bench.full("full") }}
+echo fallbacks to the full bracket $&fallbacks
+if failed = 0
+  let seeded_th = 1000 * seeded_th
+  let th = 1000 * th
+  echo seeded_mv = $&seeded_th
+  echo full_mv = $&th
+end
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("seeded")
+    netlist = render_cell(DESIGN)
+    values = dict(SETTINGS, bits=DESIGN.bits, bracket=bracket_mv(DESIGN.bits))
+    steps = 4 * (2 + SETTINGS["max_steps"]) + 4
+    jobs, keys = [], []
+    for corner in CORNERS:
+        for code in CODES:
+            deck = ENV.from_string(DECK).render(values, code=code)
+            jobs.append(bench_run.Job(folder / f"{corner}_{code}", deck, netlist, corner, steps))
+            keys.append((corner, code))
+    outcomes = bench_run.run_many(jobs, workers=2)
+    return {key: outcome for key, outcome in zip(keys, outcomes)}
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_seeded_agrees_with_full(runs, corner):
+    for code in CODES:
+        figures = runs[(corner, code)].value()
+        assert figures["seeded_mv"] == pytest.approx(figures["full_mv"], abs=0.05), code
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_seeded_bracket_holds(runs, corner):
+    # A fallback would make the comparison full against full
+    for code in CODES:
+        text = (runs[(corner, code)].folder / "ngspice.out").read_text()
+        assert re.search(r"^fallbacks to the full bracket 0$", text, re.MULTILINE), code

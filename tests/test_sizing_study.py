@@ -1,0 +1,51 @@
+"""The sizing report from synthetic bench results."""
+import pytest
+
+from inirow_cells.sizing import study
+from inirow_cells.sizing.comparator import CORNERS
+
+FIGURES = {
+    "trim_sweep": {"step_max_mv": 1.0, "step_min_mv": 0.5, "lsb_mv": 0.9, "last_step_mv": 0.5},
+    "trim_ends": {"top_mv": 40.0, "bottom_mv": -41.0, "range_mv": 40.0},
+    "delay": {"decision_ns": 2.0},
+    "energy": {"per_decision_fj": 550.0},
+}
+
+
+def results(lsb=None, failed=()):
+    out = {}
+    for bench, figures in FIGURES.items():
+        for corner in CORNERS:
+            entry = {"figures": dict(figures), "error": None, "seconds": 40.0, "cycles": 80,
+                     "fallbacks": 0}
+            if bench == "trim_sweep" and lsb:
+                entry["figures"]["lsb_mv"] = lsb[corner]
+            if (bench, corner) in failed:
+                entry.update(figures=None, error="no figures printed", cycles=None)
+            out[(bench, corner)] = entry
+    return out
+
+
+def test_strongest_corner_is_the_largest_lsb():
+    for lsb in ({"tt": 0.9, "ss_hot": 0.95, "ff_cold": 0.85, "sf_cold": 0.8, "fs_hot": 1.05},
+                {"tt": 1.05, "ss_hot": 0.95, "ff_cold": 0.85, "sf_cold": 0.8, "fs_hot": 0.9}):
+        text = study.report(results(lsb), "run test", "abc1234", False)
+        strongest = max(lsb, key=lsb.get)
+        assert f"The strongest corner is {strongest}, where the simulated LSB is 1.050 mV" in text
+
+
+def test_failed_run_is_shown_and_listed():
+    text = study.report(results(failed=[("delay", "ss_hot")]), "run test", "abc1234", False)
+    row = next(line for line in text.splitlines() if line.startswith("| ss_hot |"))
+    assert "| failed |" in row
+    assert "- delay at ss_hot: no figures printed" in text
+
+
+def test_seconds_a_cycle():
+    assert study.per_cycle(results(), "tt") == "0.50"
+    assert study.per_cycle(results(failed=[("trim_sweep", "tt")]), "tt") == "failed"
+
+
+def test_report_names_its_run_and_state():
+    text = study.report(results(), "run abc1234", "abc1234", True)
+    assert "Run: run abc1234, commit abc1234 with uncommitted changes." in text
