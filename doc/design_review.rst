@@ -11,13 +11,17 @@ Severity is **high** where a binding row or a fault's catch would be judged wron
 overrun its budget. It is **medium** where a figure or a part is off but no row would pass
 falsely, and **low** for the documents and the order of work.
 
-Two runs are named below.
+Four runs are named below.
 
 * Run 9107b1c is ``.ci/run`` on a clean clone of commit 9107b1c with ``taskset -c 0,1`` and an
   empty HOME. It took 29 s, 102 tests passed, and the verdict was SIGNOFF OPEN with drc, lvs
   and pex passing on all seven cells.
 * Run 5532914 is ``make pair-mismatch`` at commit 5532914 (clean tree). Its report is
   ``doc/reports/pair_mismatch.md``.
+* Run RUNSIZ is ``make sizing`` at commit RUNSIZ (clean tree), the comparator's four benches at
+  the five gate corners on the schematic. Its report is ``doc/sizing.md``.
+* Run RUNCI is ``.ci/run`` on a clean clone of commit RUNCI with ``taskset -c 0,1`` and an
+  empty HOME. Its figures are in ``doc/budget.md``.
 
 First round
 -----------

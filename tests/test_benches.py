@@ -317,7 +317,7 @@ def test_run_folder_header(tmp_path):
     assert lines == ["* title",
                      f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice ss",
                      ".include dut.spice", ".param vdd=1.62", ".temp 125",
-                     ".option reltol=1e-4", "VDD vdd 0 {vdd}"]
+                     "VDD vdd 0 {vdd}"]
     assert (tmp_path / "dut.spice").read_text() == "* cell\n"
     assert (tmp_path / ".spiceinit").is_file()
 

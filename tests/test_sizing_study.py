@@ -29,13 +29,13 @@ def results(lsb=None, failed=()):
 def test_strongest_corner_is_the_largest_lsb():
     for lsb in ({"tt": 0.9, "ss_hot": 0.95, "ff_cold": 0.85, "sf_cold": 0.8, "fs_hot": 1.05},
                 {"tt": 1.05, "ss_hot": 0.95, "ff_cold": 0.85, "sf_cold": 0.8, "fs_hot": 0.9}):
-        text = study.report(results(lsb), "run test", "abc1234", False)
+        text = study.report(results(lsb), {}, "run test", "abc1234", False)
         strongest = max(lsb, key=lsb.get)
         assert f"The strongest corner is {strongest}, where the simulated LSB is 1.050 mV" in text
 
 
 def test_failed_run_is_shown_and_listed():
-    text = study.report(results(failed=[("delay", "ss_hot")]), "run test", "abc1234", False)
+    text = study.report(results(failed=[("delay", "ss_hot")]), {}, "run test", "abc1234", False)
     row = next(line for line in text.splitlines() if line.startswith("| ss_hot |"))
     assert "| failed |" in row
     assert "- delay at ss_hot: no figures printed" in text
@@ -47,5 +47,15 @@ def test_seconds_a_cycle():
 
 
 def test_report_names_its_run_and_state():
-    text = study.report(results(), "run abc1234", "abc1234", True)
-    assert "Run: run abc1234, commit abc1234 with uncommitted changes." in text
+    text = study.report(results(), {}, "run abc1234", "abc1234", True)
+    assert "This is run abc1234, made from uncommitted changes on abc1234." in text
+
+
+def test_offset_spread_fails_on_a_missing_sample():
+    assert study.offset_spread([1.0, -1.0, 3.0]) == "2.0"
+    assert study.offset_spread([1.0, None, 3.0]) == "failed"
+    assert study.offset_spread([]) == "failed"
+
+
+def test_missing_attempt_reads_failed():
+    assert "| failed |" in study.report(results(), {}, "run test", "abc1234", False)

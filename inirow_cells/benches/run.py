@@ -98,12 +98,11 @@ def kit_root(pdk_root: str | None = None) -> Path:
 
 
 def header(corner: Corner, pdk_root: Path) -> str:
-    # What signoff puts in front of a deck: models, cells, supply, temperature, options
+    # What signoff puts in front of a deck: models, cells, supply, temperature
     return (f".lib {pdk_root / KIT / 'sky130.lib.spice'} {corner.process}\n"
             f".include dut.spice\n"
             f".param vdd={corner.vdd:g}\n"
-            f".temp {corner.temp:g}\n"
-            f".option reltol=1e-4\n")
+            f".temp {corner.temp:g}\n")
 
 
 def write_run(folder: Path, deck_text: str, netlist_text: str, corner: Corner | str,

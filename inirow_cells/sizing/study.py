@@ -8,10 +8,13 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+import dataclasses
+import statistics
 from pathlib import Path
 
 from ..benches import run as bench_run
-from ..benches.render import BENCHES, render_bench
+from ..benches.render import BENCHES, ENV, SETTINGS, bracket_mv, render_bench
+from ..blocks.comparator import Fet
 from ..cells import CELLS
 from ..netlist.render import render_cell
 from . import comparator as hand
@@ -19,6 +22,22 @@ from . import comparator as hand
 CELL = "trimmed_comparator"
 STEPS = re.compile(r"^bisection steps (\d+)", re.MULTILINE)
 FALLBACKS = re.compile(r"^fallbacks to the full bracket (\d+)", re.MULTILINE)
+
+# Sizes tried on the way, each changed from the chosen design, and why each was left
+LEAST_LATCH = {"latch_n": Fet(0.42, 0.15, 2), "latch_p": Fet(0.42, 0.15, 2)}
+ATTEMPTS = [
+    ("pair 4 x 2/0.5 um, tail 4 x 1/0.15 um, reset 0.84 um",
+     {"pair": Fet(2.0, 0.5, 4), "tail": Fet(1.0, 0.15, 4), "reset": Fet(0.84, 0.15, 1)},
+     "a strong tail raises the pair's overdrive and the LSB"),
+    ("least latch devices, tail 1 x 1.25/0.15 um",
+     {**LEAST_LATCH, "tail": Fet(1.25, 0.15, 1)},
+     "the untrimmed offset spread grows (below)"),
+    ("pair 8 x 1/1.0 um, tail 1 x 0.6/0.15 um, least latch devices",
+     {"pair": Fet(1.0, 1.0, 8), "tail": Fet(0.6, 0.15, 1), **LEAST_LATCH},
+     "a narrow pair raises the overdrive and the LSB"),
+]
+OFFSET_SAMPLES = 12
+OFFSET_CORNER = bench_run.Corner("tt_mm", "tt_mm", 1.8, 27)
 
 
 def timed(job: bench_run.Job) -> tuple[bench_run.Outcome, float]:
@@ -58,6 +77,58 @@ def simulate(out: Path, workers: int) -> dict:
     return results
 
 
+def explore(out: Path, workers: int) -> dict:
+    """Energy and LSB of each attempt at tt, the chosen design without output loads, and the
+    untrimmed offset spread of the chosen latch against the least one."""
+    chosen = CELLS[CELL]
+    designs = {"chosen": chosen}
+    designs.update({f"attempt {k + 1}": dataclasses.replace(chosen, **change)
+                    for k, (_, change, _) in enumerate(ATTEMPTS)})
+    jobs, keys = [], []
+    for label, design in designs.items():
+        netlist = render_cell(design)
+        slug = label.replace(" ", "_")
+        if label != "chosen":
+            for bench, corner, changes in (("energy", "tt", {}),
+                                           ("trim_sweep", "tt", {"first": 0, "last": 1}),
+                                           ("trim_sweep", "fs_hot", {"first": 0, "last": 1})):
+                steps = bench_run.steps_bound(bench, design.bits, changes.get("first"),
+                                              changes.get("last"))
+                jobs.append(bench_run.Job(out / slug / f"{bench}_{corner}",
+                                          render_bench(bench, design, **changes), netlist,
+                                          corner, steps))
+                keys.append((label, bench, corner))
+        else:
+            jobs.append(bench_run.Job(out / slug / "energy_unloaded",
+                                      render_bench("energy", design, load_ff=0.001), netlist,
+                                      "tt", bench_run.steps_bound("energy", design.bits)))
+            keys.append((label, "energy unloaded", "tt"))
+        if label in ("chosen", "attempt 2"):
+            values = dict(SETTINGS, bits=design.bits, bracket=bracket_mv(design.bits))
+            for seed in range(1, OFFSET_SAMPLES + 1):
+                deck = ENV.get_template("offset_spread.sp.j2").render(values, seed=seed)
+                jobs.append(bench_run.Job(out / slug / f"offset_{seed}", deck, netlist,
+                                          OFFSET_CORNER, 2 + SETTINGS["max_steps"]))
+                keys.append((label, "offset", seed))
+    outcomes = bench_run.run_many(jobs, workers)
+
+    found: dict = {}
+    for key, outcome in zip(keys, outcomes):
+        label, what, where = key
+        if what == "offset":
+            sample = outcome.figures["untrimmed_mv"] if outcome.figures else None
+            found.setdefault((label, "offset"), []).append(sample)
+        else:
+            found[(label, what, where)] = outcome.figures
+    return found
+
+
+def offset_spread(samples: list) -> str:
+    if not samples or any(s is None for s in samples):
+        return "failed"
+    return f"{statistics.stdev(samples):.1f}"
+
+
 def git_state() -> tuple[str, bool]:
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
@@ -90,27 +161,39 @@ def sizes_table(design) -> list[str]:
     return lines
 
 
-def report(results: dict, run_name: str, commit: str, dirty: bool) -> str:
+def attempt_figure(found: dict, label: str, bench: str, corner: str, figure: str,
+                   digits: int) -> str:
+    figures = found.get((label, bench, corner))
+    if not figures or figure not in figures:
+        return "failed"
+    return f"{figures[figure]:.{digits}f}"
+
+
+def report(results: dict, found: dict, run_name: str, commit: str, dirty: bool) -> str:
     design = CELLS[CELL]
     figures = hand.figures(design)
     summary = hand.summary(design)
     corners = list(hand.CORNERS)
-    state = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+    state = "uncommitted changes on " + commit if dirty else "a clean tree"
+    chosen_offset = offset_spread(found.get(("chosen", "offset")))
+    least_offset = offset_spread(found.get(("attempt 2", "offset")))
 
     lines = [
         "# Sizing of the trimmed comparator",
         "",
         "Generated by `python3 -m inirow_cells.sizing.study` (`make sizing`) from the hand "
         "equations in `inirow_cells/sizing/comparator.py` and the four schematic benches at the "
-        f"five gate corners. Edits are lost on the next run. Run: {run_name}, {state}.",
+        f"five gate corners. Edits are lost on the next run. This is {run_name}, made from "
+        f"{state}.",
         "",
         "## The design",
         "",
         "The input pair is large and its tail switch weak, so the pair works at a low overdrive. "
         "That keeps the trim step of a minimum nfet unit (0.42 x 0.15 um) near 1 mV and the "
-        "Pelgrom offset of the pair near 2 mV. The latch devices are 1.0 x 0.3 um, because "
-        "minimum ones raised the untrimmed offset spread from about 3.4 to 5.2 mV in a 12-sample "
-        "tt check. B is 6, the unit is the least nfet, and X:O is 1:1 (every bit has as many "
+        "Pelgrom offset of the pair near 2 mV. The latch devices are 1.0 x 0.3 um. With the "
+        f"least ones the untrimmed offset spread of {OFFSET_SAMPLES} seeded samples at tt is "
+        f"{least_offset} mV, against {chosen_offset} mV with these. B is 6, the unit is the "
+        "least nfet, and X:O is 1:1 (every bit has as many "
         "units on its O node as on its X node). Control-line inverters have one nfet and one "
         "pfet finger for every four units of their bit.",
         "",
@@ -195,21 +278,21 @@ def report(results: dict, run_name: str, commit: str, dirty: bool) -> str:
         "",
         "No size tried meets the 400 fJ energy row with a 6-bit array of least units on each "
         "of the four nodes. The off units alone add about 63 x 0.21 fF to every node, and the "
-        "20 fF output loads of the delay bench, kept in the energy bench, cost about 66 fJ. "
-        "The attempts, all at tt with the energy bench:",
+        "20 fF output loads of the delay bench are kept in the energy bench. Without them the "
+        "chosen design reads "
+        f"{attempt_figure(found, 'chosen', 'energy unloaded', 'tt', 'per_decision_fj', 0)} fJ. "
+        "The sizes tried, each a change of the chosen design:",
         "",
-        "| attempt | change | energy (fJ) | why it was left |",
-        "|---|---|---|---|",
-        "| 1 | pair 4 x 2/0.5 um, tail 4 x 1/0.15 um, latch 2 x 1/0.3 um | 526 | LSB 1.58 mV at tt, "
-        "past the 1.1 mV window |",
-        "| 2 | pair 8 x 2/0.5 um, tail 1 x 1/0.15 um, latch 2 x 0.42/0.15 um | 523 | offset "
-        "sigma 5.2 mV in 12 samples |",
-        "| 3 | pair 8 x 1/1.0 um, tail 1 x 0.6/0.15 um, least latch | 506 | LSB 1.33 mV at "
-        "fs_hot |",
-        "| 4 | without any trim array | 291 | not a trimmed comparator |",
+        "| attempt | change | energy at tt (fJ) | LSB at tt (mV) | LSB at fs_hot (mV) "
+        "| why it was left |",
+        "|---|---|---|---|---|---|",
+        *[f"| {k + 1} | {change} "
+          f"| {attempt_figure(found, f'attempt {k + 1}', 'energy', 'tt', 'per_decision_fj', 0)} "
+          f"| {attempt_figure(found, f'attempt {k + 1}', 'trim_sweep', 'tt', 'lsb_mv', 2)} "
+          f"| {attempt_figure(found, f'attempt {k + 1}', 'trim_sweep', 'fs_hot', 'lsb_mv', 2)} "
+          f"| {why} |" for k, (change, _, why) in enumerate(ATTEMPTS)],
         "",
-        "The chosen design's energy is in the table above. The energy row stays on "
-        "`signoff/pending` with that figure.",
+        "The energy row stays on `signoff/pending` with the chosen design's figure above.",
         "",
         "## Failures and fallbacks",
         "",
@@ -232,8 +315,9 @@ def main(argv=None) -> int:
 
     commit, dirty = git_state()
     results = simulate(Path(args.out), args.workers)
+    found = explore(Path(args.out) / "explore", args.workers)
     run_name = f"run {commit}"
-    Path(args.report).write_text(report(results, run_name, commit, dirty))
+    Path(args.report).write_text(report(results, found, run_name, commit, dirty))
     print(f"sizing: wrote {args.report}")
     failed = [key for key, entry in results.items() if entry["error"]]
     for bench, corner in failed:

@@ -10,13 +10,14 @@ specification is the locked `signoff/comparator.limits.toml`, and what is not me
 
 | command | does |
 |---|---|
-| `make` | builds every layout (`build/gds/`) and schematic (`build/spice/`) from source and runs the sign-off |
-| `make test` | the test command: layouts, schematics, `make check-guard-ring`, `make check-fingers`, pytest, then `signoff run signoff/comparator.toml` |
+| `make` | builds every layout (`build/gds/`), schematic (`build/spice/`) and bench deck (`build/benches/`) from source and runs the sign-off |
+| `make test` | the test command: layouts, schematics, benches, `make check-guard-ring`, `make check-fingers`, pytest, then `signoff run signoff/comparator.toml` |
 
-Other targets are `layouts`, `netlists`, `check-guard-ring`, `check-fingers`, `pytest`,
-`signoff`, `pending` and `clean`. `make pair-mismatch` runs outside CI. It simulates cc_pair's
-offset over 100 seeded mismatch samples on the schematic and on the extracted netlist and writes
-`doc/reports/pair_mismatch.md`. CI is `.ci/run`, which installs what the project uses, runs
+Other targets are `layouts`, `netlists`, `benches`, `check-guard-ring`, `check-fingers`,
+`pytest`, `signoff`, `pending` and `clean`. Two run outside CI. `make pair-mismatch` simulates
+cc_pair's offset over 100 seeded mismatch samples on the schematic and on the extracted netlist
+and writes `doc/reports/pair_mismatch.md`. `make sizing` runs the comparator's four benches at
+the five gate corners beside the hand equations and writes `doc/sizing.md`. CI is `.ci/run`, which installs what the project uses, runs
 `make test` and prints `signoff/pending`.
 
 ## Tools it needs
@@ -48,7 +49,29 @@ ignores `m`. Rule values live in `inirow_cells/tech.py`, each named by its rule.
 The last four are variants that pytest draws, signed off beside the sign-off sizes so that a
 size we test is also clean in DRC and LVS.
 
+## The comparator
+
+`trimmed_comparator` (`inirow_cells/blocks/comparator.py`) is a StrongARM latch with an nfet
+input pair, four 6-bit nfet MOS-capacitor trim arrays on XP, XN, OP and ON, an inverter on every
+trim line, and an SR latch on the outputs. Its sizes come from `inirow_cells/sizing/comparator.py`,
+which also holds the hand equations. It has no layout yet, so signoff holds its rows on the
+schematic (`ROW/schematic`).
+
+| port | what |
+|---|---|
+| `VDD`, `VSS` | supply |
+| `CLK` | high evaluates, low resets |
+| `INP`, `INN` | inputs, common mode 0.9 V |
+| `OUTP`, `OUTN` | SR latch outputs, OUTP high when INP - INN is above the threshold |
+| `tp[5:0]`, `tn[5:0]` | trim bits, high loads the P or the N side; code c > 0 on tp raises the threshold |
+
+The benches (`inirow_cells/benches/templates/`) find a threshold by bisection over one-cycle
+transients with a full bracket of +/-95.6 mV. trim_sweep seeds each code from the step before.
+`tests/cases/behavioural_comparator.spice` is a behavioural stand-in that the bench tests run
+the same decks on.
+
 ## Documents
 
-The review findings and the tests or runs that cover them are in `doc/design_review.rst`. Run
-times are in `doc/budget.md`, and reports of runs outside CI in `doc/reports/`.
+The review findings and the tests or runs that cover them are in `doc/design_review.rst`. The
+sizing study is `doc/sizing.md`, run times are in `doc/budget.md`, and reports of runs outside
+CI are in `doc/reports/`.
