@@ -20,6 +20,7 @@ SETTINGS = {
     "t_high": 10.0,
     "t_stop": 7.0,
     "t_step": 100,
+    "energy_step": 20,
     "load_ff": 20,
     "resolution": 0.02,
     "max_steps": 17,

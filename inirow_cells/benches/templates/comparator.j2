@@ -50,8 +50,10 @@ XCLKN{{ f }} clk clkin 0 0 sky130_fd_pr__nfet_01v8 W={{ clock_wn }} L=0.15
 
 {% macro energy(cycles) -%}
 * energy a cycle from VDD and the clock driver's supply, over {{ cycles }} cycles after the first
+* The step is capped, because the integral of the supply current reads 3 % high at the
+* bisection's step
 destroy all
-tran {{ t_step }}p {{ (cycles + 1) * 2 * t_high + t_rise }}n
+tran {{ energy_step }}p {{ (cycles + 1) * 2 * t_high + t_rise }}n 0 {{ energy_step }}p
 meas tran qdd integ i(vdd) from={{ t_rise + 2 * t_high }}n to={{ t_rise + (cycles + 1) * 2 * t_high }}n
 meas tran qclk integ i(vddclk) from={{ t_rise + 2 * t_high }}n to={{ t_rise + (cycles + 1) * 2 * t_high }}n
 let e_cycle = -(qdd + qclk) * vsupply / {{ cycles }}
