@@ -18,9 +18,9 @@ Four runs are named below.
   and pex passing on all seven cells.
 * Run 5532914 is ``make pair-mismatch`` at commit 5532914 (clean tree). Its report is
   ``doc/reports/pair_mismatch.md``.
-* Run RUNSIZ is ``make sizing`` at commit RUNSIZ (clean tree), the comparator's four benches at
+* Sizing run b705329 is ``make sizing`` at commit b705329 (clean tree), the comparator's four benches at
   the five gate corners on the schematic. Its report is ``doc/sizing.md``.
-* Run RUNCI is ``.ci/run`` on a clean clone of commit RUNCI with ``taskset -c 0,1`` and an
+* CI run b705329 is ``.ci/run`` on a clean clone of commit b705329 with ``taskset -c 0,1`` and an
   empty HOME. Its figures are in ``doc/budget.md``.
 
 First round
@@ -42,7 +42,7 @@ First round
      - the unit is an nfet, gate on the node, source and drain on the control line, body VSS
      - ``tests/test_primitives.py::test_moscap_schematic_counts_units``, ``signoff lvs`` on
        moscap_array in run 9107b1c. The schematic LSB at five corners is in ``doc/sizing.md``
-       (run RUNSIZ), and ``tests/test_sizing.py::test_lsb_spread_leaves_the_range`` holds its
+       (sizing run b705329), and ``tests/test_sizing.py::test_lsb_spread_leaves_the_range`` holds its
        spread.
    * - O2
      - magnitude bits split between X and O arrays break the carry (step 7 to 8 goes
@@ -52,7 +52,7 @@ First round
        has one nfet and one pfet finger for every four units of its bit. With one pfet finger
        for every bit, an off bit-5 line followed its node and the 31 to 32 step read 3.7 mV
        against 0.6 mV at sf_cold.
-     - trim_sweep at five corners on the schematic in run RUNCI (step_min 0.50 mV, step_max
+     - trim_sweep at five corners on the schematic in CI run b705329 (step_min 0.50 mV, step_max
        1.04 mV), and ``doc/sizing.md``. The carry steps within 50 % of the mean are not tested
        yet.
    * - O3
@@ -118,12 +118,12 @@ First round
      - B and the unit cannot be chosen before corner data
      - medium
      - a schematic sizing study at five corners comes before any layout
-     - ``doc/sizing.md`` (run RUNSIZ)
+     - ``doc/sizing.md`` (sizing run b705329)
    * - B3
      - on 2 cores CI ran about two hours
      - high
      - a budget on 2 cores, ``doc/budget.md``
-     - run RUNCI, recorded in ``doc/budget.md``
+     - CI run b705329 (1,064 s), recorded in ``doc/budget.md``
    * - B4
      - the noise row has no decision count, so it is either too costly or fails at random
      - high
@@ -177,7 +177,7 @@ the reasons of their rows on ``signoff/pending``.
      - each case starts with the opposite decision held, timed from CLK 50 % to the later
        output's 50 %
      - ``tests/test_benches.py::test_delay_is_the_worst_of_six``, and delay/schematic at
-       ss_hot in run RUNCI (2.35 ns)
+       ss_hot in CI run b705329 (2.35 ns)
 
 Review at the first landing
 ---------------------------

@@ -5,7 +5,6 @@ import argparse
 import sys
 from pathlib import Path
 
-from ..cells import CELLS
 from ..netlist.render import environment
 
 ENV = environment(Path(__file__).parent / "templates")
@@ -51,6 +50,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m inirow_cells.benches.render")
     parser.add_argument("--out", default="build/benches")
     args = parser.parse_args(argv)
+    from ..cells import CELLS      # here, because the sizing code reads SETTINGS
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in BENCHES:

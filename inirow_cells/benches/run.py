@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -53,6 +54,7 @@ class Outcome:
     folder: Path
     figures: dict[str, float] | None
     error: BenchError | None
+    seconds: float = 0.0
 
     def value(self) -> dict[str, float]:
         if self.error is not None:
@@ -181,11 +183,13 @@ def finish(process: subprocess.Popen, folder: Path, steps_limit: int) -> dict[st
 
 
 def run(job: Job) -> Outcome:
+    began = time.monotonic()
     try:
         write_run(job.folder, job.deck, job.netlist, job.corner)
-        return Outcome(Path(job.folder), finish(start(job.folder), job.folder, job.steps), None)
+        figures = finish(start(job.folder), job.folder, job.steps)
+        return Outcome(Path(job.folder), figures, None, time.monotonic() - began)
     except BenchError as error:
-        return Outcome(Path(job.folder), None, error)
+        return Outcome(Path(job.folder), None, error, time.monotonic() - began)
 
 
 def run_many(jobs: list[Job], workers: int = 2) -> list[Outcome]:

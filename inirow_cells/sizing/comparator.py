@@ -1,4 +1,4 @@
-"""Hand equations of the trimmed comparator, and the sizes they chose (architecture section 2)."""
+"""Hand equations of the trimmed comparator and the sizes the study chose."""
 from __future__ import annotations
 
 import math
@@ -11,6 +11,8 @@ from pathlib import Path
 from scipy.optimize import brentq
 from scipy.stats import norm
 
+from ..benches.render import SETTINGS
+from ..benches.run import CORNERS as GATE_CORNERS
 from ..blocks.comparator import Fet, TrimmedComparator
 
 BOLTZMANN = 1.380649e-23      # J/K
@@ -27,13 +29,12 @@ CRITICAL_FIELD = 5e6         # V/m, velocity saturation of short channels
 MOBILITY_EXPONENT = -1.5
 DRAIN_LENGTH = 0.29           # um of diffusion beside a gate, contact to gate edge
 
-# Gate corners (signoff/comparator.limits.toml) and the supply and temperature box of drift
-CORNERS = {"tt": ("tt", 1.8, 27), "ss_hot": ("ss", 1.62, 125), "ff_cold": ("ff", 1.98, -40),
-           "sf_cold": ("sf", 1.62, -40), "fs_hot": ("fs", 1.98, 125)}
+# Gate corners from the locked limits, the drift row's box, and the benches' conditions
+CORNERS = {name: (c.process, c.vdd, c.temp) for name, c in GATE_CORNERS.items()}
 DRIFT_BOX = [(vdd, temp) for vdd in (1.62, 1.98) for temp in (-40, 125)]
-VCM = 0.9
-OVERDRIVE = 1e-3              # V, the delay row's
-LOAD = 20e-15                 # F on each output, the delay bench's
+VCM = SETTINGS["vcm"]
+OVERDRIVE = SETTINGS["overdrive"] * 1e-3
+LOAD = SETTINGS["load_ff"] * 1e-15
 DRIFT_LIMIT = 2e-3            # V, the drift row's
 DRIFT_SAMPLES = 20
 LSB_WINDOW = (0.72e-3, 1.1e-3)   # V at the strongest corner (finding L3)

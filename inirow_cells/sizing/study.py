@@ -3,13 +3,11 @@ equations, written to doc/sizing.md."""
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import re
+import statistics
 import subprocess
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
-import dataclasses
-import statistics
 from pathlib import Path
 
 from ..benches import run as bench_run
@@ -31,19 +29,13 @@ ATTEMPTS = [
      "a strong tail raises the pair's overdrive and the LSB"),
     ("least latch devices, tail 1 x 1.25/0.15 um",
      {**LEAST_LATCH, "tail": Fet(1.25, 0.15, 1)},
-     "the untrimmed offset spread grows (below)"),
+     "the untrimmed offset spread grows (the design, above)"),
     ("pair 8 x 1/1.0 um, tail 1 x 0.6/0.15 um, least latch devices",
      {"pair": Fet(1.0, 1.0, 8), "tail": Fet(0.6, 0.15, 1), **LEAST_LATCH},
      "a narrow pair raises the overdrive and the LSB"),
 ]
 OFFSET_SAMPLES = 12
 OFFSET_CORNER = bench_run.Corner("tt_mm", "tt_mm", 1.8, 27)
-
-
-def timed(job: bench_run.Job) -> tuple[bench_run.Outcome, float]:
-    start = time.monotonic()
-    outcome = bench_run.run(job)
-    return outcome, time.monotonic() - start
 
 
 def simulate(out: Path, workers: int) -> dict:
@@ -58,11 +50,10 @@ def simulate(out: Path, workers: int) -> dict:
             jobs.append(bench_run.Job(folder, deck, netlist, corner,
                                       bench_run.steps_bound(bench, design.bits)))
             keys.append((bench, corner))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        outcomes = list(pool.map(timed, jobs))
+    outcomes = bench_run.run_many(jobs, workers)
 
     results = {}
-    for (bench, corner), (outcome, seconds) in zip(keys, outcomes):
+    for (bench, corner), outcome in zip(keys, outcomes):
         text = (outcome.folder / "ngspice.out").read_text(errors="replace") \
             if (outcome.folder / "ngspice.out").is_file() else ""
         steps = STEPS.search(text)
@@ -70,7 +61,7 @@ def simulate(out: Path, workers: int) -> dict:
         results[(bench, corner)] = {
             "figures": outcome.figures,
             "error": str(outcome.error) if outcome.error else None,
-            "seconds": seconds,
+            "seconds": outcome.seconds,
             "cycles": int(steps.group(1)) if steps else None,
             "fallbacks": int(fallbacks.group(1)) if fallbacks else None,
         }
