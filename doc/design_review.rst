@@ -49,9 +49,9 @@ First round
        negative at fs_hot)
      - high
      - every bit drives X and O units in one fixed ratio (1:1). Each control-line inverter
-       has one nfet and one pfet finger for every four units of its bit. With one pfet finger
-       for every bit, an off bit-5 line followed its node and the 31 to 32 step read 3.7 mV
-       against 0.6 mV at sf_cold.
+       has one nfet and one pfet finger for every four units of its bit. In a scratch run of
+       this study (not kept), one pfet finger for every bit let an off bit-5 line follow its
+       node, and the 31 to 32 step read 3.7 mV against 0.6 mV at sf_cold.
      - trim_sweep at five corners on the schematic in CI run b705329 (step_min 0.50 mV, step_max
        1.04 mV), and ``doc/sizing.md``. The carry steps within 50 % of the mean are not tested
        yet.
@@ -110,8 +110,8 @@ First round
      - trim_sweep and its fault take CI past 60 minutes
      - high
      - seeded bisection, per-bench CPU budget. The prediction is extrapolated from the two
-       codes before, because the interpolation of OP - ON from two trials missed by up to
-       0.5 mV at loaded codes.
+       codes before. In a scratch run of this study (not kept), the interpolation of OP - ON
+       from two trials missed by up to 0.5 mV at loaded codes.
      - ``tests/test_seeded.py::test_seeded_agrees_with_full`` at three codes a corner, and
        ``doc/budget.md``. trim_sweep is over its budget (see there).
    * - B2

@@ -4,7 +4,7 @@ from __future__ import annotations
 from .primitives.cc_pair import CcPair
 from .primitives.guard_ring import GuardRing
 from .primitives.moscap_array import MoscapArray
-from .sizing.comparator import design as comparator_design
+from .sizing.design import design as comparator_design
 
 # Sign-off sizes, then the variants that pytest draws (review M5)
 CELLS = {

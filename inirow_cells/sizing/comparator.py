@@ -14,6 +14,7 @@ from scipy.stats import norm
 from ..benches.render import SETTINGS
 from ..benches.run import CORNERS as GATE_CORNERS
 from ..blocks.comparator import Fet, TrimmedComparator
+from .design import design
 
 BOLTZMANN = 1.380649e-23      # J/K
 EPSILON_OX = 3.9 * 8.854e-12  # F/m
@@ -38,18 +39,6 @@ LOAD = SETTINGS["load_ff"] * 1e-15
 DRIFT_LIMIT = 2e-3            # V, the drift row's
 DRIFT_SAMPLES = 20
 LSB_WINDOW = (0.72e-3, 1.1e-3)   # V at the strongest corner (finding L3)
-
-
-def design() -> TrimmedComparator:
-    """The sizes chosen by the study in doc/sizing.md."""
-    return TrimmedComparator(
-        tail=Fet(1.5, 0.15, 1),
-        pair=Fet(2.0, 0.5, 8),
-        latch_n=Fet(1.0, 0.3, 2),
-        latch_p=Fet(1.0, 0.3, 2),
-        reset=Fet(0.42, 0.15, 1),
-        unit_l=0.15, unit_w_x=0.42, unit_w_o=0.42,
-        driver_n=Fet(0.42, 0.15, 1), driver_p=Fet(0.42, 0.15, 1), driver_units=4)
 
 
 # Kit figures, read from the model files

@@ -179,9 +179,10 @@ def report(results: dict, found: dict, run_name: str, commit: str, dirty: bool) 
         "",
         "## The design",
         "",
-        "The input pair is large and its tail switch weak, so the pair works at a low overdrive. "
-        "That keeps the trim step of a minimum nfet unit (0.42 x 0.15 um) near 1 mV and the "
-        "Pelgrom offset of the pair near 2 mV. The latch devices are 1.0 x 0.3 um. With the "
+        "The input pair is large and its tail switch small. A stronger tail raises the pair's "
+        "overdrive, and with it the trim step of a least nfet unit (0.42 x 0.15 um), past the "
+        "1.1 mV window (attempt 1 below). These sizes keep the step near 1 mV and the Pelgrom "
+        "offset of the pair near 2 mV. The latch devices are 1.0 x 0.3 um. With the "
         f"least ones the untrimmed offset spread of {OFFSET_SAMPLES} seeded samples at tt is "
         f"{least_offset} mV, against {chosen_offset} mV with these. B is 6, the unit is the "
         "least nfet, and X:O is 1:1 (every bit has as many "
@@ -257,13 +258,13 @@ def report(results: dict, found: dict, run_name: str, commit: str, dirty: bool) 
         "",
         "## Where the hand equations miss",
         "",
-        "The hand LSB is about four times the simulated one at every corner. A DC operating "
-        "point of the pair and tail agrees with the hand I/gm of about 0.12 V, so the miss is "
-        "in the one-phase model dV = (Vov/2) dC/C. The input keeps steering current through "
-        "the latch's regeneration, while a load step only delays one node once, so the "
-        "sensitivity is lower than the model gives. The hand decision time misses the other "
-        "way for the same reason. These figures are shown, not used: the sizes were chosen on "
-        "the simulated columns.",
+        "The hand LSB is about four times the simulated one at every corner, and the hand "
+        "decision time is a quarter to a ninth of the simulated one. We have not found the cause. "
+        "A likely one is the one-phase model dV = (Vov/2) dC/C itself. It lets a load step "
+        "delay one X node once, while the input keeps steering current through the latch's "
+        "regeneration. The hand figures are shown, not used, and the sizes were chosen on the "
+        "simulated columns. `tests/test_sizing.py::test_hand_lsb_within_a_factor_of_two` "
+        "stands as an expected failure until the model is mended.",
         "",
         "## Energy",
         "",

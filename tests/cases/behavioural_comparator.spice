@@ -12,8 +12,8 @@ Bcode code VSS V = 1 * u(v(tp[0], VSS) - v(VDD, VSS) / 2) + 2 * u(v(tp[1], VSS) 
 + - 16 * u(v(tn[4], VSS) - v(VDD, VSS) / 2) - 32 * u(v(tn[5], VSS) - v(VDD, VSS) / 2)
 
 * threshold in V, from mV params
-* The threshold sits 0.37 uV off the 1 uV grid that the bench's alter values are rounded to,
-* so that no trial input lands on it and leaves the latch undecided.
+* The threshold sits 0.37 uV off its round value, so that no trial input of the bisection
+* lands on it and leaves the latch undecided.
 Bth th VSS V = 1e-3 * (th0 + lsb * v(code, VSS) + curve * v(code, VSS) * v(code, VSS)
 + + jump * u(v(code, VSS) - jump_code + 0.5)) + 0.37e-6
 

@@ -1,0 +1,16 @@
+"""Sizes of the trimmed comparator."""
+from __future__ import annotations
+
+from ..blocks.comparator import Fet, TrimmedComparator
+
+
+def design() -> TrimmedComparator:
+    """The sizes chosen by the study in doc/sizing.md."""
+    return TrimmedComparator(
+        tail=Fet(1.5, 0.15, 1),
+        pair=Fet(2.0, 0.5, 8),
+        latch_n=Fet(1.0, 0.3, 2),
+        latch_p=Fet(1.0, 0.3, 2),
+        reset=Fet(0.42, 0.15, 1),
+        unit_l=0.15, unit_w_x=0.42, unit_w_o=0.42,
+        driver_n=Fet(0.42, 0.15, 1), driver_p=Fet(0.42, 0.15, 1), driver_units=4)
