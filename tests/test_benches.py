@@ -11,9 +11,9 @@ import pytest
 from conftest import CASES
 from inirow_cells.benches import run as br
 from inirow_cells.benches.render import ENV, SETTINGS, bracket_mv, render_bench
-from inirow_cells.blocks.comparator import TrimmedComparator
+from inirow_cells.cells import CELLS
 
-DESIGN = TrimmedComparator()
+DESIGN = CELLS["trimmed_comparator"]
 TOP = 2 ** DESIGN.bits - 1
 BRACKET = bracket_mv(DESIGN.bits)
 RESOLUTION = SETTINGS["resolution"]

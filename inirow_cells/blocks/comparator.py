@@ -37,29 +37,30 @@ class Fet:
 
 @dataclass(frozen=True)
 class TrimmedComparator:
-    """Sizes of the trimmed comparator, in um. The input pair is a CcPair (fingers a side, a
-    multiple of 4); a trim bit k has 2^k units of unit_w_x on its side's X node and 2^k units of
-    unit_w_o on its O node, so X:O is one ratio for every bit. driver_units is the number of
-    trim units that one nfet finger of a control-line inverter serves."""
+    """Sizes of the trimmed comparator, in um, chosen in sizing/design.py. The input pair is a
+    CcPair (fingers a side, a multiple of 4). A trim bit k has 2^k units of unit_w_x on its
+    side's X node and 2^k units of unit_w_o on its O node, so X:O is one ratio for every bit.
+    driver_units is the number of trim units that one finger of each control-line inverter
+    device serves."""
     about = "trimmed StrongARM comparator with nfet MOS-capacitor trim arrays and SR latch"
     laid_out = False
+    tail: Fet
+    pair: Fet
+    latch_n: Fet
+    latch_p: Fet
+    reset: Fet
+    unit_l: float
+    unit_w_x: float
+    unit_w_o: float
+    driver_n: Fet
+    driver_p: Fet
+    driver_units: int
+    buffer_n: Fet
+    buffer_p: Fet
+    nor_n: Fet
+    nor_p: Fet
     name: str = "trimmed_comparator"
     bits: int = 6
-    tail: Fet = Fet(1.0, 0.15, 4)
-    pair: Fet = Fet(2.0, 0.5, 4)
-    latch_n: Fet = Fet(1.0, 0.3, 2)
-    latch_p: Fet = Fet(1.0, 0.3, 2)
-    reset: Fet = Fet(0.84, 0.15, 1)
-    unit_l: float = 0.30
-    unit_w_x: float = 0.42
-    unit_w_o: float = 0.42
-    driver_n: Fet = Fet(0.42, 0.15, 1)
-    driver_p: Fet = Fet(0.42, 0.15, 1)
-    driver_units: int = 8
-    buffer_n: Fet = Fet(0.42, 0.15, 1)
-    buffer_p: Fet = Fet(0.84, 0.15, 1)
-    nor_n: Fet = Fet(0.42, 0.15, 1)
-    nor_p: Fet = Fet(0.84, 0.15, 1)
 
     @property
     def ports(self) -> tuple[str, ...]:

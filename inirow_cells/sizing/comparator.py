@@ -4,6 +4,7 @@ from __future__ import annotations
 import math
 import os
 import re
+import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -12,7 +13,7 @@ from scipy.optimize import brentq
 from scipy.stats import norm
 
 from ..benches.render import SETTINGS
-from ..benches.run import CORNERS as GATE_CORNERS
+from ..benches.run import CORNERS as GATE_CORNERS, LIMITS
 from ..blocks.comparator import Fet, TrimmedComparator
 from .design import design
 
@@ -30,14 +31,15 @@ CRITICAL_FIELD = 5e6         # V/m, velocity saturation of short channels
 MOBILITY_EXPONENT = -1.5
 DRAIN_LENGTH = 0.29           # um of diffusion beside a gate, contact to gate edge
 
-# Gate corners from the locked limits, the drift row's box, and the benches' conditions
+# Gate corners and the drift row from the locked limits, and the benches' conditions
 CORNERS = {name: (c.process, c.vdd, c.temp) for name, c in GATE_CORNERS.items()}
-DRIFT_BOX = [(vdd, temp) for vdd in (1.62, 1.98) for temp in (-40, 125)]
+_DRIFT = next(row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "drift")
+DRIFT_LIMIT = _DRIFT["max"] * 1e-3                            # V
+DRIFT_SAMPLES = _DRIFT["samples"]
+DRIFT_BOX = [(vdd, temp) for vdd in _DRIFT["at"]["vdd"] for temp in _DRIFT["at"]["temp"]]
 VCM = SETTINGS["vcm"]
 OVERDRIVE = SETTINGS["overdrive"] * 1e-3
 LOAD = SETTINGS["load_ff"] * 1e-15
-DRIFT_LIMIT = 2e-3            # V, the drift row's
-DRIFT_SAMPLES = 20
 LSB_WINDOW = (0.72e-3, 1.1e-3)   # V at the strongest corner (finding L3)
 
 

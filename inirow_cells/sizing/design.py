@@ -13,4 +13,6 @@ def design() -> TrimmedComparator:
         latch_p=Fet(1.0, 0.3, 2),
         reset=Fet(0.42, 0.15, 1),
         unit_l=0.15, unit_w_x=0.42, unit_w_o=0.42,
-        driver_n=Fet(0.42, 0.15, 1), driver_p=Fet(0.42, 0.15, 1), driver_units=4)
+        driver_n=Fet(0.42, 0.15, 1), driver_p=Fet(0.42, 0.15, 1), driver_units=4,
+        buffer_n=Fet(0.42, 0.15, 1), buffer_p=Fet(0.84, 0.15, 1),
+        nor_n=Fet(0.42, 0.15, 1), nor_p=Fet(0.84, 0.15, 1))
