@@ -6,7 +6,6 @@ import argparse
 import dataclasses
 import re
 import statistics
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ from ..benches.render import BENCHES, ENV, SETTINGS, bracket_mv, render_bench
 from ..blocks.comparator import Fet
 from ..cells import CELLS
 from ..netlist.render import render_cell
+from ..studies.pair_mismatch import git_state
 from . import comparator as hand
 
 CELL = "trimmed_comparator"
@@ -118,14 +118,6 @@ def offset_spread(samples: list) -> str:
     if not samples or any(s is None for s in samples):
         return "failed"
     return f"{statistics.stdev(samples):.1f}"
-
-
-def git_state() -> tuple[str, bool]:
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = bool(subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                                capture_output=True, text=True).stdout.strip())
-    return commit, dirty
 
 
 def cell(results: dict, bench: str, corner: str, figure: str, digits: int = 2) -> str:
