@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD  := build
 
 .PHONY: all layouts netlists benches check-guard-ring check-fingers pytest test signoff pending \
-        pair-mismatch sizing clean
+        pair-mismatch sizing picture clean
 
 all: layouts netlists benches signoff
 
@@ -40,6 +40,19 @@ pair-mismatch: layouts netlists
 # Outside CI: the comparator's benches at the five corners beside the hand equations
 sizing: netlists benches
 	$(PYTHON) -m inirow_cells.sizing.study --out $(BUILD)/sizing --report doc/sizing.md --workers 2
+
+# The comparator's layout for the documents, under their 300 KB limit
+picture: layouts
+	$(PYTHON) -m inirow_cells.views.picture $(BUILD)/gds/trimmed_comparator.gds doc/trimmed_comparator.png
+
+# Outside CI: wiring capacitance of XP XN OP ON, and the threshold at code 0 extracted against
+# schematic at tt
+layout-offset: layouts netlists
+	signoff extract signoff/comparator.toml trimmed_comparator --to $(BUILD)/extracted
+	$(PYTHON) -m inirow_cells.studies.layout_offset \
+	  --schematic $(BUILD)/spice/trimmed_comparator.spice \
+	  --extracted $(BUILD)/extracted/trimmed_comparator.spice \
+	  --out $(BUILD)/studies/layout_offset --report doc/reports/layout_offset.md
 
 pending:
 	@cat signoff/pending

@@ -30,6 +30,10 @@ LAYERS: dict[str, tuple[int, int]] = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
     "boundary": (235, 4),
 }
 
@@ -81,6 +85,16 @@ RULES: dict[str, float] = {
     "m2.4": 0.055,        # met2 enclosure of via
     "m2.5": 0.085,        # met2 enclosure of via on one of two adjacent edges
     "m2.6": 0.0676,       # met2 area, um2
+    "via2.1a": 0.20,      # via2 size
+    "via2.2": 0.20,       # via2 spacing
+    "via2.4": 0.04,       # met2 enclosure of via2
+    "via2.4a": 0.085,     # met2 enclosure of via2 on one of two adjacent edges
+    "m3.1": 0.30,         # met3 width
+    "m3.2": 0.30,         # met3 spacing
+    "m3.4": 0.065,        # met3 enclosure of via2
+    "m3.6": 0.24,         # met3 area, um2
+    "npc.2": 0.27,        # npc spacing
+    "nsd.2": 0.38,        # implant spacing (nsdm and psdm)
 }
 
 # Device limits of the two models this library uses (sky130_fd_pr, 1.8 V core devices).

@@ -34,7 +34,7 @@ def test_every_built_cell_matches(built):
 @pytest.mark.parametrize("cell, summary", [
     ("cc_pair", "n 10 written, 10 drawn, p 0 written, 0 drawn"),         # 2 x 4 fingers, 2 dummies
     ("cc_pair_p", "n 0 written, 0 drawn, p 10 written, 10 drawn"),
-    ("moscap_array", "n 63 written, 63 drawn, p 0 written, 0 drawn"),    # 2^6 - 1 units
+    ("moscap_array", "n 117 written, 117 drawn, p 0 written, 0 drawn"),  # 9 rows of 13 fingers
     ("guard_ring", "n 1 written, 1 drawn, p 1 written, 1 drawn"),
 ])
 def test_counts_equal_the_hand_count(built, cell, summary):

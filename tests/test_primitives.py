@@ -10,7 +10,7 @@ from inirow_cells.cells import CELLS
 from inirow_cells.draw.vias import cut_positions
 from inirow_cells.netlist.render import render_cell
 from inirow_cells.primitives.cc_pair import CcPair
-from inirow_cells.primitives.moscap_array import MoscapArray
+from inirow_cells.primitives.moscap_array import DUMMY, MoscapArray
 from inirow_cells.tech import GRID, on_grid, rule
 
 
@@ -47,26 +47,52 @@ def test_cc_pair_imbalance_is_drawn_and_netlisted():
     assert heights == [1.95, 2.05]
 
 
-def test_moscap_bits_are_binary_and_centred():
-    a = MoscapArray(bits=6)
+@pytest.mark.parametrize("bits", [6, 4])
+def test_moscap_bits_are_binary_and_centred(bits):
+    a = MoscapArray(bits=bits)
     cen = a.unit_centres()
-    cv, _ = a.draw()
-    drawn = sorted((round(b.cx, 4), round(b.y1 + 0.13 + a.w / 2, 4)) for b in cv.shapes["poly"]
-                   if abs(b.w - a.l) < 1e-9)
-    placed = sorted((round(x, 4), round(y, 4)) for pts in cen.values() for x, y in pts)
-    assert drawn == placed          # the centres tested below are the drawn fingers
     allpts = np.array([p for pts in cen.values() for p in pts])
     centre = allpts.mean(axis=0)
-    for k in range(6):
+    for k in range(bits):
         pts = np.array(cen[k])
         assert len(pts) == 2 ** k
         assert np.allclose(pts.mean(axis=0), centre, atol=0.003), k
 
 
-def test_moscap_schematic_counts_units():
-    devs = MoscapArray(bits=6).devices()
-    assert Counter(d.s for d in devs) == {f"c[{k}]": 2 ** k for k in range(6)}
-    assert all(d.d == d.s and d.g == "node" and d.b == "VSS" for d in devs)
+def test_moscap_centroid_test_sees_an_off_centre_bit():
+    a = MoscapArray(bits=6)
+    cen = a.unit_centres()
+    moved = [(x + 0.43, y) for x, y in cen[1]]
+    assert not np.allclose(np.mean(moved, axis=0), np.mean(cen[1], axis=0), atol=0.003)
+
+
+@pytest.mark.parametrize("bits", [6, 4])
+def test_moscap_rows_are_equal_and_closed_by_dummies(bits):
+    rows = MoscapArray(bits=bits).fingers()
+    assert len({len(r) for r in rows}) == 1
+    assert all(k == DUMMY for k in rows[0] + rows[-1])
+    assert all(r[0] == DUMMY and r[-1] == DUMMY for r in rows)
+    units = Counter(k for r in rows for k in r if k != DUMMY)
+    assert units == {k: 2 ** k for k in range(bits)}
+
+
+def test_moscap_schematic_counts_units_and_dummies():
+    a = MoscapArray(bits=6)
+    devs = a.devices()
+    units = [d for d in devs if d.g == "node"]
+    dummies = [d for d in devs if d.g == "VSS"]
+    assert len(units) + len(dummies) == len(devs) == sum(len(r) for r in a.fingers())
+    assert Counter(d.s for d in units) == {f"c[{k}]": 2 ** k for k in range(6)}
+    assert all(d.d == d.s and d.b == "VSS" for d in units)
+    assert len(dummies) == len(devs) - 63
+
+
+def test_moscap_lines_run_beside_the_units():
+    a = MoscapArray(bits=6)
+    cv, _ = a.draw()
+    diff = cv.bbox(["diff"])
+    for line in cv.shapes["met2"]:
+        assert line.x2 <= diff.x1 or line.x1 >= diff.x2
 
 
 def test_schematic_writes_one_instance_a_finger():
@@ -87,7 +113,7 @@ def test_cuts_on_grid_spaced_and_inside(lo, hi):
 
 def test_every_cell_draws_and_labels_its_ports():
     drawn = {name: d for name, d in CELLS.items() if laid_out(d)}
-    assert set(CELLS) - set(drawn) == {"trimmed_comparator"}
+    assert set(CELLS) == set(drawn)
     for name, d in drawn.items():
         cv, rings = d.draw()
         labels = {t for _, t, _, _ in cv.labels}

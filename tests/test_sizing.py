@@ -13,7 +13,6 @@ from inirow_cells.benches import run as bench_run
 from inirow_cells.benches.render import render_bench
 from inirow_cells.blocks.comparator import Fet
 from inirow_cells.cells import CELLS
-from inirow_cells.netlist.render import render_cell
 from inirow_cells.sizing import comparator as hand
 
 DESIGN = CELLS["trimmed_comparator"]
@@ -148,11 +147,11 @@ def test_unit_capacitance_against_ngspice(kit, tmp_path):
 
 
 @pytest.fixture(scope="module")
-def lsb_runs(tmp_path_factory):
-    """The schematic's step from code 0 to 1 at every gate corner."""
+def lsb_runs(tmp_path_factory, extracted_comparator):
+    """The extracted cell's step from code 0 to 1 at every gate corner."""
     folder = tmp_path_factory.mktemp("lsb")
     deck = render_bench("trim_sweep", DESIGN, first=0, last=1)
-    netlist = render_cell(DESIGN)
+    netlist = extracted_comparator
     steps = bench_run.steps_bound("trim_sweep", DESIGN.bits, 0, 1)
     jobs = [bench_run.Job(folder / name, deck, netlist, name, steps) for name in hand.CORNERS]
     outcomes = bench_run.run_many(jobs, workers=2)
@@ -172,8 +171,8 @@ def test_lsb_spread_leaves_the_range(lsb_runs):
     assert 63 * min(lsb_runs.values()) * 0.5 >= 25
 
 
-@pytest.mark.xfail(strict=True, reason="known miss: the one-phase hand LSB is about 4x the "
-                                       "schematic's (doc/sizing.md)")
+@pytest.mark.xfail(strict=True, reason="known miss: the one-phase hand LSB is several times the "
+                                       "simulated one (doc/sizing.md)")
 def test_hand_lsb_within_a_factor_of_two(kit, lsb_runs):
     corner = hand.Corner("tt", 1.8, 27)
     ratio = hand.trim_step(kit, DESIGN, corner) * 1e3 / lsb_runs["tt"]

@@ -18,6 +18,7 @@ SETTINGS = {
     "t_edge": 50,
     "t_high": 10.0,
     "t_stop": 7.0,
+    "t_long": 10.0,
     "t_step": 100,
     "energy_step": 20,
     "load_ff": 20,
@@ -31,6 +32,10 @@ SETTINGS = {
     "clock_wn": 1.0,
     "clock_wp": 2.0,
 }
+
+
+# The long window of an undecided cycle ends before the clock falls
+assert SETTINGS["t_long"] < SETTINGS["t_rise"] + SETTINGS["t_high"]
 
 
 def bracket_mv(bits: int) -> float:

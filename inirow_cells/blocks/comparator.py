@@ -4,7 +4,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .. import DesignError
-from ..draw.mos import Device, check_length
+from ..draw.mos import Device, Island, MosRow, check_length
 from ..primitives.cc_pair import CcPair
 from ..primitives.moscap_array import MoscapArray, ctrl
 from ..tech import DEVICES
@@ -43,7 +43,6 @@ class TrimmedComparator:
     driver_units is the number of trim units that one finger of each control-line inverter
     device serves."""
     about = "trimmed StrongARM comparator with nfet MOS-capacitor trim arrays and SR latch"
-    laid_out = False
     tail: Fet
     pair: Fet
     latch_n: Fet
@@ -90,11 +89,24 @@ class TrimmedComparator:
         return CcPair(name=f"{self.name}_pair", w=self.pair.w, l=self.pair.l,
                       fingers=self.pair.fingers)
 
+    def pair_row(self) -> MosRow:
+        """The input pair's row on the comparator's nets, drawn and netlisted alike."""
+        nets = {"D1": "xp", "D2": "xn", "G1": "INP", "G2": "INN", "S": "tail", "VSS": "VSS"}
+        row = self.input_pair().row()
+        islands = tuple(Island(i.w, tuple(nets[g] for g in i.gates), i.sides,
+                               tuple(nets[s] for s in i.segments)) for i in row.islands)
+        return MosRow("n", row.l, islands, up=("xp", "xn"), down=("tail",), body="VSS")
+
     def arrays(self) -> dict[str, MoscapArray]:
         """The four trim arrays by node."""
         return {node: MoscapArray(name=f"{self.name}_{node}", l=self.unit_l, bits=self.bits,
                                   w=self.unit_w_x if node[0] == "x" else self.unit_w_o)
                 for node in ("xp", "op", "xn", "on")}
+
+    def draw(self):
+        from .comparator_layout import draw
+        self.validate()
+        return draw(self)
 
     def driver_fingers(self, k: int) -> int:
         """Fingers of each device of bit k's control-line inverter, in step with the bit's units.
@@ -112,11 +124,7 @@ class TrimmedComparator:
                 out.append(Device(f"{name}_{f}", d, g, s, body, model, size.w, size.l))
 
         # Input pair with its dummies
-        pair_nets = {"D1": "xp", "D2": "xn", "G1": "INP", "G2": "INN", "S": "tail",
-                     "VSS": "VSS"}
-        for d in self.input_pair().devices():
-            out.append(Device(f"PAIR_{d.name}", pair_nets[d.d], pair_nets[d.g], pair_nets[d.s],
-                              d.b, d.model, d.w, d.l))
+        out += self.pair_row().devices("PAIR_M")
 
         # Tail switch and regenerative latch
         fet("TAIL", "tail", "CLK", "VSS", "n", self.tail)
@@ -133,7 +141,7 @@ class TrimmedComparator:
         for node, array in self.arrays().items():
             side = node[1]
             for d in array.devices():
-                nets = {array.node: node,
+                nets = {array.node: node, "VSS": "VSS",
                         **{ctrl(k): control_line(side, k) for k in range(self.bits)}}
                 out.append(Device(f"CAP{node.upper()}_{d.name}", nets[d.d], nets[d.g],
                                   nets[d.s], d.b, d.model, d.w, d.l))

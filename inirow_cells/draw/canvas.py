@@ -66,6 +66,7 @@ class Canvas:
         self.name = top
         self.shapes: dict[str, list[Box]] = {}
         self.labels: list[tuple[str, str, float, float]] = []
+        self.regions: dict[str, Box] = {}
 
     def _layer_index(self, name: str) -> int:
         try:

@@ -114,8 +114,16 @@ class RowGeom:
     bbox: Box | None = None
 
 
-def draw_row(cv: Canvas, row: MosRow, x0: float, yc: float) -> RowGeom:
+def bar_offset(levels: int) -> float:
+    """Diffusion edge to the centre of a gate bar beyond `levels` buses (um)."""
+    return snap(BUS_FIRST + levels * BUS_PITCH) if levels else BAR_ALONE
+
+
+def draw_row(cv: Canvas, row: MosRow, x0: float, yc: float,
+             levels: tuple[int, int] = (0, 0)) -> RowGeom:
     """Draw `row` with its first island's left edge at x0 and islands centred on yc.
+    `levels` leaves room for at least that many buses above and below, so that rows of
+    one array put their gate bars at equal offsets.
 
     From the top: bars of gates on the "top" side, buses of the nets in `up` (innermost
     first), the islands, buses of `down`, bars on the "bottom" side. A segment's li strip
@@ -152,8 +160,8 @@ def draw_row(cv: Canvas, row: MosRow, x0: float, yc: float) -> RowGeom:
     for k, net in enumerate(row.down):
         bus_y[net] = snap(yb - BUS_FIRST - k * BUS_PITCH)
     bar_y = {
-        "top": snap(yt + (BUS_FIRST + len(row.up) * BUS_PITCH if row.up else BAR_ALONE)),
-        "bottom": snap(yb - (BUS_FIRST + len(row.down) * BUS_PITCH if row.down else BAR_ALONE)),
+        "top": snap(yt + bar_offset(max(len(row.up), levels[0]))),
+        "bottom": snap(yb - bar_offset(max(len(row.down), levels[1]))),
     }
 
     # source/drain strips and buses

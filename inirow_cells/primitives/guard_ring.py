@@ -64,7 +64,7 @@ def ring_around(cv: Canvas, kind: str, net: str, guards: Box) -> Ring:
         # li and cuts: the left and right sides run through the corners, top and bottom between
         if side in ("left", "right"):
             cv.box("li", Box(b.cx - hl, o.y1, b.cx + hl, o.y2))
-            licon_column(cv, b.cx, o.y1 + 0.1, o.y2 - 0.1)
+            licon_column(cv, b.cx, o.y1 + rule("licon.7"), o.y2 - rule("licon.7"))
             mcon_column(cv, b.cx, o.y1 + 0.1, o.y2 - 0.1)
         else:
             cv.box("li", Box(inner.x1 - TAP_W / 2, b.cy - hl, inner.x2 + TAP_W / 2, b.cy + hl))

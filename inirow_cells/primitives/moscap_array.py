@@ -1,40 +1,66 @@
-"""Binary-weighted nfet MOS-capacitor array (design review O1).
+"""Binary-weighted nfet MOS-capacitor array, dense and common-centroid (review O1 and M3).
 
 A unit is one nfet finger whose gate is the comparator node and whose source and drain sit on
 the bit's control line, body on VSS: control at 0 V inverts the channel (unit on), control at
 VDD leaves only the overlap capacitance (unit off).
 
-Bit k has 2^k units. Each row holds the units of one bit on one diffusion island; bit k >= 1 is
-split into two rows of 2^(k-1) units placed symmetrically about the centre row, which holds
-bit 0, and every row is centred in x: each bit's centroid is the array's centre. Rows from the
-bottom: b(B-1)a ... b1a, b0, b1b ... b(B-1)b. Control lines c[k] (met2) run on the left, the node
-line (met2) on the right; the array sits in a p+ guard ring on VSS.
+The 2^B - 1 units fill an odd grid of rows and columns. Bit 0 is the centre unit and every
+other bit takes pairs of places that mirror each other through the centre, so each bit's
+centroid is the array's centre. A row is one diffusion: a dummy finger closes each end, an
+isolating finger (gate on VSS) stands where one bit's units meet another's, and full dummy rows
+close the columns. Rows face each other in pairs and share their gate bars. The control lines
+run in a channel beside the rows, the node line on the other side.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, field
 
 from .. import DesignError
 from ..draw.canvas import Box, Canvas
 from ..draw.labels import pin
-from ..draw.mos import Island, MosRow, RowGeom, check_length, draw_row, gate_centre, island_width
-from ..draw.vias import via1_at
+from ..draw.mos import (Island, MosRow, bar_offset, check_length, draw_row, gate_centre,
+                        island_width)
+from ..draw.route import TRUNK_PITCH, Router
 from ..tech import DEVICES, rule, snap
 from .guard_ring import Ring, ring_around
 
-ROW_GAP = 1.24     # top diffusion edge of a row to the bottom diffusion edge of the next
-M2_W = snap(rule("via.1a") + 2 * rule("m2.5"))
-M2_PITCH = snap(M2_W + rule("m2.2"))
+DUMMY = -1                       # a dummy or isolating finger, gate on VSS
+CHANNEL_CLEAR = 0.45             # rows to the nearest line
+LINE_TO_RING = 0.15              # outermost line to the ring's guarded box
 
 
 def ctrl(k: int) -> str:
     return f"c[{k}]"
 
 
+def grid(units: int) -> tuple[int, int]:
+    """Rows and columns, both odd, of the smallest near-square grid that holds `units`."""
+    best = None
+    for rows in range(1, units + 1, 2):
+        cols = math.ceil(units / rows)
+        cols += 1 - cols % 2
+        if cols < rows:
+            break
+        key = (rows * cols - units, cols - rows)
+        if best is None or key < best[0]:
+            best = (key, rows, cols)
+    return best[1], best[2]
+
+
+@dataclass
+class ArrayGeom:
+    """Where draw_rows() put the nets: met1 pins by net, with the rows' extent."""
+    pins: dict[str, list[Box]] = field(default_factory=dict)
+    vss: list[Box] = field(default_factory=list)
+    units: dict[int, list[tuple[float, float]]] = field(default_factory=dict)
+    bbox: Box | None = None
+
+
 @dataclass(frozen=True)
 class MoscapArray:
     """w, l: unit width and length (um); bits: B, units 1, 2, ... 2^(B-1)."""
-    about = "binary-weighted nfet MOS-capacitor array, 1 to 2^(B-1) units, in a p+ guard ring"
+    about = "binary-weighted nfet MOS-capacitor array, common-centroid, with dummies"
     name: str = "moscap_array"
     w: float = 0.42
     l: float = 0.30
@@ -51,19 +77,125 @@ class MoscapArray:
         if isinstance(self.bits, bool) or not isinstance(self.bits, int) or not 1 <= self.bits <= 8:
             raise DesignError(f"{self.name}: bits = {self.bits!r} is not a whole number 1 to 8")
 
-    def row_order(self) -> list[tuple[int, int]]:
-        """(bit, units) of each row from the bottom."""
-        lower = [(k, 2 ** (k - 1)) for k in range(self.bits - 1, 0, -1)]
-        return lower + [(0, 1)] + lower[::-1]
+    def grid(self) -> tuple[int, int]:
+        return grid(2 ** self.bits - 1)
 
-    def rows(self) -> list[MosRow]:
+    def pattern(self) -> list[list[int]]:
+        """Bit of every place, rows from the bottom; DUMMY where the grid has room to spare.
+
+        Each pair of rows that mirror through the centre is filled with the largest bit left,
+        and the places that bit leaves over with whole smaller bits that fit exactly, so that
+        most rows hold one or two bits."""
+        rows, cols = self.grid()
+        left = {k: 2 ** (k - 1) for k in range(1, self.bits)}
+        halves = [cols] * (rows // 2) + [cols // 2]
+        upper = []
+        for slots in halves:
+            row: list[int] = []
+            while len(row) < slots and left:
+                k = max(left)
+                take = min(slots - len(row), left[k])
+                row += [k] * take
+                left[k] -= take
+                if not left[k]:
+                    del left[k]
+                rest = slots - len(row)
+                for j in sorted(left, reverse=True):
+                    if left[j] == 2 ** (j - 1) and left[j] <= rest:
+                        row += [j] * left[j]
+                        rest -= left[j]
+                        del left[j]
+            upper.append(row + [DUMMY] * (slots - len(row)))
+        if left:
+            raise DesignError(f"{self.name}: the grid has no room for every unit")
+        centre = upper.pop()
+        middle = centre + [0] + centre[::-1]
+        lower = [r[::-1] for r in upper[::-1]]
+        return upper + [middle] + lower
+
+    def fingers(self) -> list[list[int]]:
+        """Every row's fingers: units by bit, DUMMY at both ends, between bits and as padding
+        so that all rows are equally long; the first and last rows are dummies only."""
+        rows = []
+        for places in self.pattern():
+            runs: list[list[int]] = []
+            for k in places:
+                if runs and runs[-1][0] == k:
+                    runs[-1].append(k)
+                else:
+                    runs.append([k])
+            row = []
+            for run in runs:
+                if row and run[0] != DUMMY and row[-1] != DUMMY:
+                    row.append(DUMMY)
+                row += run
+            rows.append(row)
+        longest = max(len(r) for r in rows)
+        n = len(rows)
+        middle = n // 2
+        if (longest - len(rows[middle])) % 2:
+            longest += 1
         out = []
-        for k, n in self.row_order():
-            c = ctrl(k)
-            out.append(MosRow("n", self.l, (Island(self.w, (self.node,) * n, ("top",) * n,
-                                                   (c,) * (n + 1)),),
-                              up=(), down=(c,), body="VSS"))
+        for i, row in enumerate(rows):
+            pad = longest - len(row)
+            if i == middle:
+                row = [DUMMY] * (pad // 2) + row + [DUMMY] * (pad // 2)
+            elif i > middle:
+                row = [DUMMY] * pad + row
+            else:
+                row = row + [DUMMY] * pad
+            out.append([DUMMY] + row + [DUMMY])
+        for i in range(middle):
+            if out[n - 1 - i] != out[i][::-1]:
+                raise DesignError(f"{self.name}: rows {i} and {n - 1 - i} do not mirror")
+        edge = [DUMMY] * (longest + 2)
+        return [edge] + out + [edge]
+
+    def rows(self, mirror: bool = False) -> list[MosRow]:
+        """Each row as a MosRow. Unit rows alternate between node bar above and node bar
+        below, so neighbours share a bar; the bottom dummy row shares the VSS bar of the row
+        above it, and the top dummy row has its own. The control nets of a row alternate
+        between the VSS side and the node side, the net with more units first."""
+        fingers = self.fingers()
+        last = len(fingers) - 1
+        out = []
+        for i, row in enumerate(fingers):
+            if mirror:
+                row = row[::-1]
+            segments = [self.segment_net(row, f) for f in range(len(row) + 1)]
+            if i in (0, last):
+                node_side, vss_side = "bottom", "top"
+            elif (i - 1) % 2:
+                node_side, vss_side = "bottom", "top"
+            else:
+                node_side, vss_side = "top", "bottom"
+            gates = tuple(self.node if k != DUMMY else "VSS" for k in row)
+            sides = tuple(node_side if k != DUMMY else vss_side for k in row)
+            nets = sorted(set(segments), key=lambda s: (-segments.count(s), s))
+            on_vss, on_node = tuple(nets[0::2]), tuple(nets[1::2])
+            if i == 0:
+                up, down = (), tuple(nets)
+            elif i == last:
+                up, down = tuple(nets), ()
+            elif vss_side == "bottom":
+                up, down = on_node, on_vss
+            else:
+                up, down = on_vss, on_node
+            out.append(MosRow("n", self.l, (Island(self.w, gates, sides, tuple(segments)),),
+                              up=up, down=down, body="VSS"))
         return out
+
+    @staticmethod
+    def segment_net(row: list[int], f: int) -> str:
+        """Net of the diffusion between fingers f - 1 and f: the line of the unit beside it,
+        else of the nearest unit on the left, else on the right, else VSS."""
+        for j in (f - 1, f):
+            if 0 <= j < len(row) and row[j] != DUMMY:
+                return ctrl(row[j])
+        for j in list(range(f - 1, -1, -1)) + list(range(f, len(row))):
+            if row[j] != DUMMY:
+                return ctrl(row[j])
+        return "VSS"
 
     def devices(self):
         devs = []
@@ -71,54 +203,84 @@ class MoscapArray:
             devs += r.devices(f"C{i}_")
         return devs
 
-    def placements(self) -> list[tuple[int, int, float, float]]:
-        """(bit, units, x of the diffusion's left edge, y centre) of each row, in um."""
-        out = []
-        y = 0.0
-        for k, n in self.row_order():
-            out.append((k, n, snap(-island_width(n, self.l) / 2), snap(y + self.w / 2)))
-            y = snap(y + self.w + ROW_GAP)
-        return out
+    def levels(self) -> int:
+        """Bus levels on each side of a unit row, equal on both so that rows share bars."""
+        inner = self.rows()[1:-1]
+        return max(max(len(r.up), len(r.down)) for r in inner)
+
+    def draw_rows(self, cv: Canvas, x0: float, y0: float, mirror: bool = False) -> ArrayGeom:
+        """Draw the rows with their left diffusion edge at x0 and the lowest diffusion's
+        bottom edge at y0; no lines, no ring."""
+        rows = self.rows(mirror)
+        n = self.levels()
+        offset = bar_offset(n)
+        pitch = snap(self.w + 2 * offset)
+        geo = ArrayGeom()
+        yc = snap(y0 + self.w / 2)
+        places = []
+        for i in range(len(rows)):
+            if i == len(rows) - 1:
+                # the top dummy row faces a node bar, so it keeps poly spacing to it
+                yc = snap(places[-1] + self.w / 2 + offset + bar_offset(0) + self.w / 2)
+            places.append(yc)
+            yc = snap(yc + pitch)
+        for i, (row, yc) in enumerate(zip(rows, places)):
+            level = (n, 0) if i == 0 else (0, 0) if i == len(rows) - 1 else (n, n)
+            g = draw_row(cv, row, x0, yc, level)
+            for net, bus in g.buses.items():
+                if net == "VSS":
+                    geo.vss.append(bus)
+                else:
+                    geo.pins.setdefault(net, []).append(bus)
+            for (gate, _), bars in g.bars.items():
+                if gate == "VSS":
+                    geo.vss += bars
+                else:
+                    geo.pins.setdefault(gate, []).extend(bars)
+            isl = row.islands[0]
+            for f, gate in enumerate(isl.gates):
+                if gate != "VSS":
+                    k = self.unit_bit(row, f)
+                    geo.units.setdefault(k, []).append((gate_centre(x0, f, self.l), yc))
+            geo.bbox = g.bbox if geo.bbox is None else geo.bbox.union(g.bbox)
+        return geo
+
+    @staticmethod
+    def unit_bit(row: MosRow, f: int) -> int:
+        seg = row.islands[0].segments[f]
+        return int(seg[2:-1])
+
+    def width(self) -> float:
+        return island_width(len(self.fingers()[0]), self.l)
 
     def unit_centres(self) -> dict[int, list[tuple[float, float]]]:
         """Gate centres (um) of each bit's units, where draw() places them."""
-        centres: dict[int, list[tuple[float, float]]] = {}
-        for k, n, x0, yc in self.placements():
-            centres.setdefault(k, []).extend((gate_centre(x0, f, self.l), yc) for f in range(n))
-        return centres
+        return self.draw_rows(Canvas("scratch"), 0.0, 0.0).units
 
     def draw(self) -> tuple[Canvas, list[Ring]]:
         self.validate()
         cv = Canvas(self.name)
-        geos: list[tuple[int, RowGeom]] = []
-        for (k, n, x0, yc), r in zip(self.placements(), self.rows()):
-            geos.append((k, draw_row(cv, r, x0, yc)))
-        xmin = min(g.bbox.x1 for _, g in geos)
-        xmax = max(g.bbox.x2 for _, g in geos)
+        geo = self.draw_rows(cv, 0.0, 0.0)
+        router = Router(cv)
+
         # control lines on the left, c[0] nearest; the node line on the right
-        xs = {k: snap(xmin - 0.3 - M2_W / 2 - k * M2_PITCH) for k in range(self.bits)}
-        xn = snap(xmax + 0.3 + M2_W / 2)
-        ys: dict[int, list[float]] = {}
-        yn = []
-        for k, g in geos:
-            bus = g.buses[ctrl(k)]
-            cv.box("met1", Box(xs[k] - 0.1, bus.y1, bus.x1 + 0.01, bus.y2))
-            via1_at(cv, xs[k], bus.cy)
-            ys.setdefault(k, []).append(bus.cy)
-            bar = g.bars[(self.node, "top")][0]
-            cv.box("met1", Box(bar.x2 - 0.01, bar.y1, xn + 0.1, bar.y2))
-            via1_at(cv, xn, bar.cy)
-            yn.append(bar.cy)
-        half = M2_W / 2
-        lines = {}
+        lines = {k: snap(geo.bbox.x1 - CHANNEL_CLEAR - k * TRUNK_PITCH) for k in range(self.bits)}
+        node_x = snap(geo.bbox.x2 + CHANNEL_CLEAR)
         for k in range(self.bits):
-            lo, hi = min(ys[k]), max(ys[k])
-            lines[k] = cv.box("met2", Box(xs[k] - half, lo - half, xs[k] + half, hi + half))
-        node_line = cv.box("met2", Box(xn - half, min(yn) - half, xn + half, max(yn) + half))
+            for bus in geo.pins[ctrl(k)]:
+                router.drop(ctrl(k), lines[k], bus)
+        for y in sorted({round(b.cy, 4) for b in geo.pins[self.node]}):
+            bar = max((b for b in geo.pins[self.node] if abs(b.cy - y) < 1e-6), key=lambda b: b.x2)
+            router.drop(self.node, node_x, bar)
+        trunks = router.finish()
+
         content = cv.bbox()
-        ring = ring_around(cv, "p", "VSS", content)
+        guards = Box(content.x1 - LINE_TO_RING, content.y1, content.x2 + LINE_TO_RING, content.y2)
+        ring = ring_around(cv, "p", "VSS", guards)
+        for bar in geo.vss:
+            cv.box("met1", Box(bar.x2 - 0.01, bar.y1, ring.inner.x2, bar.y2))
         for k in range(self.bits):
-            pin(cv, ctrl(k), "met2", lines[k])
-        pin(cv, self.node, "met2", node_line)
+            pin(cv, ctrl(k), "met2", trunks[(ctrl(k), lines[k])])
+        pin(cv, self.node, "met2", trunks[(self.node, node_x)])
         pin(cv, "VSS", "met1", ring.met1[0])
         return cv, [ring]

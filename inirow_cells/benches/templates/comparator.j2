@@ -60,7 +60,7 @@ let e_cycle = -(qdd + qclk) * vsupply / {{ cycles }}
 {%- endmacro %}
 
 
-{% macro start(names=()) -%}
+{% macro start(names=(), tables=()) -%}
 * One thread a run, because ngspice starts two OpenMP threads without it
 set num_threads=1
 option noinit
@@ -85,6 +85,8 @@ let failed = 0
 let steps = 0
 let dlo = 0
 let dhi = 0
+let away = 0
+let tries = 0
 let guess = 0
 let last = 0
 let vop = 0
@@ -96,6 +98,9 @@ let fallbacks = 0
 let n = 0
 {% for name in names -%}
 let {{ name }} = 0
+{% endfor %}
+{%- for name in tables -%}
+let {{ name }} = 0 * vector({{ bits }})
 {% endfor %}
 * supply from the header's vdd
 op
@@ -122,14 +127,7 @@ alter vtn{{ k }} dc = $&level
 {%- endmacro %}
 
 
-{% macro decide() -%}
-* one clock cycle at vd: dec is 1 (OUTP), -1 (OUTN) or 0 (no decision)
-let level = vd / 2
-alter vinp dc = $&level
-let level = -vd / 2
-alter vinn dc = $&level
-destroy all
-tran {{ t_step }}p {{ t_stop }}n
+{% macro read() -%}
 let last = length(time) - 1
 let vop = v(xdut.op)[last]
 let von = v(xdut.on)[last]
@@ -146,21 +144,52 @@ let steps = steps + 1
 {%- endmacro %}
 
 
+{% macro decide() -%}
+* one clock cycle at vd: dec is 1 (OUTP), -1 (OUTN) or 0 (no decision)
+let level = vd / 2
+alter vinp dc = $&level
+let level = -vd / 2
+alter vinn dc = $&level
+destroy all
+tran {{ t_step }}p {{ t_stop }}n
+{{ read() }}
+* Close to the threshold the latch can take longer than the short window, so an undecided
+* cycle is run again up to just before the clock falls.
+if dec = 0
+  destroy all
+  tran {{ t_step }}p {{ t_long }}n
+  {{ read() | indent(2) }}
+end
+{%- endmacro %}
+
+
 {% macro metastable() -%}
-* No decision inside the bracket puts the threshold within nanovolts of vd, so it is taken
-* there once half a resolution either side decides each way; anything else fails.
+* No decision inside the bracket puts the threshold close to vd. It is taken there once half a
+* resolution either side decides each way, or else one resolution either side, because at a
+* slow corner the latch can hang for more than the long window within 10 uV of its threshold.
+* Anything else fails.
 let mid = vd
-let vd = mid - {{ resolution / 2000 }}
-{{ decide() }}
-let dlo = dec
-let vd = mid + {{ resolution / 2000 }}
-{{ decide() }}
-let dhi = dec
+let dlo = 0
+let dhi = 0
+let away = 0
+let tries = 0
+let away = {{ resolution / 2000 }}
+let tries = 0
+while tries < 2 & (dlo <> -1 | dhi <> 1)
+  let vd = mid - away
+  {{ decide() | indent(2) }}
+  let dlo = dec
+  let vd = mid + away
+  {{ decide() | indent(2) }}
+  let dhi = dec
+  let away = 2 * away
+  let tries = tries + 1
+end
 let lo = mid
 let hi = mid
 if dlo <> -1 | dhi <> 1
   let failed = 1
-  echo bisection: no decision at $&mid V, decisions $&dlo $&dhi half a resolution either side
+  echo bisection: no decision at $&mid V, decisions $&dlo $&dhi one resolution either side
 end
 {%- endmacro %}
 

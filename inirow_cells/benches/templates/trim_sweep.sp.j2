@@ -3,7 +3,8 @@
 {{ bench.circuit(bits) }}
 
 .control
-{{ bench.start(["prev", "step", "trend", "step_max", "step_min", "lsb", "top_step"]) }}
+{{ bench.start(["prev", "step", "trend", "step_max", "step_min", "lsb", "top_step", "carry",
+               "rest", "first0", "ahead"], ["up", "down", "up0", "down0"]) }}
 
 * first two codes on the full bracket
 let code = {{ first }}
@@ -17,15 +18,55 @@ let code = {{ first + 1 }}
 {{ bench.set_code() }}
 {{ bench.full("second code") }}
 
-* every further code, seeded by extrapolating the last step (review B1)
+* Every further code is seeded (review B1) by the last step that flipped the same bits, scaled
+* by how much the bit-0 step has shrunk since, or else by the trend of the step. The bits that
+* flip are set by the carry: the trailing ones of the magnitude on the way up (positive
+* codes), its trailing zeros on the way down (negative codes).
 while code <= {{ last }} & failed = 0
+  let mag = abs(code - 1)
+  let carry = 0
+  let rest = mag
+  if code gt 0
+    while rest gt 0 & (rest - 2 * floor(rest / 2)) = 1
+      let rest = floor(rest / 2)
+      let carry = carry + 1
+    end
+  else
+    while rest gt 0 & (rest - 2 * floor(rest / 2)) = 0
+      let rest = floor(rest / 2)
+      let carry = carry + 1
+    end
+  end
   if code > {{ first + 1 }}
     {{ bench.set_code() | indent(4) }}
-    let guess = prev + trend
+    let ahead = trend
+    if code gt 0
+      if up[carry] gt 0 & up0[carry] gt 0 & up[0] gt 0
+        let ahead = up[carry] * up[0] / up0[carry]
+      end
+    else
+      if down[carry] gt 0 & down0[carry] gt 0 & down[0] gt 0
+        let ahead = down[carry] * down[0] / down0[carry]
+      end
+    end
+    let guess = prev + ahead
     {{ bench.seeded("code") | indent(4) }}
   end
   let step = th - prev
   echo code $&code threshold $&th
+  if code gt 0
+    let up[carry] = step
+    let up0[carry] = up[0]
+    if carry = 0
+      let up0[carry] = step
+    end
+  else
+    let down[carry] = step
+    let down0[carry] = down[0]
+    if carry = 0
+      let down0[carry] = step
+    end
+  end
 
   * trend of the step, averaged because each threshold is known to half a resolution
   if code = {{ first + 1 }}

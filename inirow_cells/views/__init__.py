@@ -1,0 +1,1 @@
+"""Pictures of the cells for the documents."""
