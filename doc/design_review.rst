@@ -40,7 +40,7 @@ First round
        over the corners
      - high
      - the unit is an nfet, gate on the node, source and drain on the control line, body VSS
-     - ``tests/test_primitives.py::test_moscap_schematic_counts_units``, ``signoff lvs`` on
+     - ``tests/test_primitives.py::test_moscap_schematic_counts_units_and_dummies``, ``signoff lvs`` on
        moscap_array in run 9107b1c. The schematic LSB at five corners is in ``doc/sizing.md``
        (sizing run b705329), and ``tests/test_sizing.py::test_lsb_spread_leaves_the_range`` holds its
        spread.

@@ -80,6 +80,8 @@ PLAN = {
     "sweep_falling": ("trim_sweep", dict(curve=-0.03), dict(first=-3, last=3)),
     "sweep_negative": ("trim_sweep", dict(jump=-1.3, jump_code=1), dict(first=-2, last=3)),
     "sweep_past_limit": ("trim_sweep", dict(jump=0.22, jump_code=1), dict(first=-2, last=3)),
+    "sweep_carry_up": ("trim_sweep", dict(w1=2.3), dict(first=0, last=12)),
+    "sweep_carry_down": ("trim_sweep", dict(w1=2.3), dict(first=-12, last=0)),
     # delay
     "delay_top_slow": ("delay", dict(delay_slope=0.004), {}),
     "delay_bottom_slow": ("delay", dict(delay_slope=-0.004), {}),
@@ -179,6 +181,26 @@ def test_unequal_steps(runs, name, curve, largest_at):
     assert sorted(thresholds) == list(range(-3, 4))
     measured = {code: thresholds[code + 1] - thresholds[code] for code in range(-3, 3)}
     assert max(measured, key=measured.get) == largest_at
+
+
+def weighted(code: int, w1: float) -> float:
+    """The trim code with bit 1 weighing w1 units, signed."""
+    m = abs(code)
+    bit1 = (m >> 1) & 1
+    return math.copysign(m - 2 * bit1 + w1 * bit1, code)
+
+
+@pytest.mark.parametrize("name", ["sweep_carry_up", "sweep_carry_down"])
+def test_carry_seeds_from_the_same_carry(runs, name):
+    # Bit 1 at 2.3 units makes the steps 1.0, 1.3 and 0.7 mV by carry. The sweep falls back
+    # only at the first step of each of the three carries it has not seen, where a trend alone
+    # would miss by 0.3 mV, far past the +/-0.04 mV seeded bracket, at most codes.
+    outcome = runs[name]
+    assert outcome.error is None
+    assert re.search(r"^fallbacks to the full bracket 3$", output(outcome), re.MULTILINE)
+    for code, value in echoed_thresholds(outcome).items():
+        expected = 0.37 + weighted(code, 2.3) + OFF_GRID_MV
+        assert value == pytest.approx(expected, abs=STEP_TOLERANCE), code
 
 
 def test_negative_step(runs):

@@ -110,7 +110,7 @@ def test_empty_folder_fails(tmp_path):
 
 
 # four cc_pairs and two arrays with one ring each, guard_ring with two
-RINGS_BUILT = 8
+RINGS_BUILT = 14      # one a primitive, two in guard_ring, six in the comparator
 
 
 def test_built_cells_pass(tmp_path):

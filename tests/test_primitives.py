@@ -117,5 +117,6 @@ def test_every_cell_draws_and_labels_its_ports():
     for name, d in drawn.items():
         cv, rings = d.draw()
         labels = {t for _, t, _, _ in cv.labels}
-        assert labels == set(d.ports), name
+        assert set(d.ports) <= labels, name
+        assert labels - set(d.ports) <= {"op", "on"}, name     # probed by the benches
         assert rings

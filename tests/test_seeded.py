@@ -12,32 +12,25 @@ from inirow_cells.sizing.comparator import CORNERS
 DESIGN = CELLS["trimmed_comparator"]
 CODES = (-40, 1, 62)
 
-# The sweep's own seeding: two full thresholds, the step's trend, then the seeded bracket
+# The full bisection first, then the seeded one from a guess 0.7 resolutions off its result
 DECK = """* seeded against full bisection at code {{ code }}
 {% import "comparator.j2" as bench with context %}
 {{ bench.circuit(bits) }}
 
 .control
-{{ bench.start(["prev", "seeded_th"]) }}
-let code = {{ code - 2 }}
-{{ bench.set_code() }}
-{{ bench.full("code " ~ (code - 2)) }}
-let prev = th
-let code = {{ code - 1 }}
-{{ bench.set_code() }}
-{{ bench.full("code " ~ (code - 1)) }}
-let guess = 2 * th - prev
+{{ bench.start(["full_th"]) }}
 let code = {{ code }}
 {{ bench.set_code() }}
-{{ bench.seeded("seeded") }}
-let seeded_th = th
 {{ bench.full("full") }}
+let full_th = th
+let guess = th + {{ 0.7 * resolution / 1000 }}
+{{ bench.seeded("seeded") }}
 echo fallbacks to the full bracket $&fallbacks
 if failed = 0
-  let seeded_th = 1000 * seeded_th
   let th = 1000 * th
-  echo seeded_mv = $&seeded_th
-  echo full_mv = $&th
+  let full_th = 1000 * full_th
+  echo seeded_mv = $&th
+  echo full_mv = $&full_th
 end
 .endc
 .end
@@ -49,7 +42,7 @@ def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("seeded")
     netlist = render_cell(DESIGN)
     values = dict(SETTINGS, bits=DESIGN.bits, bracket=bracket_mv(DESIGN.bits))
-    steps = 4 * (2 + SETTINGS["max_steps"]) + 4
+    steps = 2 * (2 + SETTINGS["max_steps"]) + 4
     jobs, keys = [], []
     for corner in CORNERS:
         for code in CODES:

@@ -85,7 +85,7 @@ def test_pair_currents_balance(kit):
 def test_trim_step_by_hand(kit):
     corner = hand.Corner("tt", 1.8, 27)
     vov, _ = hand.pair_overdrive(kit, DESIGN, corner)
-    on = kit.cox("n") * 0.42 * 0.15 * (1 - corner.vth(kit, "n") / 1.8)
+    on = kit.cox("n") * DESIGN.unit_w_x * DESIGN.unit_l * (1 - corner.vth(kit, "n") / 1.8)
     expected = vov / 2 * (on / hand.node_capacitance(kit, DESIGN, corner, "x")
                           + on / hand.node_capacitance(kit, DESIGN, corner, "o"))
     assert hand.trim_step(kit, DESIGN, corner) == pytest.approx(expected)

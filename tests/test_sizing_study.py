@@ -31,7 +31,15 @@ def test_strongest_corner_is_the_largest_lsb():
                 {"tt": 1.05, "ss_hot": 0.95, "ff_cold": 0.85, "sf_cold": 0.8, "fs_hot": 0.9}):
         text = study.report(results(lsb), {}, "run test", "abc1234", False)
         strongest = max(lsb, key=lsb.get)
-        assert f"The strongest corner is {strongest}, where the simulated LSB is 1.050 mV" in text
+        assert (f"The strongest corner on the schematic is {strongest}, where the simulated "
+                "LSB is 1.050 mV, inside") in text
+
+
+@pytest.mark.parametrize("largest, words", [(1.11, "outside"), (1.10, "inside"), (0.71, "outside")])
+def test_lsb_window_is_named_just_past_its_ends(largest, words):
+    lsb = {"tt": 0.7, "ss_hot": 0.7, "ff_cold": 0.7, "sf_cold": 0.7, "fs_hot": largest}
+    text = study.report(results(lsb), {}, "run test", "abc1234", False)
+    assert f"LSB is {largest:.3f} mV, {words} the 0.72 to 1.1 mV window" in text
 
 
 def test_failed_run_is_shown_and_listed():

@@ -220,6 +220,12 @@ def draw(design) -> tuple[Canvas, list[Ring]]:
     for side in "pn":
         for k in range(d.bits):
             pin(cv, f"t{side}[{k}]", "met1", pins[f"t{side}[{k}]"][0])
+
+    # The benches probe OP and ON, which keep their names under a layout fault only when
+    # they are labelled in the top cell; a text without a pin shape makes no port.
+    for net in ("op", "on"):
+        box = pins[net][0]
+        cv.text("met1_label", net, box.cx, box.cy)
     return cv, rings
 
 

@@ -21,7 +21,7 @@ CELL = "trimmed_comparator"
 STEPS = re.compile(r"^bisection steps (\d+)", re.MULTILINE)
 FALLBACKS = re.compile(r"^fallbacks to the full bracket (\d+)", re.MULTILINE)
 
-# Sizes tried on the way, each changed from the chosen design, and why each was left
+# Sizes tried in the first study, each a change of the present design
 LEAST_LATCH = {"latch_n": Fet(0.42, 0.15, 2), "latch_p": Fet(0.42, 0.15, 2)}
 ATTEMPTS = [
     ("pair 4 x 2/0.5 um, tail 4 x 1/0.15 um, reset 0.84 um",
@@ -144,6 +144,12 @@ def sizes_table(design) -> list[str]:
     return lines
 
 
+def ratios(hand_figures: dict, simulated: dict) -> tuple[float, float]:
+    """Least and greatest of hand over simulated, over the corners that gave a figure."""
+    out = [hand_figures[c] / s for c, s in simulated.items() if s]
+    return (min(out), max(out)) if out else (float("nan"), float("nan"))
+
+
 def attempt_figure(found: dict, label: str, bench: str, corner: str, figure: str,
                    digits: int) -> str:
     figures = found.get((label, bench, corner))
@@ -171,15 +177,17 @@ def report(results: dict, found: dict, run_name: str, commit: str, dirty: bool) 
         "",
         "## The design",
         "",
-        "The input pair is large and its tail switch small. A stronger tail raises the pair's "
-        "overdrive, and with it the trim step of a least nfet unit (0.42 x 0.15 um), past the "
-        "1.1 mV window (attempt 1 below). These sizes keep the step near 1 mV and the Pelgrom "
-        "offset of the pair near 2 mV. The latch devices are 1.0 x 0.3 um. With the "
-        f"least ones the untrimmed offset spread of {OFFSET_SAMPLES} seeded samples at tt is "
-        f"{least_offset} mV, against {chosen_offset} mV with these. B is 6, the unit is the "
-        "least nfet, and X:O is 1:1 (every bit has as many "
-        "units on its O node as on its X node). Control-line inverters have one nfet and one "
-        "pfet finger for every four units of their bit.",
+        "These are the signed-off sizes. This study chose the first ones on the schematic: a "
+        "least nfet unit of 0.42 x 0.15 um, latch devices of 1.0 x 0.3 um, a one-finger tail "
+        "and a light output stage. The extracted cell added about 25 fF of wiring to each of "
+        "XP, XN, OP and ON, which halved the trim step and delayed the decision, so the unit "
+        "length, the tail, the latch and the output stage were revised on the extracted cell "
+        "(`doc/layout.md`). The columns below are the schematic's at the revised sizes, and "
+        "its steps run above the extracted cell's. B is 6, X:O is 1:1 (every bit has as many "
+        "units on its O node as on its X node), and each control-line inverter has one nfet "
+        "and one pfet finger for every four units of its bit. With the least latch devices "
+        f"the untrimmed offset spread of {OFFSET_SAMPLES} seeded samples at tt is "
+        f"{least_offset} mV, against {chosen_offset} mV with these.",
         "",
         *sizes_table(design),
         "",
@@ -220,6 +228,15 @@ def report(results: dict, found: dict, run_name: str, commit: str, dirty: bool) 
                      f"| {f['tau_ps']:.0f} | {f['noise_mv']:.2f} | {f['offset_mv']:.1f} |")
 
     sims = {c: results[("trim_sweep", c)]["figures"] for c in corners}
+    lsb_ratio = ratios({c: figures[c]["lsb_mv"] for c in corners},
+                       {c: (s or {}).get("lsb_mv") for c, s in sims.items()})
+    delay_ratio = ratios({c: figures[c]["decision_ns"] for c in corners},
+                         {c: (results[("delay", c)]["figures"] or {}).get("decision_ns")
+                          for c in corners})
+    energies = [f["per_decision_fj"] for key, f in found.items()
+                if key[1] == "energy" and f and "per_decision_fj" in f]
+    energy_sim = (results[("energy", "tt")]["figures"] or {}).get("per_decision_fj")
+    met = any(e <= 400 for e in energies + ([energy_sim] if energy_sim else []))
     lsb_sim = {c: s["lsb_mv"] for c, s in sims.items() if s and "lsb_mv" in s}
     strongest = max(lsb_sim, key=lsb_sim.get) if lsb_sim else None
     offset = summary["offset_mv"]
@@ -229,11 +246,12 @@ def report(results: dict, found: dict, run_name: str, commit: str, dirty: bool) 
         "",
     ]
     if strongest:
+        inside = hand.LSB_WINDOW[0] * 1e3 <= lsb_sim[strongest] <= hand.LSB_WINDOW[1] * 1e3
         lines.append(
-            f"The strongest corner is {strongest}, where the simulated LSB is "
-            f"{lsb_sim[strongest]:.3f} mV, inside the 0.72 to 1.1 mV window of finding L3. "
-            f"A doubled bit 0 then steps by about {2 * lsb_sim[strongest]:.2f} mV, past the "
-            "1.2 mV trim_step limit, so the lsb_trim_cap_doubled fault can be caught there. "
+            f"The strongest corner on the schematic is {strongest}, where the simulated LSB is "
+            f"{lsb_sim[strongest]:.3f} mV, {'inside' if inside else 'outside'} the 0.72 to "
+            "1.1 mV window of finding L3. The window is held on the extracted cell "
+            "(`tests/test_sizing.py`), where the lsb_trim_cap_doubled fault will be caught. "
             "The 0.6 mV stretch row cannot be met together with that catch, and stays unmet.")
     else:
         lines.append("No corner gave an LSB, so the doubled-LSB margin is not known.")
@@ -250,8 +268,9 @@ def report(results: dict, found: dict, run_name: str, commit: str, dirty: bool) 
         "",
         "## Where the hand equations miss",
         "",
-        "The hand LSB is about four times the simulated one at every corner, and the hand "
-        "decision time is a quarter to a ninth of the simulated one. We have not found the cause. "
+        f"The hand LSB is {lsb_ratio[0]:.1f} to {lsb_ratio[1]:.1f} times the simulated one "
+        f"over the corners, and the hand decision time is {delay_ratio[0]:.2f} to "
+        f"{delay_ratio[1]:.2f} of the simulated one. We have not found the cause. "
         "A likely one is the one-phase model dV = (Vov/2) dC/C itself. It lets a load step "
         "delay one X node once, while the input keeps steering current through the latch's "
         "regeneration. The hand figures are shown, not used, and the sizes were chosen on the "
@@ -260,23 +279,21 @@ def report(results: dict, found: dict, run_name: str, commit: str, dirty: bool) 
         "",
         "## Energy",
         "",
-        "No size tried meets the 400 fJ energy row with a 6-bit array of least units on each "
-        "of the four nodes. The off units alone add about 63 x 0.21 fF to every node, and the "
-        "20 fF output loads of the delay bench are kept in the energy bench. Without them the "
-        "chosen design reads "
+        f"{'No' if not met else 'A'} size tried meets the 400 fJ energy row on the "
+        "schematic. The 20 fF output loads of the delay bench are kept in the energy bench. "
+        "Without them the design reads "
         f"{attempt_figure(found, 'chosen', 'energy unloaded', 'tt', 'per_decision_fj', 0)} fJ. "
-        "The sizes tried, each a change of the chosen design:",
+        "The attempts of the first study, each a change of the present design:",
         "",
-        "| attempt | change | energy at tt (fJ) | LSB at tt (mV) | LSB at fs_hot (mV) "
-        "| why it was left |",
-        "|---|---|---|---|---|---|",
+        "| attempt | change | energy at tt (fJ) | LSB at tt (mV) | LSB at fs_hot (mV) |",
+        "|---|---|---|---|---|",
         *[f"| {k + 1} | {change} "
           f"| {attempt_figure(found, f'attempt {k + 1}', 'energy', 'tt', 'per_decision_fj', 0)} "
           f"| {attempt_figure(found, f'attempt {k + 1}', 'trim_sweep', 'tt', 'lsb_mv', 2)} "
-          f"| {attempt_figure(found, f'attempt {k + 1}', 'trim_sweep', 'fs_hot', 'lsb_mv', 2)} "
-          f"| {why} |" for k, (change, _, why) in enumerate(ATTEMPTS)],
+          f"| {attempt_figure(found, f'attempt {k + 1}', 'trim_sweep', 'fs_hot', 'lsb_mv', 2)} |"
+          for k, (change, _, _) in enumerate(ATTEMPTS)],
         "",
-        "The energy row stays on `signoff/pending` with the chosen design's figure above.",
+        "The energy row is judged on the extracted cell (`doc/layout.md`).",
         "",
         "## Failures and fallbacks",
         "",

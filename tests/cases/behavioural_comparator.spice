@@ -1,13 +1,13 @@
 * Behavioural trimmed comparator for the bench tests, ideal elements only
 .subckt trimmed_comparator VDD VSS CLK INP INN OUTP OUTN tp[0] tp[1] tp[2] tp[3] tp[4] tp[5] tn[0] tn[1] tn[2] tn[3] tn[4] tn[5]
-+ params: th0=0.37 lsb=1.0 curve=0 jump=0 jump_code=64 gain=1 delay=1.0 delay_slope=0
++ params: th0=0.37 lsb=1.0 curve=0 jump=0 jump_code=64 w1=2 gain=1 delay=1.0 delay_slope=0
 + tau=0.1 decides=1 stop=1e6
 
-* signed trim code, positive when tp is set
-Bcode code VSS V = 1 * u(v(tp[0], VSS) - v(VDD, VSS) / 2) + 2 * u(v(tp[1], VSS) - v(VDD, VSS) / 2)
+* signed trim code, positive when tp is set; bit 1 weighs w1
+Bcode code VSS V = 1 * u(v(tp[0], VSS) - v(VDD, VSS) / 2) + w1 * u(v(tp[1], VSS) - v(VDD, VSS) / 2)
 + + 4 * u(v(tp[2], VSS) - v(VDD, VSS) / 2) + 8 * u(v(tp[3], VSS) - v(VDD, VSS) / 2)
 + + 16 * u(v(tp[4], VSS) - v(VDD, VSS) / 2) + 32 * u(v(tp[5], VSS) - v(VDD, VSS) / 2)
-+ - 1 * u(v(tn[0], VSS) - v(VDD, VSS) / 2) - 2 * u(v(tn[1], VSS) - v(VDD, VSS) / 2)
++ - 1 * u(v(tn[0], VSS) - v(VDD, VSS) / 2) - w1 * u(v(tn[1], VSS) - v(VDD, VSS) / 2)
 + - 4 * u(v(tn[2], VSS) - v(VDD, VSS) / 2) - 8 * u(v(tn[3], VSS) - v(VDD, VSS) / 2)
 + - 16 * u(v(tn[4], VSS) - v(VDD, VSS) / 2) - 32 * u(v(tn[5], VSS) - v(VDD, VSS) / 2)
 

@@ -144,20 +144,20 @@ let steps = steps + 1
 {%- endmacro %}
 
 
-{% macro decide() -%}
+{% macro decide(step=t_step) -%}
 * one clock cycle at vd: dec is 1 (OUTP), -1 (OUTN) or 0 (no decision)
 let level = vd / 2
 alter vinp dc = $&level
 let level = -vd / 2
 alter vinn dc = $&level
 destroy all
-tran {{ t_step }}p {{ t_stop }}n
+tran {{ step }}p {{ t_stop }}n
 {{ read() }}
 * Close to the threshold the latch can take longer than the short window, so an undecided
 * cycle is run again up to just before the clock falls.
 if dec = 0
   destroy all
-  tran {{ t_step }}p {{ t_long }}n
+  tran {{ step }}p {{ t_long }}n
   {{ read() | indent(2) }}
 end
 {%- endmacro %}

@@ -41,12 +41,18 @@ while code <= {{ last }} & failed = 0
     {{ bench.set_code() | indent(4) }}
     let ahead = trend
     if code gt 0
-      if up[carry] gt 0 & up0[carry] gt 0 & up[0] gt 0
-        let ahead = up[carry] * up[0] / up0[carry]
+      if up[carry] gt 0
+        let ahead = up[carry]
+        if up0[carry] gt 0 & up[0] gt 0
+          let ahead = up[carry] * up[0] / up0[carry]
+        end
       end
     else
-      if down[carry] gt 0 & down0[carry] gt 0 & down[0] gt 0
-        let ahead = down[carry] * down[0] / down0[carry]
+      if down[carry] gt 0
+        let ahead = down[carry]
+        if down0[carry] gt 0 & down[0] gt 0
+          let ahead = down[carry] * down[0] / down0[carry]
+        end
       end
     end
     let guess = prev + ahead
