@@ -11,7 +11,7 @@ Severity is **high** where a binding row or a fault's catch would be judged wron
 overrun its budget. It is **medium** where a figure or a part is off but no row would pass
 falsely, and **low** for the documents and the order of work.
 
-Four runs are named below.
+Five runs are named below.
 
 * Run 9107b1c is ``.ci/run`` on a clean clone of commit 9107b1c with ``taskset -c 0,1`` and an
   empty HOME. It took 29 s, 102 tests passed, and the verdict was SIGNOFF OPEN with drc, lvs
@@ -21,7 +21,9 @@ Four runs are named below.
 * Sizing run b705329 is ``make sizing`` at commit b705329 (clean tree), the comparator's four benches at
   the five gate corners on the schematic. Its report is ``doc/sizing.md``.
 * CI run b705329 is ``.ci/run`` on a clean clone of commit b705329 with ``taskset -c 0,1`` and an
-  empty HOME. Its figures are in ``doc/budget.md``.
+  empty HOME, with the comparator held to its rows on the schematic.
+* CI run 789d555 is the same at commit 789d555, the first with the comparator laid out. Its
+  figures are in ``doc/budget.md`` and ``doc/layout.md``.
 
 First round
 -----------
@@ -41,9 +43,8 @@ First round
      - high
      - the unit is an nfet, gate on the node, source and drain on the control line, body VSS
      - ``tests/test_primitives.py::test_moscap_schematic_counts_units_and_dummies``, ``signoff lvs`` on
-       moscap_array in run 9107b1c. The schematic LSB at five corners is in ``doc/sizing.md``
-       (sizing run b705329), and ``tests/test_sizing.py::test_lsb_spread_leaves_the_range`` holds its
-       spread.
+       moscap_array in run 9107b1c. ``tests/test_sizing.py::test_lsb_spread_leaves_the_range``
+       holds the spread of the extracted cell's LSB over the five corners.
    * - O2
      - magnitude bits split between X and O arrays break the carry (step 7 to 8 goes
        negative at fs_hot)
@@ -52,8 +53,9 @@ First round
        has one nfet and one pfet finger for every four units of its bit. In a scratch run of
        this study (not kept), one pfet finger for every bit let an off bit-5 line follow its
        node, and the 31 to 32 step read 3.7 mV against 0.6 mV at sf_cold.
-     - trim_sweep at five corners on the schematic in CI run b705329 (step_min 0.50 mV, step_max
-       1.04 mV), and ``doc/sizing.md``. The carry steps within 50 % of the mean are not tested
+     - trim_sweep at five corners on the extracted cell in CI run 789d555 (``doc/layout.md``). The
+       schematic at the revised sizes is not monotonic at ff_cold (step_min -0.89 mV in
+       ``doc/sizing.md``), which is open. The carry steps within 50 % of the mean are not tested
        yet.
    * - O3
      - no drift equation, and the permitted sigma fails the drift row
@@ -91,13 +93,18 @@ First round
      - high
      - B = 6, LSB at the strongest corner 0.72 to 1.1 mV, the 0.6 mV stretch row left unmet
      - ``tests/test_sizing.py::test_doubled_lsb_is_caught_at_the_strongest_corner`` on the
-       schematic at five corners. The fault's catch is not built yet (step 4).
+       extracted cell at five corners. The extracted wiring halved the step of the first unit,
+       and the unit was lengthened to 0.20 um to bring it back (``doc/layout.md``). The fault's
+       catch is not built yet (step 4).
    * - L4
      - a bisection bracket that misses the threshold is clamped silently
      - high
      - full bracket +/-95.6 mV, both edge decisions checked, an edge result is a failed
-       measure. A bisection trial that gets no decision is taken as the threshold only if half
-       a resolution either side decides each way.
+       measure. A cycle with no decision by 7 ns runs again to 10 ns, just before the clock
+       falls. A bisection trial that still gets no decision is taken as the threshold only if
+       half a resolution either side, or else one resolution either side, decides each way.
+       On the extracted cell at sf_cold the latch hung for over 10 ns within 10 uV of its
+       threshold, which half a resolution could not settle.
      - ``tests/test_benches.py::test_threshold_outside_the_bracket_fails`` and
        ``tests/test_benches.py::test_no_decision_gives_no_figure`` on a behavioural
        comparator
@@ -109,11 +116,13 @@ First round
    * - B1
      - trim_sweep and its fault take CI past 60 minutes
      - high
-     - seeded bisection, per-bench CPU budget. The prediction is extrapolated from the two
-       codes before. In a scratch run of this study (not kept), the interpolation of OP - ON
-       from two trials missed by up to 0.5 mV at loaded codes.
-     - ``tests/test_seeded.py::test_seeded_agrees_with_full`` at three codes a corner, and
-       ``doc/budget.md``. trim_sweep is over its budget (see there).
+     - seeded bisection, per-bench CPU budget. Each code is predicted from the last step that
+       flipped the same bits, scaled by how the bit-0 step has shrunk since. On the extracted
+       cell, a trend of the last steps missed the bracket at about half the codes, because the
+       bit weights are not exactly binary. In a scratch run of the sizing study (not kept), the
+       interpolation of OP - ON from two trials missed by up to 0.5 mV at loaded codes.
+     - ``tests/test_seeded.py::test_seeded_agrees_with_full`` at three codes a corner,
+       ``tests/test_benches.py::test_carry_seeds_from_the_same_carry``, and ``doc/budget.md``
    * - B2
      - B and the unit cannot be chosen before corner data
      - medium
@@ -123,7 +132,7 @@ First round
      - on 2 cores CI ran about two hours
      - high
      - a budget on 2 cores, ``doc/budget.md``
-     - CI run b705329 (1,064 s), recorded in ``doc/budget.md``
+     - CI run 789d555, recorded in ``doc/budget.md``
    * - B4
      - the noise row has no decision count, so it is either too costly or fails at random
      - high
@@ -176,8 +185,8 @@ the reasons of their rows on ``signoff/pending``.
      - high
      - each case starts with the opposite decision held, timed from CLK 50 % to the later
        output's 50 %
-     - ``tests/test_benches.py::test_delay_is_the_worst_of_six``, and delay/schematic at
-       ss_hot in CI run b705329 (2.35 ns)
+     - ``tests/test_benches.py::test_delay_is_the_worst_of_six``, and delay on the extracted
+       cell at ss_hot in CI run 789d555 (``doc/layout.md``)
 
 Review at the first landing
 ---------------------------
@@ -213,8 +222,14 @@ Review at the first landing
      - the MOS-capacitor array is 3 % gate and has no dummies. Four arrays alone would take
        1,160 um2 against the 800 um2 area row.
      - medium
-     - a compact array with interleaved units and dummy units at the row and column ends
-     - not built yet (step 3, issue 8)
+     - a common-centroid array of 7 by 9 units with a dummy finger at every row end, isolating
+       fingers between bits, dummy rows at the column ends and shared gate bars. An array's
+       rows take 113 um2 in the comparator, and the cell is 1,463 um2, still over 800 um2
+       (``doc/layout.md``).
+     - ``tests/test_primitives.py::test_moscap_bits_are_binary_and_centred``,
+       ``::test_moscap_rows_are_equal_and_closed_by_dummies`` and
+       ``::test_moscap_lines_run_beside_the_units``, and drc and lvs on moscap_array and
+       trimmed_comparator in CI run 789d555
    * - M4
      - the review table was kept as ``docs/review.md``, not where the specification names it
      - low

@@ -1,10 +1,4 @@
-"""Layout of the trimmed comparator, drawn from the same design object as its schematic.
-
-The core sits on the cell's vertical centre line, nfets below in a p+ ring and pfets above in
-an n-well with an n+ ring. The P side's trim bank (XP and OP arrays with their control lines
-and inverters) is placed on the left, the N side's on the right as its mirror image, so XP and
-XN, OP and ON are wired as mirror images. Every net is joined by met2 trunks and one met3 rail.
-"""
+"""Layout of the trimmed comparator, from the design object of its schematic (doc/layout.md)."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -125,7 +119,7 @@ def draw(design) -> tuple[Canvas, list[Ring]]:
     router = Router(cv)
     rings: list[Ring] = []
 
-    # nfet core: tail and the output logic, the input pair, the latch nfets
+    # nfet core, from the tail band up
     nor_n, buf_n, tail = d.nor_n, d.buffer_n, d.tail
     nor_left = MosRow("n", nor_n.l, (Island(nor_n.w, ("setp", "OUTP"), ("top", "bottom"),
                                             ("VSS", "OUTN", "VSS")),),
@@ -157,7 +151,7 @@ def draw(design) -> tuple[Canvas, list[Ring]]:
     ring_n = ring_around(cv, "p", "VSS", core_n)
     rings.append(ring_n)
 
-    # pfet core in its n-well: the latch pfets, then the resets and the output logic
+    # pfet core in its n-well
     lp = d.latch_p
     lpp = one("p", lp.l, lp.w, ["on"] * lp.fingers,
               ["VDD" if j % 2 == 0 else "op" for j in range(lp.fingers + 1)], ["op"], ["VDD"])
@@ -190,7 +184,7 @@ def draw(design) -> tuple[Canvas, list[Ring]]:
     cv.regions["core nfets"] = ring_n.outer
     cv.regions["core pfets"] = ring_p.outer
 
-    # trim banks: OP array next to the core, the control lines, the XP array outside
+    # trim banks, one a side
     banks = {}
     for side, sign in (("p", -1), ("n", 1)):
         banks[side] = draw_bank(cv, pins, router, d, side, sign, core, rings)
@@ -204,7 +198,8 @@ def draw(design) -> tuple[Canvas, list[Ring]]:
         connect(router, net, pins[net])
     connect(router, "VSS", inside(pins["VSS"], ring_n) + [side_of(ring_n, "bottom")],
             near=side_of(ring_n, "bottom").cy)
-    # the pfet core's supply reaches its ring at the side, which every drawn ring keeps
+    # The pfet core's supply joins its ring on the left, which a ring drawn without its top
+    # side still has.
     connect(router, "VDD", inside(pins["VDD"], ring_p) + [side_of(ring_p, "left")])
     for side in "pn":
         bank = banks[side]
@@ -222,7 +217,7 @@ def draw(design) -> tuple[Canvas, list[Ring]]:
             pin(cv, f"t{side}[{k}]", "met1", pins[f"t{side}[{k}]"][0])
 
     # The benches probe OP and ON, which keep their names under a layout fault only when
-    # they are labelled in the top cell; a text without a pin shape makes no port.
+    # labelled in the top cell. A text without a pin shape makes no port.
     for net in ("op", "on"):
         box = pins[net][0]
         cv.text("met1_label", net, box.cx, box.cy)
@@ -238,7 +233,7 @@ def draw_bank(cv: Canvas, pins: Pins, router: Router, d, side: str, sign: int, c
     width = near.width()
     lines = CHANNEL_CLEAR * 2 + (d.bits - 1) * TRUNK_PITCH
 
-    # drivers first, so that the bank's floor is known
+    # inverters first, at the bank's floor
     drivers_n = [inverter("n", d.driver_n, d.driver_fingers(k), f"t{side}[{k}]", f"c{side}[{k}]")
                  for k in range(d.bits)]
     drivers_p = [inverter("p", d.driver_p, d.driver_fingers(k), f"t{side}[{k}]", f"c{side}[{k}]")
@@ -258,7 +253,7 @@ def draw_bank(cv: Canvas, pins: Pins, router: Router, d, side: str, sign: int, c
     bn = band(cv, pins, list(zip(drivers_n, centres)),
               ring_p.outer.y2 + REGION_GAP + 0.3 + 0.29)
 
-    # arrays above the nfet drivers, the lines between them
+    # arrays above, lines between them
     y0 = bn.y2 + BAND_GAP + 1.3
     left_x = min(inner_edge, outer_edge) + CHANNEL_CLEAR + 0.5
     order = [far, near] if sign < 0 else [near, far]
@@ -302,7 +297,7 @@ def draw_bank(cv: Canvas, pins: Pins, router: Router, d, side: str, sign: int, c
             else:
                 cv.box("met1", Box(bar.x2 - 0.01, bar.y1, ring_n.inner.x2, bar.y2))
 
-    # each line down to its inverter, the inverter's input to its port, the rails to the rings
+    # lines to inverters, inputs to ports, supplies to rings
     connect(router, "VSS", inside(pins["VSS"], ring_n) + [side_of(ring_n, "bottom")],
             near=side_of(ring_n, "bottom").cy)
     connect(router, "VDD", inside(pins["VDD"], ring_p) + [side_of(ring_p, "bottom")],

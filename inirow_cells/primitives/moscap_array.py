@@ -1,16 +1,4 @@
-"""Binary-weighted nfet MOS-capacitor array, dense and common-centroid (review O1 and M3).
-
-A unit is one nfet finger whose gate is the comparator node and whose source and drain sit on
-the bit's control line, body on VSS: control at 0 V inverts the channel (unit on), control at
-VDD leaves only the overlap capacitance (unit off).
-
-The 2^B - 1 units fill an odd grid of rows and columns. Bit 0 is the centre unit and every
-other bit takes pairs of places that mirror each other through the centre, so each bit's
-centroid is the array's centre. A row is one diffusion: a dummy finger closes each end, an
-isolating finger (gate on VSS) stands where one bit's units meet another's, and full dummy rows
-close the columns. Rows face each other in pairs and share their gate bars. The control lines
-run in a channel beside the rows, the node line on the other side.
-"""
+"""Binary-weighted nfet MOS-capacitor array, common-centroid, with dummies (review O1, M3)."""
 from __future__ import annotations
 
 import math
@@ -59,7 +47,7 @@ class ArrayGeom:
 
 @dataclass(frozen=True)
 class MoscapArray:
-    """w, l: unit width and length (um); bits: B, units 1, 2, ... 2^(B-1)."""
+    """Unit width w and length l in um, and B bits of 1, 2, ... 2^(B-1) units."""
     about = "binary-weighted nfet MOS-capacitor array, common-centroid, with dummies"
     name: str = "moscap_array"
     w: float = 0.42
@@ -81,7 +69,7 @@ class MoscapArray:
         return grid(2 ** self.bits - 1)
 
     def pattern(self) -> list[list[int]]:
-        """Bit of every place, rows from the bottom; DUMMY where the grid has room to spare.
+        """Bit of every place, rows from the bottom, DUMMY where the grid has room to spare.
 
         Each pair of rows that mirror through the centre is filled with the largest bit left,
         and the places that bit leaves over with whole smaller bits that fit exactly, so that
@@ -115,7 +103,7 @@ class MoscapArray:
 
     def fingers(self) -> list[list[int]]:
         """Every row's fingers: units by bit, DUMMY at both ends, between bits and as padding
-        so that all rows are equally long; the first and last rows are dummies only."""
+        so that all rows are equally long. The first and last rows are dummies only."""
         rows = []
         for places in self.pattern():
             runs: list[list[int]] = []
@@ -187,7 +175,7 @@ class MoscapArray:
 
     @staticmethod
     def segment_net(row: list[int], f: int) -> str:
-        """Net of the diffusion between fingers f - 1 and f: the line of the unit beside it,
+        """Net of the diffusion between fingers f - 1 and f, the line of the unit beside it,
         else of the nearest unit on the left, else on the right, else VSS."""
         for j in (f - 1, f):
             if 0 <= j < len(row) and row[j] != DUMMY:
@@ -210,7 +198,7 @@ class MoscapArray:
 
     def draw_rows(self, cv: Canvas, x0: float, y0: float, mirror: bool = False) -> ArrayGeom:
         """Draw the rows with their left diffusion edge at x0 and the lowest diffusion's
-        bottom edge at y0; no lines, no ring."""
+        bottom edge at y0, without lines or ring."""
         rows = self.rows(mirror)
         n = self.levels()
         offset = bar_offset(n)
@@ -220,7 +208,7 @@ class MoscapArray:
         places = []
         for i in range(len(rows)):
             if i == len(rows) - 1:
-                # the top dummy row faces a node bar, so it keeps poly spacing to it
+                # The top dummy row faces a node bar, so it keeps poly spacing to it.
                 yc = snap(places[-1] + self.w / 2 + offset + bar_offset(0) + self.w / 2)
             places.append(yc)
             yc = snap(yc + pitch)
@@ -263,7 +251,7 @@ class MoscapArray:
         geo = self.draw_rows(cv, 0.0, 0.0)
         router = Router(cv)
 
-        # control lines on the left, c[0] nearest; the node line on the right
+        # control lines left, c[0] nearest, node line right
         lines = {k: snap(geo.bbox.x1 - CHANNEL_CLEAR - k * TRUNK_PITCH) for k in range(self.bits)}
         node_x = snap(geo.bbox.x2 + CHANNEL_CLEAR)
         for k in range(self.bits):

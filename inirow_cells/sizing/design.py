@@ -5,7 +5,7 @@ from ..blocks.comparator import Fet, TrimmedComparator
 
 
 def design() -> TrimmedComparator:
-    """The sizes chosen by the study in doc/sizing.md."""
+    """Chosen on the schematic (doc/sizing.md), revised on the extracted cell (doc/layout.md)."""
     return TrimmedComparator(
         tail=Fet(1.5, 0.15, 4),
         pair=Fet(2.0, 0.5, 8),

@@ -1,8 +1,4 @@
-"""Wiring capacitance of the comparator's four nodes and the offset that the layout adds.
-
-    python3 -m inirow_cells.studies.layout_offset --schematic S --extracted E --out DIR
-        [--report doc/reports/layout_offset.md]
-"""
+"""Wiring capacitance of XP, XN, OP and ON, and the offset that the layout adds."""
 from __future__ import annotations
 
 import argparse

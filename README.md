@@ -14,11 +14,17 @@ specification is the locked `signoff/comparator.limits.toml`, and what is not me
 | `make test` | the test command: layouts, schematics, benches, `make check-guard-ring`, `make check-fingers`, pytest, then `signoff run signoff/comparator.toml` |
 
 Other targets are `layouts`, `netlists`, `benches`, `check-guard-ring`, `check-fingers`,
-`pytest`, `signoff`, `pending` and `clean`. Two run outside CI. `make pair-mismatch` simulates
-cc_pair's offset over 100 seeded mismatch samples on the schematic and on the extracted netlist
-and writes `doc/reports/pair_mismatch.md`. `make sizing` runs the comparator's four benches at
-the five gate corners beside the hand equations and writes `doc/sizing.md`. CI is `.ci/run`, which installs what the project uses, runs
-`make test` and prints `signoff/pending`.
+`pytest`, `signoff`, `pending` and `clean`. Four more run outside CI.
+
+| command | does |
+|---|---|
+| `make pair-mismatch` | cc_pair's offset over 100 seeded mismatch samples on the schematic and on the extracted netlist, in `doc/reports/pair_mismatch.md` |
+| `make sizing` | the comparator's four benches on the schematic at the five gate corners, beside the hand equations, in `doc/sizing.md` |
+| `make layout-offset` | the extracted wiring capacitance of XP, XN, OP and ON, and the offset that the layout adds, in `doc/reports/layout_offset.md` |
+| `make picture` | `doc/trimmed_comparator.png`, drawn from the comparator's GDS |
+
+CI is `.ci/run`, which installs what the project uses, runs `make test` and prints
+`signoff/pending`.
 
 ## Tools it needs
 
@@ -39,7 +45,7 @@ ignores `m`. Rule values live in `inirow_cells/tech.py`, each named by its rule.
 | cell | file | what |
 |---|---|---|
 | `cc_pair` | `inirow_cells/primitives/cc_pair.py` | common-centroid nfet pair A B B A, 4 fingers of 1 x 0.15 um a device, end dummies |
-| `moscap_array` | `inirow_cells/primitives/moscap_array.py` | 6-bit binary nfet MOS-capacitor array |
+| `moscap_array` | `inirow_cells/primitives/moscap_array.py` | 6-bit binary nfet MOS-capacitor array, common-centroid, with dummies |
 | `guard_ring` | `inirow_cells/primitives/guard_ring.py` | p+ ring around an nfet, n+ ring in n-well around a pfet |
 | `cc_pair_imbalanced` | as cc_pair | dW/W = 0.2 |
 | `cc_pair_p` | as cc_pair | pfet pair in an n+ ring |
@@ -51,11 +57,12 @@ size we test is also clean in DRC and LVS.
 
 ## The comparator
 
-`trimmed_comparator` (`inirow_cells/blocks/comparator.py`) is a StrongARM latch with an nfet
-input pair, four 6-bit nfet MOS-capacitor trim arrays on XP, XN, OP and ON, an inverter on every
-trim line, and an SR latch on the outputs. Its sizes come from `inirow_cells/sizing/comparator.py`,
-which also holds the hand equations. It has no layout yet, so signoff holds its rows on the
-schematic (`ROW/schematic`).
+`trimmed_comparator` (`inirow_cells/blocks/comparator.py`, drawn by `comparator_layout.py`) is a
+StrongARM latch with an nfet input pair, four 6-bit nfet MOS-capacitor trim arrays on XP, XN, OP
+and ON, an inverter on every trim line, and an SR latch on the outputs. Its sizes are in
+`inirow_cells/sizing/design.py`. The hand equations are in `inirow_cells/sizing/comparator.py`.
+The layout, its floorplan and the sizes revised on the extracted cell are described in
+`doc/layout.md`, with a picture that `make picture` draws from the GDS.
 
 | port | what |
 |---|---|
@@ -66,12 +73,12 @@ schematic (`ROW/schematic`).
 | `tp[5:0]`, `tn[5:0]` | trim bits, high loads the P or the N side; code c > 0 on tp raises the threshold |
 
 The benches (`inirow_cells/benches/templates/`) find a threshold by bisection over one-cycle
-transients with a full bracket of +/-95.6 mV. trim_sweep seeds each code from the step before.
-`tests/cases/behavioural_comparator.spice` is a behavioural stand-in that the bench tests run
-the same decks on.
+transients with a full bracket of +/-95.6 mV. trim_sweep seeds each code from the last step that
+flipped the same bits. `tests/cases/behavioural_comparator.spice` is a behavioural stand-in that
+the bench tests run the same decks on.
 
 ## Documents
 
 The review findings and the tests or runs that cover them are in `doc/design_review.rst`. The
-sizing study is `doc/sizing.md`, run times are in `doc/budget.md`, and reports of runs outside
-CI are in `doc/reports/`.
+sizing study is `doc/sizing.md`, the layout is described in `doc/layout.md`, run times are in
+`doc/budget.md`, and reports of runs outside CI are in `doc/reports/`.

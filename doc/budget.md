@@ -5,48 +5,61 @@ cores.
 
 ## CI
 
-CI run b705329 is `.ci/run` on a clean clone of commit b705329, with `taskset -c 0,1` and an empty
-HOME. It ended green in 1,064 s with verdict SIGNOFF OPEN. `make sizing` ran on the other cores
-at the same time, which may have slowed it (drc took 229 s here against 5 s in run 9107b1c).
+CI run 789d555 is `.ci/run` on a clean clone of commit 789d555, with `taskset -c 0,1` and an
+empty HOME, the first with the comparator laid out. It ended green in 1,981 s with verdict SIGNOFF
+OPEN. `make sizing` ran on other cores for part of it.
 
 | part | wall (s) | budget (CPU-s) |
 |---|---|---|
-| layouts, schematics, benches, check-guard-ring, check-fingers | under 10 | 600 for build, pytest, drc, lvs and pex |
-| pytest, 173 tests and 1 expected failure | 322 | in the 600 |
-| signoff drc, lvs and pex, 7 cells | 237 | in the 600 |
-| signoff spec, the comparator's four benches on the schematic | 726 | see below |
-| fault guard_ring_segment_deleted | 4 | in the 1,900 of faults |
-| **CI wall time** | **1,064** | 3,600 s |
+| pytest, 207 tests and 1 expected failure | 347 | 600 for build, pytest, drc, lvs and pex |
+| signoff drc, lvs and pex, 8 cells | 7 | in the 600 |
+| signoff spec, the comparator's four benches on the extracted cell | 1,596 | see below |
+| faults, three | 30 | 1,900 |
+| **CI wall time** | **1,981** | 3,600 s |
 
-pytest runs its ngspice decks two at a time. The largest are the seeded-against-full check
-(15 decks of about 52 clock cycles), the LSB at five corners and 18 decks on the behavioural
-comparator. Its 322 s on 2 cores is about 640 CPU-s, so pytest alone fills the 600 CPU-s line.
+Building the layouts, schematics and benches and the two own checks take the rest.
 
-## Benches, on the schematic
+pytest runs its ngspice decks two at a time. Its 347 s on 2 cores is about 690 CPU-s, so pytest
+alone is over the 600 CPU-s line.
 
-Clock cycles are one-cycle transients of the bisections, counted by each deck. Seconds a cycle
-come from sizing run b705329 (`make sizing` and `doc/sizing.md`), with five single-threaded runs on six
-free cores, so they are CPU-seconds. The energy bench also runs three transients of nine 20 ns
-cycles each, which are in its seconds but not in its cycle count.
+## Benches, on the extracted cell
+
+A clock cycle is one transient of a bisection. A cycle with no decision by 7 ns runs again to
+10 ns and counts twice. signoff runs two benches at a time on the two cores, so the seconds of a
+run are CPU-seconds.
 
 | bench | runs | clock cycles a run | s a cycle | CPU-s | budget (CPU-s) |
 |---|---|---|---|---|---|
-| trim_sweep | 5 corners | 596 to 733 | 0.40 | 1,308 | 1,000 |
-| trim_ends | 5 corners | 32 to 35 | 0.58 | 95 | 100 |
-| delay | 1 (ss_hot) | 54 | 0.46 | 25 | 120 with energy |
-| energy | 1 (tt) | 48 and 27 long | - | 77 | in the 120 |
+| trim_sweep | 5 corners | 686 to 763 | 0.70 to 0.92 | 2,723 | 1,000 |
+| trim_ends | 5 corners | 32 | 0.59 to 0.84 | 108 | 100 |
+| delay | 1 (ss_hot) | 54 | 0.76 | 41 | 120 with energy |
+| energy | 1 (tt) | 48, and three transients of nine 20 ns cycles | - | 137 | in the 120 |
 
-trim_sweep is 31 % over its budget, and the extracted netlist will cost more a cycle. Each code
-takes four cycles when its seeded bracket holds (two to confirm it and two to halve it) and
-about 21 when it falls back to the full bracket. Fallbacks were 0 to 8 a corner. The window of
-a cycle was cut from 9.5 to 7 ns and the output step raised from 50 to 100 ps, which saved
-about a third at sf_cold. We have not found a cheaper sweep that keeps the 0.02 mV resolution
-of the specification. This stays open until the layout lands (issue 8), where the cost is
-measured on the extracted netlist.
+The seconds a cycle include the 5 s that ngspice takes to load the kit's models. trim_ends is
+8 % over its line, and delay with energy, at 178 CPU-s, 48 % over theirs.
+
+trim_sweep is 2.7 times its budget, and it sets the CI wall time. Seeding each code from
+the last step with the same carry cut its fallbacks to the full bracket from about half the codes
+to 7 to 10 a corner. A 200 ps step for the threshold benches cut the time of a short cycle by
+about 2.5 times in a scratch comparison (not kept), and moved the end thresholds by 12 to 36 uV
+against 100 ps. The delay bench times its six cycles at 100 ps still. The cycles close to the threshold remain dear, because the latch regenerates
+slowly there and such a cycle often runs to 10 ns.
+
+## Faults
+
+| fault | row it reruns | CPU-s |
+|---|---|---|
+| guard_ring_segment_deleted | own check, `make check-guard-ring` | not timed alone |
+| input_device_half_fingers | trim_range, trim_ends at five corners | 29 |
+| tail_gate_open | delay at ss_hot | 19 |
+
+Both comparator faults fail early, because no decision at the bracket's ends stops their
+benches after a few cycles.
 
 ## Outside CI
 
 | run | measured |
 |---|---|
 | `make pair-mismatch`, 100 samples on each of two netlists (run 5532914) | 9 s |
-| `make sizing` at b705329, 20 bench runs, 3 attempts and 24 offset samples, 5 workers | 572 s wall, 2,537 CPU-s |
+| `make sizing` at 789d555, 20 bench runs, 3 attempts and 24 offset samples, 2 workers | about 51 min wall, beside CI run 789d555 |
+| `make layout-offset` at f0fc557, four bisections on two netlists | 45 s wall, 112 CPU-s |

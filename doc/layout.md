@@ -1,0 +1,142 @@
+# Layout of the trimmed comparator
+
+![trimmed_comparator](trimmed_comparator.png)
+
+`trimmed_comparator` is drawn by `inirow_cells/blocks/comparator_layout.py` from the same design
+object as its schematic, so a size lives in `inirow_cells/sizing/design.py` only. The picture is
+made by `make picture` from the GDS.
+
+## Floorplan
+
+The core sits on the cell's vertical centre line. Its nfets are below, in a p+ ring: the tail
+switch with the output buffers and the SR latch's nfets, then the input pair as one cc_pair row,
+then the latch nfets. Its pfets are above, in an n-well with an n+ ring: the latch pfets, then the
+reset switches with the buffers' and the SR latch's pfets. The P side's trim bank is placed on the
+left of the core and the N side's on the right, as its mirror image. A bank holds the O array next
+to the core, the six control lines, and the X array outside, in one p+ ring with the control-line
+inverters' nfets below the arrays. The inverters' pfets sit under the bank in an n-well of their
+own.
+
+Every net is joined by vertical met2 trunks, one x a net, and one horizontal met3 rail
+(`inirow_cells/draw/route.py` and `inirow_cells/draw/wire.py`). A pin is a met1 bus or gate bar
+of a row. The router refuses two nets whose trunks or rails come closer than their pitch before
+anything is written, and DRC and LVS judge the rest.
+
+## Trim arrays
+
+A unit is one nfet finger whose gate is the node and whose source and drain sit on its bit's
+control line. Each array holds the 63 units of one node in a grid of 7 rows and 9 columns
+(`moscap_array.py`).
+Bit 0 is the centre unit, and every other bit takes pairs of places that mirror each other
+through the centre, so each bit's centroid is the array's centre. A pair of mirrored rows is
+filled with the largest bit left, and what it leaves over with whole smaller bits, so a row holds
+one or two bits. The centre row is b3 b3 b3 b3 b0 b3 b3 b3 b3, for example.
+
+A row is one diffusion. A dummy finger with its gate on VSS closes each end, and an isolating
+finger, gate on VSS too, stands where one bit's units meet another's. Rows are padded with
+dummies to one length, and a full dummy row closes each column end. Neighbouring rows face each
+other and share their gate bars. The control lines run in the channel between a bank's two
+arrays and reach each row on its own bus, so no line runs over another bit's units.
+
+| array | units | dummy and isolating fingers | area of the rows (um2) |
+|---|---|---|---|
+| one node of the comparator (0.42 x 0.20 um units) | 63 | 54 | 113 |
+
+The sign-off cell `moscap_array` (0.42 x 0.30 um units, with its lines and ring) takes 237 um2,
+against 290 um2 for the earlier array without dummies.
+
+## Sizes revised on the extracted cell
+
+The sizing study (`doc/sizing.md`) chose the first sizes on the schematic. The extracted cell
+added about 25 fF of wiring to each of XP, XN, OP and ON (table below), and its figures moved far.
+With the first sizes, in an extracted run of the uncommitted tree before commit f0fc557 (not
+kept), the LSB at fs_hot was 0.57 mV, below the 0.72 to 1.1 mV window of finding L3, and the
+delay at ss_hot was 4.3 ns. trim_ends at ss_hot and sf_cold got no decision within 7 ns close to
+the threshold. We then changed one part at a time in scratch runs of `signoff sim` on the
+extracted cell (not kept).
+
+| part | first | signed off | why |
+|---|---|---|---|
+| trim unit | 0.42 x 0.15 um | 0.42 x 0.20 um | the wiring halved the step, and at 0.30 um the LSB at fs_hot read 1.49 mV, past 1.2 mV |
+| tail | 1 x 1.5/0.15 um | 4 x 1.5/0.15 um | the X nodes carry 25 fF more; two tail fingers took 0.9 ns off the delay at ss_hot, four another 0.5 ns |
+| latch nfets | 2 x 1.0/0.3 um | 4 x 1.0/0.15 um | at sf_cold the latch hung at about 0.6 V for over 10 ns within 20 uV of the threshold |
+| latch pfets | 2 x 1.0/0.3 um | 2 x 1.0/0.15 um | as above; with four pfet fingers it still hung |
+| output buffers, n and p | 0.42 and 0.84 um | 0.84 and 1.68 um | at ss_hot the SR latch took 1.7 ns of the 2.9 ns decision |
+| SR latch NOR gates, n and p | 0.42 and 0.84 um | 1.0 and 2.0 um | as above |
+
+The latch devices keep their gate area for nfets (0.6 um2 a side) and halve it for pfets, so the
+Pelgrom offset of the pfets grows by about 1.4 times (issue 4 measures the offset spread).
+
+## Rows on the extracted cell
+
+CI run 789d555 is `.ci/run` on a clean clone of commit 789d555 with `taskset -c 0,1` and an
+empty HOME. signoff ran the four benches on the netlist it extracted from the layout.
+
+| corner | step_max (mV) | step_min (mV) | LSB (mV) | range (mV) | delay (ns) | energy (fJ) |
+|---|---|---|---|---|---|---|
+| tt | 0.958 | 0.500 | 0.931 | 45.32 | | 1,093 |
+| ss_hot | 1.005 | 0.544 | 0.978 | 47.98 | 2.214 | |
+| ff_cold | 0.896 | 0.462 | 0.869 | 42.00 | | |
+| sf_cold | 0.993 | 0.329 | 0.906 | 43.09 | | |
+| fs_hot | 0.997 | 0.615 | 0.997 | 48.52 | | |
+
+trim_step (at most 1.2 mV), trim_monotonic (at least 0 mV), trim_range (at least 25 mV) and
+delay (at most 3 ns) are met and have left `signoff/pending`. The LSB at fs_hot, the strongest
+corner, is inside the 0.72 to 1.1 mV window of finding L3, so a doubled bit 0 would step by about
+2 mV there. Energy is not met. It was 558 fJ on the schematic with the first sizes and is 1,093 fJ
+now against 400 fJ. The wiring alone is about 105 fF on the four nodes, which is 340 fJ a decision
+at 1.8 V, and the larger tail, latch and output stage add the rest. The row stays on
+`signoff/pending` with its figure.
+
+The schematic at the revised sizes is not monotonic at ff_cold. Sizing run 789d555
+(`doc/sizing.md`) gives a step_min of -0.89 mV there, with steps of -0.4 to -0.9 mV where bit 0
+turns on or a low carry lands, while the extracted cell's least step at ff_cold is 0.462 mV. The
+extracted control lines carry much more capacitance, which holds them against the nodes they
+trim. This says that the line inverters have little margin, as in finding O2, and we have not
+studied it further.
+
+## Wiring and the offset it adds
+
+`make layout-offset` sums the extracted capacitors on each node and finds the threshold at code
+0 on both netlists. Its run 789d555 (`doc/reports/layout_offset.md`) gives:
+
+| node | wiring (fF) | mirror node | wiring (fF) |
+|---|---|---|---|
+| xp | 25.28 | xn | 25.21 |
+| op | 26.46 | on | 27.05 |
+
+The layout adds a systematic offset of -1.18 mV at tt. The middle of the trim range moves by
+-0.96 mV, a second estimate that agrees. It is about one LSB and is trimmed out with the rest of
+the offset. OP and ON differ by 0.6 fF because the cross-coupled nets take rails at two heights
+and the router picks their trunks one net at a time. Exact mirror routing of these two nets is
+not built.
+
+## Area
+
+The cell is 56.96 x 25.68 um, 1,463 um2 against the 800 um2 stretch row, so 663 um2 (83 %)
+over. `python3 -m inirow_cells.blocks.comparator_layout` prints the regions:
+
+| region | um2 |
+|---|---|
+| the four arrays' rows | 452 |
+| the rest of the two banks' p+ rings (control lines, inverter nfets, node lines, rings) | 346 |
+| the two inverter n-wells | 106 |
+| core nfets and pfets, with their rings | 303 |
+| space between the regions | 256 |
+
+The arrays take the most. A unit row of 0.42 um diffusion needs 1.88 um of pitch for its bus and
+gate bars, and 54 of an array's 117 fingers are dummies or isolating fingers.
+
+## Faults
+
+Each fault is a patch to the generator, so the layout and the schematic change together, and
+signoff simulates the row it names on the extracted netlist of the patched cell. In CI run
+789d555 both were caught, by a failed measure and not by a simulator error.
+
+| fault | row | how it fails |
+|---|---|---|
+| input_device_half_fingers | trim_range | INP's device keeps 4 of its 8 fingers. The threshold lies beyond +95.6 mV at every corner, both ends of the full bracket decide alike, and trim_ends prints no range. |
+| tail_gate_open | delay | The tail switch's gate is a net of its own, joined to nothing. The comparator decides at neither end of the full bracket at any code, and the delay bench prints no decision_ns. |
+
+guard_ring_segment_deleted leaves out the top side of every ring, and `make check-guard-ring`
+finds all 14 rings open, 6 of them the comparator's.
