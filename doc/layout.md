@@ -58,9 +58,9 @@ extracted cell (not kept).
 | part | first | signed off | why |
 |---|---|---|---|
 | trim unit | 0.42 x 0.15 um | 0.42 x 0.20 um | the wiring halved the step, and at 0.30 um the LSB at fs_hot read 1.49 mV, past 1.2 mV |
-| tail | 1 x 1.5/0.15 um | 4 x 1.5/0.15 um | the X nodes carry 25 fF more; two tail fingers took 0.9 ns off the delay at ss_hot, four another 0.5 ns |
+| tail | 1 x 1.5/0.15 um | 4 x 1.5/0.15 um | the X nodes carry 25 fF more, and two tail fingers took 0.9 ns off the delay at ss_hot, four another 0.5 ns |
 | latch nfets | 2 x 1.0/0.3 um | 4 x 1.0/0.15 um | at sf_cold the latch hung at about 0.6 V for over 10 ns within 20 uV of the threshold |
-| latch pfets | 2 x 1.0/0.3 um | 2 x 1.0/0.15 um | as above; with four pfet fingers it still hung |
+| latch pfets | 2 x 1.0/0.3 um | 2 x 1.0/0.15 um | as above, and with four pfet fingers it still hung |
 | output buffers, n and p | 0.42 and 0.84 um | 0.84 and 1.68 um | at ss_hot the SR latch took 1.7 ns of the 2.9 ns decision |
 | SR latch NOR gates, n and p | 0.42 and 0.84 um | 1.0 and 2.0 um | as above |
 
@@ -136,7 +136,7 @@ signoff simulates the row it names on the extracted netlist of the patched cell.
 | fault | row | how it fails |
 |---|---|---|
 | input_device_half_fingers | trim_range | INP's device keeps 4 of its 8 fingers. The threshold lies beyond +95.6 mV at every corner, both ends of the full bracket decide alike, and trim_ends prints no range. |
-| tail_gate_open | delay | The tail switch's gate is a net of its own, joined to nothing. The comparator decides at neither end of the full bracket at any code, and the delay bench prints no decision_ns. |
+| tail_gate_open | delay | The tail switch's gate is a net of its own, joined to nothing. The comparator decides at neither end of the full bracket at codes -63, 0 and 63, so the delay bench's timing measures find no output edge and it prints no decision_ns. |
 
 guard_ring_segment_deleted leaves out the top side of every ring, and `make check-guard-ring`
 finds all 14 rings open, 6 of them the comparator's.
