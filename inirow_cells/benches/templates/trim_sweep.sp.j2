@@ -19,9 +19,9 @@ let code = {{ first + 1 }}
 {{ bench.full("second code") }}
 
 * Every further code is seeded (review B1) by the last step that flipped the same bits, scaled
-* by how much the bit-0 step has shrunk since, or else by the trend of the step. The bits that
-* flip are set by the carry: the trailing ones of the magnitude on the way up (positive
-* codes), its trailing zeros on the way down (negative codes).
+* by how much the bit-0 step has shrunk since, or else by the trend of the step. The carry sets
+* the bits that flip. It is the count of trailing ones of the magnitude on the way up (positive
+* codes) and of its trailing zeros on the way down (negative codes).
 while code <= {{ last }} & failed = 0
   let mag = abs(code - 1)
   let carry = 0
