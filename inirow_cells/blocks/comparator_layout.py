@@ -106,14 +106,10 @@ def one(kind: str, l: float, w: float, gates, segments, up, down, side="top") ->
                   up=tuple(up), down=tuple(down), body=body)
 
 
-def fingers_between(kind: str, size, gate: str, out: str, rail: str | None = None,
-                    side: str = "top", fingers: int | None = None) -> MosRow:
-    """Fingers of one gate between a rail (the outer segments, default the body's supply)
-    and an output, alternately: an inverter half, the tail switch, a latch half."""
-    rail = rail or ("VSS" if kind == "n" else "VDD")
-    count = fingers or size.fingers
-    segments = [rail if j % 2 == 0 else out for j in range(count + 1)]
-    return one(kind, size.l, size.w, [gate] * count, segments, [out], [rail], side)
+def inverter(kind: str, size, fingers: int, gate: str, out: str) -> MosRow:
+    rail = "VSS" if kind == "n" else "VDD"
+    segments = [rail if j % 2 == 0 else out for j in range(fingers + 1)]
+    return one(kind, size.l, size.w, [gate] * fingers, segments, [out], [rail])
 
 
 def draw(design) -> tuple[Canvas, list[Ring]]:
@@ -131,16 +127,24 @@ def draw(design) -> tuple[Canvas, list[Ring]]:
     nor_right = MosRow("n", nor_n.l, (Island(nor_n.w, ("OUTN", "setn"), ("bottom", "top"),
                                              ("VSS", "OUTP", "VSS")),),
                        up=("OUTP",), down=("VSS",), body="VSS")
-    buf_left = fingers_between("n", buf_n, "op", "setp")
-    buf_right = mirrored(fingers_between("n", buf_n, "on", "setn"))
-    tail_row = fingers_between("n", tail, "CLK", "tail", side="bottom")
+    buf_left = one("n", buf_n.l, buf_n.w, ["op"], ["VSS", "setp"], ["setp"], ["VSS"])
+    buf_right = mirrored(one("n", buf_n.l, buf_n.w, ["on"], ["VSS", "setn"], ["setn"], ["VSS"]))
+    tail_row = one("n", tail.l, tail.w, ["CLK"] * tail.fingers,
+                   ["VSS" if j % 2 == 0 else "tail" for j in range(tail.fingers + 1)],
+                   ["tail"], ["VSS"], side="bottom")
     logic = [nor_left, buf_left, tail_row, buf_right, nor_right]
-    b1 = band(cv, pins, list(zip(logic, spread([row_width(r) for r in logic]))), 0.0)
+    y = 0.0
+    b1 = band(cv, pins, list(zip(logic, spread([row_width(r) for r in logic]))), y)
 
     b2 = band(cv, pins, [(d.pair_row(), 0.0)], b1.y2 + BAND_GAP)
 
-    latch = [fingers_between("n", d.latch_n, "on", "op", rail="xp"),
-             mirrored(fingers_between("n", d.latch_n, "op", "on", rail="xn"))]
+    ln = d.latch_n
+    lnp = one("n", ln.l, ln.w, ["on"] * ln.fingers,
+              ["xp" if j % 2 == 0 else "op" for j in range(ln.fingers + 1)], ["op"], ["xp"])
+    lnn = mirrored(one("n", ln.l, ln.w, ["op"] * ln.fingers,
+                       ["xn" if j % 2 == 0 else "on" for j in range(ln.fingers + 1)],
+                       ["on"], ["xn"]))
+    latch = [lnp, lnn]
     b3 = band(cv, pins, list(zip(latch, spread([row_width(r) for r in latch], 3.0))),
               b2.y2 + BAND_GAP)
     core_n = b1.union(b2).union(b3)
@@ -148,8 +152,13 @@ def draw(design) -> tuple[Canvas, list[Ring]]:
     rings.append(ring_n)
 
     # pfet core in its n-well
-    latch_p = [fingers_between("p", d.latch_p, "on", "op"),
-               mirrored(fingers_between("p", d.latch_p, "op", "on"))]
+    lp = d.latch_p
+    lpp = one("p", lp.l, lp.w, ["on"] * lp.fingers,
+              ["VDD" if j % 2 == 0 else "op" for j in range(lp.fingers + 1)], ["op"], ["VDD"])
+    lpn = mirrored(one("p", lp.l, lp.w, ["op"] * lp.fingers,
+                       ["VDD" if j % 2 == 0 else "on" for j in range(lp.fingers + 1)],
+                       ["on"], ["VDD"]))
+    latch_p = [lpp, lpn]
     p_bottom = ring_n.outer.y2 + REGION_GAP + 0.3 + 0.29
     b4 = band(cv, pins, list(zip(latch_p, spread([row_width(r) for r in latch_p], 3.0))),
               p_bottom)
@@ -158,8 +167,8 @@ def draw(design) -> tuple[Canvas, list[Ring]]:
     reset_left = one("p", rs.l, rs.w, ["CLK", "CLK"], ["xp", "VDD", "op"], ["xp", "op"], ["VDD"])
     reset_right = mirrored(one("p", rs.l, rs.w, ["CLK", "CLK"], ["xn", "VDD", "on"],
                                ["xn", "on"], ["VDD"]))
-    bufp_left = fingers_between("p", buf_p, "op", "setp")
-    bufp_right = mirrored(fingers_between("p", buf_p, "on", "setn"))
+    bufp_left = one("p", buf_p.l, buf_p.w, ["op"], ["VDD", "setp"], ["setp"], ["VDD"])
+    bufp_right = mirrored(one("p", buf_p.l, buf_p.w, ["on"], ["VDD", "setn"], ["setn"], ["VDD"]))
     norp_left = MosRow("p", nor_p.l, (Island(nor_p.w, ("setp", "OUTP"), ("top", "bottom"),
                                              ("VDD", "norn", "OUTN")),),
                        up=("OUTN",), down=("norn", "VDD"), body="VDD")
@@ -225,10 +234,10 @@ def draw_bank(cv: Canvas, pins: Pins, router: Router, d, side: str, sign: int, c
     lines = CHANNEL_CLEAR * 2 + (d.bits - 1) * TRUNK_PITCH
 
     # inverters first, at the bank's floor
-    drivers_n = [fingers_between("n", d.driver_n, f"t{side}[{k}]", f"c{side}[{k}]",
-                                 fingers=d.driver_fingers(k)) for k in range(d.bits)]
-    drivers_p = [fingers_between("p", d.driver_p, f"t{side}[{k}]", f"c{side}[{k}]",
-                                 fingers=d.driver_fingers(k)) for k in range(d.bits)]
+    drivers_n = [inverter("n", d.driver_n, d.driver_fingers(k), f"t{side}[{k}]", f"c{side}[{k}]")
+                 for k in range(d.bits)]
+    drivers_p = [inverter("p", d.driver_p, d.driver_fingers(k), f"t{side}[{k}]", f"c{side}[{k}]")
+                 for k in range(d.bits)]
     total = 2 * width + lines + 2 * (CHANNEL_CLEAR + 0.5)
     inner_edge = core.x1 - BLOCK_GAP if sign < 0 else core.x2 + BLOCK_GAP
     outer_edge = inner_edge + sign * total
@@ -295,7 +304,8 @@ def draw_bank(cv: Canvas, pins: Pins, router: Router, d, side: str, sign: int, c
             near=side_of(ring_p, "bottom").cy)
     for k in range(d.bits):
         c, t = f"c{side}[{k}]", f"t{side}[{k}]"
-        connect(router, c, pins[c], lines=(line_x[k],))
+        outs = [b for b in pins[c]]
+        connect(router, c, outs, lines=(line_x[k],))
         connect(router, t, pins[t])
     return {"nodes": nodes, "ring_n": ring_n, "ring_p": ring_p}
 
