@@ -13,7 +13,7 @@ layouts:
 netlists:
 	$(PYTHON) -m inirow_cells.build netlists --out $(BUILD)
 
-benches:
+benches: netlists
 	$(PYTHON) -m inirow_cells.benches.render --out $(BUILD)/benches
 
 check-guard-ring: layouts
@@ -30,7 +30,7 @@ test: layouts netlists benches check-guard-ring check-fingers pytest signoff
 signoff: layouts netlists benches
 	signoff run signoff/comparator.toml
 
-# Outside CI: cc_pair's offset over 100 seeded samples, schematic against extracted (review M1)
+# Outside CI: cc_pair's offset over 100 seeded samples, schematic against extracted
 pair-mismatch: layouts netlists
 	signoff extract signoff/comparator.toml cc_pair --to $(BUILD)/extracted
 	$(PYTHON) -m inirow_cells.studies.pair_mismatch --samples 100 \

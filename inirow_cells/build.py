@@ -41,15 +41,10 @@ def designs(design_file: str | None) -> dict:
     return cells
 
 
-def laid_out(design) -> bool:
-    """False for a block whose layout is not drawn yet (signoff layout = "")."""
-    return getattr(design, "laid_out", True)
-
-
 def build(what: str, out: Path, design_file: str | None = None) -> list[Path]:
     cells = designs(design_file)
     if what == "layouts":
-        drawn = {name: d.draw() for name, d in cells.items() if laid_out(d)}
+        drawn = {name: d.draw() for name, d in cells.items()}
         written = []
         for name, (cv, rings) in drawn.items():
             gds = out / "gds" / f"{name}.gds"

@@ -93,8 +93,6 @@ RULES: dict[str, float] = {
     "m3.2": 0.30,         # met3 spacing
     "m3.4": 0.065,        # met3 enclosure of via2
     "m3.6": 0.24,         # met3 area, um2
-    "npc.2": 0.27,        # npc spacing
-    "nsd.2": 0.38,        # implant spacing (nsdm and psdm)
 }
 
 # Device limits of the two models this library uses (sky130_fd_pr, 1.8 V core devices).

@@ -10,7 +10,8 @@ import pytest
 
 from conftest import CASES
 from inirow_cells.benches import run as br
-from inirow_cells.benches.render import ENV, SETTINGS, bracket_mv, render_bench
+from inirow_cells.benches.render import ENV, render_bench
+from inirow_cells.conditions import SETTINGS, bracket_mv
 from inirow_cells.cells import CELLS
 
 DESIGN = CELLS["trimmed_comparator"]
@@ -65,7 +66,7 @@ def clock_deck(load: bool) -> str:
 
 def bench_job(folder, bench, params, **changes) -> br.Job:
     steps = br.steps_bound(bench, DESIGN.bits, changes.get("first"), changes.get("last"))
-    return br.Job(folder, render_bench(bench, DESIGN, **changes), behavioural(**params), "tt",
+    return br.Job(folder, render_bench(bench, DESIGN.bits, **changes), behavioural(**params), "tt",
                   steps)
 
 

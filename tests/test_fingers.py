@@ -80,7 +80,7 @@ def test_merged_schematic_with_m_fails(built):
 
 
 def test_m_of_one_fails_although_counts_agree(built, tmp_path):
-    gds, spice = copy_cell(built, tmp_path, edit=lambda t: t.replace("L=0.150\n", "L=0.150 m=1\n", 1))
+    gds, spice = copy_cell(built, tmp_path, edit=lambda t: t.replace("L=0.150 ", "L=0.150 m=1 ", 1))
     with pytest.raises(CheckError, match="carries m="):
         check_cell(gds, spice, "cc_pair")
 

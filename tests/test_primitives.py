@@ -5,7 +5,6 @@ from collections import Counter
 import numpy as np
 import pytest
 
-from inirow_cells.build import laid_out
 from inirow_cells.cells import CELLS
 from inirow_cells.draw.vias import cut_positions
 from inirow_cells.netlist.render import render_cell
@@ -112,9 +111,7 @@ def test_cuts_on_grid_spaced_and_inside(lo, hi):
 
 
 def test_every_cell_draws_and_labels_its_ports():
-    drawn = {name: d for name, d in CELLS.items() if laid_out(d)}
-    assert set(CELLS) == set(drawn)
-    for name, d in drawn.items():
+    for name, d in CELLS.items():
         cv, rings = d.draw()
         labels = {t for _, t, _, _ in cv.labels}
         assert set(d.ports) <= labels, name

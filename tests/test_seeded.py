@@ -1,10 +1,11 @@
-"""Seeded bisection against the full bracket on the comparator's schematic (review B1)."""
+"""Seeded bisection against the full bracket on the comparator's schematic."""
 import re
 
 import pytest
 
 from inirow_cells.benches import run as bench_run
-from inirow_cells.benches.render import ENV, SETTINGS, bracket_mv
+from inirow_cells.benches.render import ENV
+from inirow_cells.conditions import SETTINGS, bracket_mv
 from inirow_cells.cells import CELLS
 from inirow_cells.netlist.render import render_cell
 from inirow_cells.sizing.comparator import CORNERS

@@ -11,7 +11,7 @@ import pytest
 from conftest import CASES
 from inirow_cells.benches import run as bench_run
 from inirow_cells.benches.render import render_bench
-from inirow_cells.blocks.comparator import Fet
+from inirow_cells.sizing.design import Fet
 from inirow_cells.cells import CELLS
 from inirow_cells.sizing import comparator as hand
 
@@ -150,7 +150,7 @@ def test_unit_capacitance_against_ngspice(kit, tmp_path):
 def lsb_runs(tmp_path_factory, extracted_comparator):
     """The extracted cell's step from code 0 to 1 at every gate corner."""
     folder = tmp_path_factory.mktemp("lsb")
-    deck = render_bench("trim_sweep", DESIGN, first=0, last=1)
+    deck = render_bench("trim_sweep", DESIGN.bits, first=0, last=1)
     netlist = extracted_comparator
     steps = bench_run.steps_bound("trim_sweep", DESIGN.bits, 0, 1)
     jobs = [bench_run.Job(folder / name, deck, netlist, name, steps) for name in hand.CORNERS]
@@ -159,14 +159,14 @@ def lsb_runs(tmp_path_factory, extracted_comparator):
 
 
 def test_doubled_lsb_is_caught_at_the_strongest_corner(lsb_runs):
-    # finding L3: LSB at the strongest corner 0.72 to 1.1 mV, so 2 x LSB >= 1.44 mV
+    # A doubled bit 0 breaks the 1.2 mV step row only while 2 x LSB >= 1.44 mV somewhere
     strongest = max(lsb_runs.values())
     assert hand.LSB_WINDOW[0] * 1e3 <= strongest <= hand.LSB_WINDOW[1] * 1e3
     assert 2 * strongest >= 1.44
 
 
 def test_lsb_spread_leaves_the_range(lsb_runs):
-    # finding O1: the weakest corner's 63 steps, at half the LSB for the loaded end, reach 25 mV
+    # the weakest corner's 63 steps, at half the LSB for the loaded end, reach 25 mV
     assert max(lsb_runs.values()) / min(lsb_runs.values()) < 1.5
     assert 63 * min(lsb_runs.values()) * 0.5 >= 25
 

@@ -7,15 +7,13 @@ import re
 import shutil
 import subprocess
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
-from .render import SETTINGS
+from ..conditions import CORNERS, SETTINGS, Corner
 
-LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "comparator.limits.toml"
 KIT = "sky130A/libs.tech/combined"
 
 FIGURE_LINE = re.compile(r"^(\w+) =(.*)$")
@@ -31,14 +29,6 @@ class BenchError(Exception):
     def __init__(self, message: str, failures: list[str] | None = None):
         super().__init__(message)
         self.failures = failures or []
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 class Job(NamedTuple):
@@ -60,30 +50,6 @@ class Outcome:
         if self.error is not None:
             raise self.error
         return self.figures
-
-
-# Corners
-
-def read_corners(path: Path = LIMITS) -> dict[str, Corner]:
-    try:
-        with open(path, "rb") as file:
-            tables = tomllib.load(file).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    corners = {}
-    for table in tables:
-        try:
-            corner = Corner(str(table["name"]), str(table["process"]), float(table["vdd"]),
-                            float(table["temp"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise BenchError(f"{path}: corner {table!r} is incomplete ({error})") from None
-        corners[corner.name] = corner
-    if not corners:
-        raise BenchError(f"{path} holds no [[corner]] table")
-    return corners
-
-
-CORNERS = read_corners()
 
 
 # Run folder

@@ -1,4 +1,4 @@
-"""Trimmed StrongARM comparator, composed from the primitives (architecture section 2)."""
+"""Trimmed StrongARM comparator, composed from the primitives."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -7,10 +7,9 @@ from .. import DesignError
 from ..draw.mos import Device, Island, MosRow, check_length
 from ..primitives.cc_pair import CcPair
 from ..primitives.moscap_array import MoscapArray, ctrl
+from ..sizing.design import ComparatorSizes, Fet
 from ..tech import DEVICES
-
-NFET = DEVICES["n"]["model"]
-PFET = DEVICES["p"]["model"]
+from .comparator_layout import draw
 
 
 def trim_pin(side: str, k: int) -> str:
@@ -21,45 +20,55 @@ def control_line(side: str, k: int) -> str:
     return f"c{side}[{k}]"
 
 
+def check_fet(where: str, kind: str, fet: Fet) -> None:
+    check_length(where, "w", fet.w, DEVICES[kind]["w_min"])
+    check_length(where, "l", fet.l, DEVICES[kind]["l_min"])
+    if isinstance(fet.fingers, bool) or not isinstance(fet.fingers, int) or fet.fingers < 1:
+        raise DesignError(f"{where}: fingers = {fet.fingers!r} is not a whole number >= 1")
+
+
+def one(kind: str, size: Fet, gates, segments, up, down, side: str = "top") -> MosRow:
+    """One island of fingers of one size."""
+    body = "VSS" if kind == "n" else "VDD"
+    return MosRow(kind, size.l, (Island(size.w, tuple(gates), (side,) * len(gates),
+                                        tuple(segments)),),
+                  up=tuple(up), down=tuple(down), body=body)
+
+
+def fingers_between(kind: str, size: Fet, gate: str, out: str, rail: str | None = None,
+                    side: str = "top", fingers: int | None = None) -> MosRow:
+    """Fingers of one gate between a rail (the outer segments, default the body's supply)
+    and an output, alternately: an inverter half, the tail switch, a latch half."""
+    rail = rail or ("VSS" if kind == "n" else "VDD")
+    count = fingers or size.fingers
+    segments = [rail if j % 2 == 0 else out for j in range(count + 1)]
+    return one(kind, size, [gate] * count, segments, [out], [rail], side)
+
+
+def mirrored(row: MosRow) -> MosRow:
+    """The row drawn right to left."""
+    islands = tuple(Island(i.w, i.gates[::-1], i.sides[::-1], i.segments[::-1])
+                    for i in row.islands[::-1])
+    return MosRow(row.kind, row.l, islands, row.up, row.down, row.body)
+
+
+def nor_row(kind: str, size: Fet, gates: tuple[str, str], sides: tuple[str, str],
+            segments: tuple[str, str, str], up, down) -> MosRow:
+    body = "VSS" if kind == "n" else "VDD"
+    return MosRow(kind, size.l, (Island(size.w, gates, sides, segments),), up=tuple(up),
+                  down=tuple(down), body=body)
+
+
 @dataclass(frozen=True)
-class Fet:
-    """One device of the core: finger width and length (um), fingers."""
-    w: float
-    l: float
-    fingers: int = 1
-
-    def check(self, where: str, kind: str) -> None:
-        check_length(where, "w", self.w, DEVICES[kind]["w_min"])
-        check_length(where, "l", self.l, DEVICES[kind]["l_min"])
-        if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 1:
-            raise DesignError(f"{where}: fingers = {self.fingers!r} is not a whole number >= 1")
-
-
-@dataclass(frozen=True)
-class TrimmedComparator:
-    """Sizes of the trimmed comparator, in um, chosen in sizing/design.py. The input pair is a
-    CcPair (fingers a side, a multiple of 4). A trim bit k has 2^k units of unit_w_x on its
-    side's X node and 2^k units of unit_w_o on its O node, so X:O is one ratio for every bit.
-    driver_units is the number of trim units that one finger of each control-line inverter
-    device serves."""
+class TrimmedComparator(ComparatorSizes):
+    """The comparator drawn and netlisted from its sizes. Every device is a finger of a row,
+    and the layout draws the same rows, so the schematic carries the drawn diffusion."""
     about = "trimmed StrongARM comparator with nfet MOS-capacitor trim arrays and SR latch"
-    tail: Fet
-    pair: Fet
-    latch_n: Fet
-    latch_p: Fet
-    reset: Fet
-    unit_l: float
-    unit_w_x: float
-    unit_w_o: float
-    driver_n: Fet
-    driver_p: Fet
-    driver_units: int
-    buffer_n: Fet
-    buffer_p: Fet
-    nor_n: Fet
-    nor_p: Fet
     name: str = "trimmed_comparator"
-    bits: int = 6
+
+    @classmethod
+    def of(cls, sizes: ComparatorSizes, **changes) -> "TrimmedComparator":
+        return cls(**{**sizes.values(), **changes})
 
     @property
     def ports(self) -> tuple[str, ...]:
@@ -77,7 +86,10 @@ class TrimmedComparator:
         if isinstance(self.bits, bool) or not isinstance(self.bits, int) or not 1 <= self.bits <= 8:
             raise DesignError(f"{self.name}: bits = {self.bits!r} is not a whole number 1 to 8")
         for part, (kind, fet) in self.core().items():
-            fet.check(f"{self.name}.{part}", kind)
+            check_fet(f"{self.name}.{part}", kind, fet)
+        for part in ("reset", "nor_n", "nor_p"):
+            if getattr(self, part).fingers != 1:
+                raise DesignError(f"{self.name}.{part}: drawn with one finger only")
         self.input_pair().validate()
         for array in self.arrays().values():
             array.validate()
@@ -90,12 +102,52 @@ class TrimmedComparator:
                       fingers=self.pair.fingers)
 
     def pair_row(self) -> MosRow:
-        """The input pair's row on the comparator's nets, drawn and netlisted alike."""
+        """The input pair's row on the comparator's nets."""
         nets = {"D1": "xp", "D2": "xn", "G1": "INP", "G2": "INN", "S": "tail", "VSS": "VSS"}
         row = self.input_pair().row()
         islands = tuple(Island(i.w, tuple(nets[g] for g in i.gates), i.sides,
                                tuple(nets[s] for s in i.segments)) for i in row.islands)
         return MosRow("n", row.l, islands, up=("xp", "xn"), down=("tail",), body="VSS")
+
+    def rows(self) -> dict[str, MosRow]:
+        """Every row of the core by name, in the bands the layout stacks."""
+        return {
+            # nfet logic band: SR latch nfets, buffers, tail switch
+            "nor_n_left": nor_row("n", self.nor_n, ("setp", "OUTP"), ("top", "bottom"),
+                                  ("VSS", "OUTN", "VSS"), ["OUTN"], ["VSS"]),
+            "buffer_n_left": fingers_between("n", self.buffer_n, "op", "setp"),
+            "tail": fingers_between("n", self.tail, "CLK", "tail", side="bottom"),
+            "buffer_n_right": mirrored(fingers_between("n", self.buffer_n, "on", "setn")),
+            "nor_n_right": nor_row("n", self.nor_n, ("OUTN", "setn"), ("bottom", "top"),
+                                   ("VSS", "OUTP", "VSS"), ["OUTP"], ["VSS"]),
+
+            # input pair, then the latch nfets
+            "pair": self.pair_row(),
+            "latch_n_left": fingers_between("n", self.latch_n, "on", "op", rail="xp"),
+            "latch_n_right": mirrored(fingers_between("n", self.latch_n, "op", "on", rail="xn")),
+
+            # latch pfets, then reset switches with the buffers' and SR latch's pfets
+            "latch_p_left": fingers_between("p", self.latch_p, "on", "op"),
+            "latch_p_right": mirrored(fingers_between("p", self.latch_p, "op", "on")),
+            "nor_p_left": nor_row("p", self.nor_p, ("setp", "OUTP"), ("top", "bottom"),
+                                  ("VDD", "norn", "OUTN"), ["OUTN"], ["norn", "VDD"]),
+            "buffer_p_left": fingers_between("p", self.buffer_p, "op", "setp"),
+            "reset_left": one("p", self.reset, ["CLK", "CLK"], ["xp", "VDD", "op"],
+                              ["xp", "op"], ["VDD"]),
+            "reset_right": mirrored(one("p", self.reset, ["CLK", "CLK"], ["xn", "VDD", "on"],
+                                        ["xn", "on"], ["VDD"])),
+            "buffer_p_right": mirrored(fingers_between("p", self.buffer_p, "on", "setn")),
+            "nor_p_right": nor_row("p", self.nor_p, ("OUTN", "setn"), ("bottom", "top"),
+                                   ("OUTP", "norp", "VDD"), ["OUTP"], ["norp", "VDD"]),
+        }
+
+    def driver_rows(self, side: str) -> dict[str, list[MosRow]]:
+        """Control-line inverters of one side by device kind, bit 0 first: trim bit high
+        pulls its line low and turns its units on."""
+        return {kind: [fingers_between(kind, getattr(self, f"driver_{kind}"), trim_pin(side, k),
+                                       control_line(side, k), fingers=self.driver_fingers(k))
+                       for k in range(self.bits)]
+                for kind in "np"}
 
     def arrays(self) -> dict[str, MoscapArray]:
         """The four trim arrays by node."""
@@ -104,7 +156,6 @@ class TrimmedComparator:
                 for node in ("xp", "op", "xn", "on")}
 
     def draw(self):
-        from .comparator_layout import draw
         self.validate()
         return draw(self)
 
@@ -116,56 +167,35 @@ class TrimmedComparator:
 
     def devices(self) -> list[Device]:
         out: list[Device] = []
-
-        def fet(name: str, d: str, g: str, s: str, kind: str, size: Fet, count: int = 0):
-            body = "VSS" if kind == "n" else "VDD"
-            model = NFET if kind == "n" else PFET
-            for f in range(count or size.fingers):
-                out.append(Device(f"{name}_{f}", d, g, s, body, model, size.w, size.l))
-
-        # Input pair with its dummies
-        out += self.pair_row().devices("PAIR_M")
-
-        # Tail switch and regenerative latch
-        fet("TAIL", "tail", "CLK", "VSS", "n", self.tail)
-        fet("LNP", "op", "on", "xp", "n", self.latch_n)
-        fet("LNN", "on", "op", "xn", "n", self.latch_n)
-        fet("LPP", "op", "on", "VDD", "p", self.latch_p)
-        fet("LPN", "on", "op", "VDD", "p", self.latch_p)
-
-        # Reset switches
-        for node in ("xp", "xn", "op", "on"):
-            fet(f"RST{node.upper()}", node, "CLK", "VDD", "p", self.reset)
+        for name, row in self.rows().items():
+            out += row.devices(f"{name.upper()}_")
 
         # Trim arrays, each bit on both nodes of its side
         for node, array in self.arrays().items():
             side = node[1]
+            nets = {array.node: node, "VSS": "VSS",
+                    **{ctrl(k): control_line(side, k) for k in range(self.bits)}}
             for d in array.devices():
-                nets = {array.node: node, "VSS": "VSS",
-                        **{ctrl(k): control_line(side, k) for k in range(self.bits)}}
                 out.append(Device(f"CAP{node.upper()}_{d.name}", nets[d.d], nets[d.g],
-                                  nets[d.s], d.b, d.model, d.w, d.l))
+                                  nets[d.s], d.b, d.model, d.w, d.l, d.ad, d.as_, d.pd, d.ps))
 
-        # Control-line inverters: trim bit high turns its units on
         for side in "pn":
-            for k in range(self.bits):
-                t, c = trim_pin(side, k), control_line(side, k)
-                fet(f"DRVN{side.upper()}{k}", c, t, "VSS", "n", self.driver_n,
-                    self.driver_fingers(k))
-                fet(f"DRVP{side.upper()}{k}", c, t, "VDD", "p", self.driver_p,
-                    self.driver_fingers(k))
-
-        # Output buffers: OP falling sets OUTP
-        fet("BUFNP", "setp", "op", "VSS", "n", self.buffer_n)
-        fet("BUFPP", "setp", "op", "VDD", "p", self.buffer_p)
-        fet("BUFNN", "setn", "on", "VSS", "n", self.buffer_n)
-        fet("BUFPN", "setn", "on", "VDD", "p", self.buffer_p)
-
-        # SR latch of two NOR gates
-        for out_net, set_net, other in (("OUTN", "setp", "OUTP"), ("OUTP", "setn", "OUTN")):
-            tag = out_net[-1]
-            fet(f"NORA{tag}", out_net, set_net, "VSS", "n", self.nor_n)
-            fet(f"NORB{tag}", out_net, other, "VSS", "n", self.nor_n)
-            fet(f"NORC{tag}", f"nor{tag.lower()}", set_net, "VDD", "p", self.nor_p)
-            fet(f"NORD{tag}", out_net, other, f"nor{tag.lower()}", "p", self.nor_p)
+            for kind, rows in self.driver_rows(side).items():
+                for k, row in enumerate(rows):
+                    out += row.devices(f"DRV{kind.upper()}{side.upper()}{k}_")
         return out
+
+
+def main() -> int:
+    """Print the cell's area and the area of each region."""
+    from ..sizing.design import COMPARATOR
+    cv, _ = TrimmedComparator.of(COMPARATOR).draw()
+    whole = cv.bbox()
+    print(f"cell: {whole.w:.2f} x {whole.h:.2f} um = {whole.w * whole.h:.0f} um2")
+    for name, box in cv.regions.items():
+        print(f"{name}: {box.w:.2f} x {box.h:.2f} um = {box.w * box.h:.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

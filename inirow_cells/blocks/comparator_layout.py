@@ -1,11 +1,11 @@
-"""Layout of the trimmed comparator, from the design object of its schematic (doc/layout.md)."""
+"""Layout of the trimmed comparator: the rows of its design object placed in bands and banks."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
 from ..draw.canvas import Box, Canvas
 from ..draw.labels import pin
-from ..draw.mos import Island, MosRow, RowGeom, draw_row, island_width
+from ..draw.mos import MosRow, RowGeom, draw_row, island_width
 from ..draw.route import TRUNK_PITCH, Router
 from ..draw.wire import connect
 from ..primitives.guard_ring import Ring, ring_around
@@ -31,13 +31,6 @@ class Pins:
 
     def __getitem__(self, net: str) -> list[Box]:
         return self.by_net.get(net, [])
-
-
-def mirrored(row: MosRow) -> MosRow:
-    """The row drawn right to left."""
-    islands = tuple(Island(i.w, i.gates[::-1], i.sides[::-1], i.segments[::-1])
-                    for i in row.islands[::-1])
-    return MosRow(row.kind, row.l, islands, row.up, row.down, row.body)
 
 
 def row_width(row: MosRow) -> float:
@@ -100,18 +93,6 @@ def inside(boxes: list[Box], ring: Ring) -> list[Box]:
     return [b for b in boxes if r.x1 <= b.x1 and b.x2 <= r.x2 and r.y1 <= b.y1 and b.y2 <= r.y2]
 
 
-def one(kind: str, l: float, w: float, gates, segments, up, down, side="top") -> MosRow:
-    body = "VSS" if kind == "n" else "VDD"
-    return MosRow(kind, l, (Island(w, tuple(gates), (side,) * len(gates), tuple(segments)),),
-                  up=tuple(up), down=tuple(down), body=body)
-
-
-def inverter(kind: str, size, fingers: int, gate: str, out: str) -> MosRow:
-    rail = "VSS" if kind == "n" else "VDD"
-    segments = [rail if j % 2 == 0 else out for j in range(fingers + 1)]
-    return one(kind, size.l, size.w, [gate] * fingers, segments, [out], [rail])
-
-
 def draw(design) -> tuple[Canvas, list[Ring]]:
     d = design
     cv = Canvas(d.name)
@@ -120,31 +101,14 @@ def draw(design) -> tuple[Canvas, list[Ring]]:
     rings: list[Ring] = []
 
     # nfet core, from the tail band up
-    nor_n, buf_n, tail = d.nor_n, d.buffer_n, d.tail
-    nor_left = MosRow("n", nor_n.l, (Island(nor_n.w, ("setp", "OUTP"), ("top", "bottom"),
-                                            ("VSS", "OUTN", "VSS")),),
-                      up=("OUTN",), down=("VSS",), body="VSS")
-    nor_right = MosRow("n", nor_n.l, (Island(nor_n.w, ("OUTN", "setn"), ("bottom", "top"),
-                                             ("VSS", "OUTP", "VSS")),),
-                       up=("OUTP",), down=("VSS",), body="VSS")
-    buf_left = one("n", buf_n.l, buf_n.w, ["op"], ["VSS", "setp"], ["setp"], ["VSS"])
-    buf_right = mirrored(one("n", buf_n.l, buf_n.w, ["on"], ["VSS", "setn"], ["setn"], ["VSS"]))
-    tail_row = one("n", tail.l, tail.w, ["CLK"] * tail.fingers,
-                   ["VSS" if j % 2 == 0 else "tail" for j in range(tail.fingers + 1)],
-                   ["tail"], ["VSS"], side="bottom")
-    logic = [nor_left, buf_left, tail_row, buf_right, nor_right]
-    y = 0.0
-    b1 = band(cv, pins, list(zip(logic, spread([row_width(r) for r in logic]))), y)
+    rows = d.rows()
+    logic = [rows[n] for n in ("nor_n_left", "buffer_n_left", "tail", "buffer_n_right",
+                               "nor_n_right")]
+    b1 = band(cv, pins, list(zip(logic, spread([row_width(r) for r in logic]))), 0.0)
 
-    b2 = band(cv, pins, [(d.pair_row(), 0.0)], b1.y2 + BAND_GAP)
+    b2 = band(cv, pins, [(rows["pair"], 0.0)], b1.y2 + BAND_GAP)
 
-    ln = d.latch_n
-    lnp = one("n", ln.l, ln.w, ["on"] * ln.fingers,
-              ["xp" if j % 2 == 0 else "op" for j in range(ln.fingers + 1)], ["op"], ["xp"])
-    lnn = mirrored(one("n", ln.l, ln.w, ["op"] * ln.fingers,
-                       ["xn" if j % 2 == 0 else "on" for j in range(ln.fingers + 1)],
-                       ["on"], ["xn"]))
-    latch = [lnp, lnn]
+    latch = [rows["latch_n_left"], rows["latch_n_right"]]
     b3 = band(cv, pins, list(zip(latch, spread([row_width(r) for r in latch], 3.0))),
               b2.y2 + BAND_GAP)
     core_n = b1.union(b2).union(b3)
@@ -152,30 +116,13 @@ def draw(design) -> tuple[Canvas, list[Ring]]:
     rings.append(ring_n)
 
     # pfet core in its n-well
-    lp = d.latch_p
-    lpp = one("p", lp.l, lp.w, ["on"] * lp.fingers,
-              ["VDD" if j % 2 == 0 else "op" for j in range(lp.fingers + 1)], ["op"], ["VDD"])
-    lpn = mirrored(one("p", lp.l, lp.w, ["op"] * lp.fingers,
-                       ["VDD" if j % 2 == 0 else "on" for j in range(lp.fingers + 1)],
-                       ["on"], ["VDD"]))
-    latch_p = [lpp, lpn]
+    latch_p = [rows["latch_p_left"], rows["latch_p_right"]]
     p_bottom = ring_n.outer.y2 + REGION_GAP + 0.3 + 0.29
     b4 = band(cv, pins, list(zip(latch_p, spread([row_width(r) for r in latch_p], 3.0))),
               p_bottom)
 
-    rs, buf_p, nor_p = d.reset, d.buffer_p, d.nor_p
-    reset_left = one("p", rs.l, rs.w, ["CLK", "CLK"], ["xp", "VDD", "op"], ["xp", "op"], ["VDD"])
-    reset_right = mirrored(one("p", rs.l, rs.w, ["CLK", "CLK"], ["xn", "VDD", "on"],
-                               ["xn", "on"], ["VDD"]))
-    bufp_left = one("p", buf_p.l, buf_p.w, ["op"], ["VDD", "setp"], ["setp"], ["VDD"])
-    bufp_right = mirrored(one("p", buf_p.l, buf_p.w, ["on"], ["VDD", "setn"], ["setn"], ["VDD"]))
-    norp_left = MosRow("p", nor_p.l, (Island(nor_p.w, ("setp", "OUTP"), ("top", "bottom"),
-                                             ("VDD", "norn", "OUTN")),),
-                       up=("OUTN",), down=("norn", "VDD"), body="VDD")
-    norp_right = MosRow("p", nor_p.l, (Island(nor_p.w, ("OUTN", "setn"), ("bottom", "top"),
-                                              ("OUTP", "norp", "VDD")),),
-                        up=("OUTP",), down=("norp", "VDD"), body="VDD")
-    logic_p = [norp_left, bufp_left, reset_left, reset_right, bufp_right, norp_right]
+    logic_p = [rows[n] for n in ("nor_p_left", "buffer_p_left", "reset_left", "reset_right",
+                                 "buffer_p_right", "nor_p_right")]
     b5 = band(cv, pins, list(zip(logic_p, spread([row_width(r) for r in logic_p]))),
               b4.y2 + BAND_GAP)
     ring_p = ring_around(cv, "n", "VDD", b4.union(b5))
@@ -234,10 +181,8 @@ def draw_bank(cv: Canvas, pins: Pins, router: Router, d, side: str, sign: int, c
     lines = CHANNEL_CLEAR * 2 + (d.bits - 1) * TRUNK_PITCH
 
     # inverters first, at the bank's floor
-    drivers_n = [inverter("n", d.driver_n, d.driver_fingers(k), f"t{side}[{k}]", f"c{side}[{k}]")
-                 for k in range(d.bits)]
-    drivers_p = [inverter("p", d.driver_p, d.driver_fingers(k), f"t{side}[{k}]", f"c{side}[{k}]")
-                 for k in range(d.bits)]
+    drivers = d.driver_rows(side)
+    drivers_n, drivers_p = drivers["n"], drivers["p"]
     total = 2 * width + lines + 2 * (CHANNEL_CLEAR + 0.5)
     inner_edge = core.x1 - BLOCK_GAP if sign < 0 else core.x2 + BLOCK_GAP
     outer_edge = inner_edge + sign * total
@@ -304,21 +249,6 @@ def draw_bank(cv: Canvas, pins: Pins, router: Router, d, side: str, sign: int, c
             near=side_of(ring_p, "bottom").cy)
     for k in range(d.bits):
         c, t = f"c{side}[{k}]", f"t{side}[{k}]"
-        outs = [b for b in pins[c]]
-        connect(router, c, outs, lines=(line_x[k],))
+        connect(router, c, pins[c], lines=(line_x[k],))
         connect(router, t, pins[t])
     return {"nodes": nodes, "ring_n": ring_n, "ring_p": ring_p}
-
-
-def main() -> int:
-    from ..cells import CELLS
-    cv, _ = CELLS["trimmed_comparator"].draw()
-    whole = cv.bbox()
-    print(f"cell: {whole.w:.2f} x {whole.h:.2f} um = {whole.w * whole.h:.0f} um2")
-    for name, box in cv.regions.items():
-        print(f"{name}: {box.w:.2f} x {box.h:.2f} um = {box.w * box.h:.0f} um2")
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())

@@ -1,4 +1,4 @@
-"""Finger check: one kit instance a drawn gate finger, and no instance with m= (review M1)."""
+"""Finger check: one kit instance a drawn gate finger, and no instance with m=."""
 from __future__ import annotations
 
 import re
@@ -8,7 +8,6 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ..build import laid_out
 from ..cells import CELLS
 from ..tech import DEVICES, layer
 from .guard_ring import CheckError, read_top
@@ -125,9 +124,6 @@ def main(argv=None) -> int:
     failed = compared = 0
     for spice in schematics:
         cell = spice.stem
-        if cell in CELLS and not laid_out(CELLS[cell]):
-            print(f"fingers not compared: {cell} is not laid out yet")
-            continue
         compared += 1
         try:
             print("fingers match: " + check_cell(gds_folder / f"{cell}.gds", spice, cell))

@@ -33,6 +33,8 @@ class Island:
 
 @dataclass(frozen=True)
 class Device:
+    """One finger: nets, model, width and length (um), and its drain and source diffusion,
+    area (um2) and perimeter (um) with the gate edge, as extraction reports them."""
     name: str
     d: str
     g: str
@@ -41,6 +43,10 @@ class Device:
     model: str
     w: float
     l: float
+    ad: float
+    as_: float
+    pd: float
+    ps: float
 
 
 @dataclass(frozen=True)
@@ -75,16 +81,26 @@ class MosRow:
             raise DesignError(f"{where}: a net has one bus, above or below")
 
     def devices(self, prefix: str) -> list[Device]:
-        """One device a finger, drain on its left segment, source on its right."""
+        """One device a finger, drain on its left segment, source on its right. A segment
+        between two gates is shared, so each finger takes half its area and perimeter."""
         model = DEVICES[self.kind]["model"]
         out = []
         k = 0
         for isl in self.islands:
+            nf = len(isl.gates)
             for f, g in enumerate(isl.gates):
+                (ad, pd), (as_, ps) = (segment_share(isl.w, j, nf) for j in (f, f + 1))
                 out.append(Device(f"{prefix}{k}", isl.segments[f], g, isl.segments[f + 1],
-                                  self.body, model, isl.w, self.l))
+                                  self.body, model, isl.w, self.l, ad, as_, pd, ps))
                 k += 1
         return out
+
+
+def segment_share(w: float, j: int, nf: int) -> tuple[float, float]:
+    """(area um2, perimeter um) of segment j of an island of nf fingers that falls to one of
+    the fingers beside it. The perimeter includes the gate edges, as the kit's models expect."""
+    length, share = (SEG_END, 1) if j in (0, nf) else (SEG_INNER, 2)
+    return w * length / share, 2 * (length + w) / share
 
 
 def island_width(nf: int, l: float) -> float:

@@ -16,7 +16,7 @@ ENV = environment(Path(__file__).parent / "templates")
 
 
 def render_cell(design, template: str = "mos_cell.spice.j2") -> str:
-    # One instance a finger, never m=, because the kit's mismatch ignores m (review M1)
+    # One instance a finger, never m=, because the kit's mismatch ignores m
     design.validate()
     return ENV.get_template(template).render(
         name=design.name, about=design.about, ports=list(design.ports),

@@ -1,4 +1,4 @@
-"""Binary-weighted nfet MOS-capacitor array, common-centroid, with dummies (review O1, M3)."""
+"""Binary-weighted nfet MOS-capacitor array, common-centroid, with dummies."""
 from __future__ import annotations
 
 import math

@@ -4,7 +4,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -12,10 +11,8 @@ from pathlib import Path
 from scipy.optimize import brentq
 from scipy.stats import norm
 
-from ..benches.render import SETTINGS
-from ..benches.run import CORNERS as GATE_CORNERS, LIMITS
-from ..blocks.comparator import Fet, TrimmedComparator
-from .design import design
+from ..conditions import CORNERS as GATE_CORNERS, SETTINGS, spec_row
+from .design import COMPARATOR, ComparatorSizes, Fet
 
 BOLTZMANN = 1.380649e-23      # J/K
 EPSILON_OX = 3.9 * 8.854e-12  # F/m
@@ -33,14 +30,14 @@ DRAIN_LENGTH = 0.29           # um of diffusion beside a gate, contact to gate e
 
 # Gate corners and the drift row from the locked limits, and the benches' conditions
 CORNERS = {name: (c.process, c.vdd, c.temp) for name, c in GATE_CORNERS.items()}
-_DRIFT = next(row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "drift")
+_DRIFT = spec_row("drift")
 DRIFT_LIMIT = _DRIFT["max"] * 1e-3                            # V
 DRIFT_SAMPLES = _DRIFT["samples"]
 DRIFT_BOX = [(vdd, temp) for vdd in _DRIFT["at"]["vdd"] for temp in _DRIFT["at"]["temp"]]
 VCM = SETTINGS["vcm"]
 OVERDRIVE = SETTINGS["overdrive"] * 1e-3
 LOAD = SETTINGS["load_ff"] * 1e-15
-LSB_WINDOW = (0.72e-3, 1.1e-3)   # V at the strongest corner (finding L3)
+LSB_WINDOW = (0.72e-3, 1.1e-3)   # V at the strongest corner, where a doubled bit 0 must fail
 
 
 # Kit figures, read from the model files
@@ -169,7 +166,7 @@ def junction(kit: Kit, kind: str, fet: Fet, sides: float) -> float:
     return kit.junction[kind] * area + kit.sidewall[kind] * fet.w * 1e-6 * sides
 
 
-def unit_on(kit: Kit, d: TrimmedComparator, corner: Corner, node: str) -> float:
+def unit_on(kit: Kit, d: ComparatorSizes, corner: Corner, node: str) -> float:
     """Added capacitance of one trim unit turned on, averaged over the node's full swing:
     the channel holds charge only while the node is above the unit's threshold."""
     w = d.unit_w_x if node == "x" else d.unit_w_o
@@ -177,12 +174,12 @@ def unit_on(kit: Kit, d: TrimmedComparator, corner: Corner, node: str) -> float:
     return channel * max(0.0, 1 - corner.vth(kit, "n") / corner.vdd)
 
 
-def unit_off(kit: Kit, d: TrimmedComparator, node: str) -> float:
+def unit_off(kit: Kit, d: ComparatorSizes, node: str) -> float:
     w = d.unit_w_x if node == "x" else d.unit_w_o
     return 2 * kit.overlap["n"] * w * 1e-6
 
 
-def node_capacitance(kit: Kit, d: TrimmedComparator, corner: Corner, node: str) -> float:
+def node_capacitance(kit: Kit, d: ComparatorSizes, corner: Corner, node: str) -> float:
     """X (input-pair drain) or O (latch output) node at code 0, every trim unit off."""
     units = 2 ** d.bits - 1
     reset = junction(kit, "p", d.reset, 1) + overlap(kit, "p", d.reset)
@@ -200,7 +197,7 @@ def node_capacitance(kit: Kit, d: TrimmedComparator, corner: Corner, node: str) 
 
 # Operating point of the preamplifying phase
 
-def pair_overdrive(kit: Kit, d: TrimmedComparator, corner: Corner) -> tuple[float, float]:
+def pair_overdrive(kit: Kit, d: ComparatorSizes, corner: Corner) -> tuple[float, float]:
     """(Vov of the input pair, pair current) with the tail switch in triode, in V and A.
     The pair's source rises until the tail carries its current, so the pair sees body effect
     and the short tail loses current to velocity saturation."""
@@ -331,9 +328,9 @@ def drift_bound(kit, d) -> float:
     return DRIFT_LIMIT / (largest_of(DRIFT_SAMPLES) * sensitivity_swing(kit, d))
 
 
-def figures(d: TrimmedComparator | None = None, pdk_root: str | None = None) -> dict:
+def figures(d: ComparatorSizes | None = None, pdk_root: str | None = None) -> dict:
     """Hand figures at every gate corner, in mV, ns and fF."""
-    d = d or design()
+    d = d or COMPARATOR
     kit = read_kit(pdk_root)
     top = 2 ** d.bits - 1
     out = {}
@@ -355,9 +352,9 @@ def figures(d: TrimmedComparator | None = None, pdk_root: str | None = None) -> 
     return out
 
 
-def summary(d: TrimmedComparator | None = None, pdk_root: str | None = None) -> dict:
+def summary(d: ComparatorSizes | None = None, pdk_root: str | None = None) -> dict:
     """Corner-independent hand figures: LSB spread, doubled-LSB margin, drift."""
-    d = d or design()
+    d = d or COMPARATOR
     kit = read_kit(pdk_root)
     per_corner = figures(d, pdk_root)
     lsb = {name: f["lsb_mv"] for name, f in per_corner.items()}

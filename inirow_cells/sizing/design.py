@@ -1,18 +1,53 @@
-"""Sizes of the trimmed comparator."""
+"""Sizes of the trimmed comparator, in um: numbers only, so that every other module may read them."""
 from __future__ import annotations
 
-from ..blocks.comparator import Fet, TrimmedComparator
+from dataclasses import dataclass, fields
 
 
-def design() -> TrimmedComparator:
-    """Chosen on the schematic (doc/sizing.md), revised on the extracted cell (doc/layout.md)."""
-    return TrimmedComparator(
-        tail=Fet(1.5, 0.15, 4),
-        pair=Fet(2.0, 0.5, 8),
-        latch_n=Fet(1.0, 0.15, 4),
-        latch_p=Fet(1.0, 0.15, 2),
-        reset=Fet(0.42, 0.15, 1),
-        unit_l=0.20, unit_w_x=0.42, unit_w_o=0.42,
-        driver_n=Fet(0.42, 0.15, 1), driver_p=Fet(0.42, 0.15, 1), driver_units=4,
-        buffer_n=Fet(0.84, 0.15, 1), buffer_p=Fet(1.68, 0.15, 1),
-        nor_n=Fet(1.0, 0.15, 1), nor_p=Fet(2.0, 0.15, 1))
+@dataclass(frozen=True)
+class Fet:
+    """One device: finger width and length (um), fingers."""
+    w: float
+    l: float
+    fingers: int = 1
+
+
+@dataclass(frozen=True)
+class ComparatorSizes:
+    """The input pair has `pair.fingers` fingers a side, a multiple of 4. A trim bit k has 2^k
+    units of unit_w_x on its side's X node and 2^k units of unit_w_o on its O node, so X:O is one
+    ratio for every bit. driver_units is the number of trim units that one finger of each
+    control-line inverter device serves."""
+    tail: Fet
+    pair: Fet
+    latch_n: Fet
+    latch_p: Fet
+    reset: Fet
+    unit_l: float
+    unit_w_x: float
+    unit_w_o: float
+    driver_n: Fet
+    driver_p: Fet
+    driver_units: int
+    buffer_n: Fet
+    buffer_p: Fet
+    nor_n: Fet
+    nor_p: Fet
+    bits: int = 6
+
+    def values(self) -> dict:
+        """Field values by name, each Fet kept whole."""
+        return {f.name: getattr(self, f.name) for f in fields(ComparatorSizes)}
+
+
+# Chosen on the schematic (doc/sizing.md), revised on the extracted cell (doc/layout.md)
+COMPARATOR = ComparatorSizes(
+    tail=Fet(1.5, 0.15, 4),
+    pair=Fet(2.0, 0.5, 8),
+    latch_n=Fet(1.0, 0.15, 4),
+    latch_p=Fet(1.0, 0.15, 2),
+    reset=Fet(0.42, 0.15, 1),
+    unit_l=0.20, unit_w_x=0.42, unit_w_o=0.42,
+    driver_n=Fet(0.42, 0.15, 1), driver_p=Fet(0.42, 0.15, 1), driver_units=4,
+    buffer_n=Fet(0.84, 0.15, 1), buffer_p=Fet(1.68, 0.15, 1),
+    nor_n=Fet(1.0, 0.15, 1), nor_p=Fet(2.0, 0.15, 1))

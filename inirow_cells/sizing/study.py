@@ -10,8 +10,9 @@ import sys
 from pathlib import Path
 
 from ..benches import run as bench_run
-from ..benches.render import BENCHES, ENV, SETTINGS, bracket_mv, render_bench
-from ..blocks.comparator import Fet
+from ..benches.render import BENCHES, ENV, render_bench
+from ..conditions import SETTINGS, bracket_mv
+from .design import Fet
 from ..cells import CELLS
 from ..netlist.render import render_cell
 from ..studies.pair_mismatch import git_state
@@ -44,7 +45,7 @@ def simulate(out: Path, workers: int) -> dict:
     netlist = render_cell(design)
     jobs, keys = [], []
     for bench in BENCHES:
-        deck = render_bench(bench, design)
+        deck = render_bench(bench, design.bits)
         for corner in hand.CORNERS:
             folder = out / bench / corner
             jobs.append(bench_run.Job(folder, deck, netlist, corner,
@@ -86,12 +87,12 @@ def explore(out: Path, workers: int) -> dict:
                 steps = bench_run.steps_bound(bench, design.bits, changes.get("first"),
                                               changes.get("last"))
                 jobs.append(bench_run.Job(out / slug / f"{bench}_{corner}",
-                                          render_bench(bench, design, **changes), netlist,
+                                          render_bench(bench, design.bits, **changes), netlist,
                                           corner, steps))
                 keys.append((label, bench, corner))
         else:
             jobs.append(bench_run.Job(out / slug / "energy_unloaded",
-                                      render_bench("energy", design, load_ff=0.001), netlist,
+                                      render_bench("energy", design.bits, load_ff=0.001), netlist,
                                       "tt", bench_run.steps_bound("energy", design.bits)))
             keys.append((label, "energy unloaded", "tt"))
         if label in ("chosen", "attempt 2"):

@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from ..benches import run as bench_run
-from ..benches.render import ENV, SETTINGS, bracket_mv, render_bench
+from ..benches.render import ENV, render_bench
+from ..conditions import SETTINGS, bracket_mv
 from ..cells import CELLS
 from .pair_mismatch import git_state
 
@@ -65,7 +66,7 @@ def thresholds(paths: dict[str, Path], out: Path) -> dict[str, dict[str, float]]
     codes (trim_ends), in mV."""
     design = CELLS[CELL]
     decks = {"code0": (threshold_deck(), 2 + SETTINGS["max_steps"]),
-             "ends": (render_bench("trim_ends", design),
+             "ends": (render_bench("trim_ends", design.bits),
                       bench_run.steps_bound("trim_ends", design.bits))}
     jobs, keys = [], []
     for name, path in paths.items():

@@ -1,4 +1,4 @@
-"""cc_pair offset spread over seeded mismatch samples, schematic against extracted (review M1)."""
+"""cc_pair offset spread over seeded mismatch samples, schematic against extracted."""
 from __future__ import annotations
 
 import argparse

@@ -11,6 +11,8 @@ import klayout.db as kdb
 import klayout.lay as lay
 import numpy as np
 
+from ..checks.guard_ring import CheckError, read_top
+
 # 300 KB read as 300,000 bytes
 LIMIT_BYTES = 300_000
 WIDTH = 1200
@@ -52,20 +54,12 @@ class PictureError(Exception):
 
 
 def read_cell(gds: Path) -> kdb.Layout:
-    if not gds.is_file():
-        raise PictureError(f"{gds}: no such layout")
-    layout = kdb.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise PictureError(f"{gds}: unreadable layout ({str(error).splitlines()[0]})") from None
-
-    # One top cell with an area
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise PictureError(f"{gds}: {len(tops)} top cells, not one")
-    if tops[0].dbbox().empty() or tops[0].dbbox().area() == 0:
-        raise PictureError(f"{gds}: cell {tops[0].name} draws no area")
+        layout, top = read_top(gds)
+    except CheckError as error:
+        raise PictureError(str(error)) from None
+    if top.dbbox().empty() or top.dbbox().area() == 0:
+        raise PictureError(f"{gds}: cell {top.name} draws no area")
     return layout
 
 

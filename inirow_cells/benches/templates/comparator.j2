@@ -23,7 +23,8 @@ VT{{ side | upper }}{{ k }} t{{ side }}[{{ k }}] 0 0
 * clock: reset until {{ t_rise }} ns, then one evaluation
 VCLK clk 0 pulse(0 {vdd} {{ t_rise }}n {{ t_edge }}p {{ t_edge }}p {{ t_high }}n {{ 2 * t_high }}n)
 {%- else %}
-* clock from a bench inverter on its own metered supply (review O5)
+* clock from a bench inverter on its own metered supply, because an ideal source's integral
+* gets the gate charge back
 VDDCLK vddclk 0 {vdd}
 {{ clock_driver() }}
 {%- endif %}
@@ -218,7 +219,8 @@ let th = (lo + hi) / 2
 
 
 {% macro full(label) -%}
-* {{ label }}: full bracket +/-{{ bracket }} mV, both edge decisions first (review L4)
+* {{ label }}: full bracket +/-{{ bracket }} mV, both edge decisions first, so that a threshold
+* outside it fails instead of reading as the edge
 let ok = 1
 let vd = -{{ bracket / 1000 }}
 {{ decide() }}
@@ -244,7 +246,7 @@ end
 
 
 {% macro seeded(label) -%}
-* {{ label }}: +/-2 resolutions about the prediction in guess, both ends confirmed, else the full bracket (review B1)
+* {{ label }}: +/-2 resolutions about the prediction in guess, both ends confirmed, else the full bracket
 let ok = 0
 let lo = guess - {{ 2 * resolution / 1000 }}
 let hi = guess + {{ 2 * resolution / 1000 }}

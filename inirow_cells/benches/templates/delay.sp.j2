@@ -14,7 +14,8 @@ let code = {{ code }}
 let th_{{ label }} = th
 {% endfor %}
 
-* 1 mV above each threshold, OUTN held, then 1 mV below with OUTP held (review R2-3)
+* 1 mV above each threshold with OUTN held, then 1 mV below with OUTP held, so that the
+* later output is timed in both senses
 {% for hold, sign, edges in [(0, 1, ("rise", "fall")), (1, -1, ("fall", "rise"))] %}
 {% if hold %}
 alterparam hold=1

@@ -18,7 +18,7 @@ let code = {{ first + 1 }}
 {{ bench.set_code() }}
 {{ bench.full("second code") }}
 
-* Every further code is seeded (review B1) by the last step that flipped the same bits, scaled
+* Every further code is seeded, to keep the sweep in its budget, by the last step that flipped the same bits, scaled
 * by how much the bit-0 step has shrunk since, or else by the trend of the step. The carry sets
 * the bits that flip. It is the count of trailing ones of the magnitude on the way up (positive
 * codes) and of its trailing zeros on the way down (negative codes).

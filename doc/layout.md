@@ -114,7 +114,7 @@ not built.
 ## Area
 
 The cell is 56.96 x 25.68 um, 1,463 um2 against the 800 um2 stretch row, so 663 um2 (83 %)
-over. `python3 -m inirow_cells.blocks.comparator_layout` prints the regions:
+over. `python3 -m inirow_cells.blocks.comparator` prints the regions:
 
 | region | um2 |
 |---|---|
