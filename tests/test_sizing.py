@@ -1,19 +1,17 @@
 """Hand equations of the comparator against hand numbers, the kit and the schematic."""
 import math
 import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from conftest import CASES
 from inirow_cells.benches import run as bench_run
 from inirow_cells.benches.render import render_bench
 from inirow_cells.sizing.design import Fet
 from inirow_cells.cells import CELLS
+from inirow_cells.netlist.render import render_cell
 from inirow_cells.sizing import comparator as hand
+from inirow_cells.sizing import study
 
 DESIGN = CELLS["trimmed_comparator"]
 
@@ -74,24 +72,90 @@ def test_garbled_constant_fails(tmp_path):
 
 # Equations against hand numbers
 
-def test_pair_currents_balance(kit):
-    corner = hand.Corner("tt", 1.8, 27)
-    vov, current = hand.pair_overdrive(kit, DESIGN, corner)
-    assert 0.05 < vov < 0.4
-    assert current == pytest.approx(hand.beta(corner, "n", DESIGN.pair) * vov ** 2
-                                    / (1 + vov / (hand.CRITICAL_FIELD * DESIGN.pair.l * 1e-6)))
+TT = hand.Corner("tt", 1.8, 27)
+
+
+def test_pair_and_tail_carry_one_current():
+    point = hand.pair_point(DESIGN, TT)
+    table = hand.devices(DESIGN, TT)
+    vs = point["tail"]
+    pair = 2 * DESIGN.pair.fingers * table.id("pair", hand.VCM - vs, 1.8 - vs, vs)
+    tail = DESIGN.tail.fingers * table.id("tail", 1.8, vs, 0.0)
+    assert pair == pytest.approx(tail, rel=1e-4)
+    assert point["current"] == pytest.approx(pair / 2)
+
+    # body effect: the pair's threshold with its source lifted is above the grounded one
+    assert point["vth"] > table.vth("pair", 0.0)
+
+
+def test_swings_close_their_phases(kit):
+    s = hand.swings(kit, DESIGN, TT)
+    table = hand.devices(DESIGN, TT)
+    assert 1.8 - s["x_on"] == pytest.approx(table.vth("latch_n", s["x_on"], 1.8 - s["x_on"]),
+                                            abs=1e-4)
+    assert 1.8 - s["o_decision"] == pytest.approx(
+        table.vth("latch_p", 0.0, 1.8 - s["o_decision"]), abs=1e-4)
+    assert 0 <= s["x_decision"] < s["x_on"] < 1.8
+    assert s["dvx"] == pytest.approx(1.8 - s["x_decision"])
 
 
 def test_trim_step_by_hand(kit):
-    corner = hand.Corner("tt", 1.8, 27)
-    vov, _ = hand.pair_overdrive(kit, DESIGN, corner)
-    on = kit.cox("n") * DESIGN.unit_w_x * DESIGN.unit_l * (1 - corner.vth(kit, "n") / 1.8)
-    expected = vov / 2 * (on / hand.node_capacitance(kit, DESIGN, corner, "x")
-                          + on / hand.node_capacitance(kit, DESIGN, corner, "o"))
-    assert hand.trim_step(kit, DESIGN, corner) == pytest.approx(expected)
+    s = hand.swings(kit, DESIGN, TT)
+    on_x, on_o = hand.unit_on(kit, DESIGN, TT, "x"), hand.unit_on(kit, DESIGN, TT, "o")
+    c_x = hand.node_capacitance(kit, DESIGN, TT, "x")
+    c_o = hand.node_capacitance(kit, DESIGN, TT, "o")
+    expected = hand.id_over_gm(DESIGN, TT) * (on_x * s["dvx"] + on_o * s["dvo"]) \
+        / (c_x * s["dvx"] + c_o * s["dvo"])
+    assert hand.trim_step(kit, DESIGN, TT) == pytest.approx(expected)
 
-    # a loaded side steps less
-    assert hand.trim_step(kit, DESIGN, corner, 63) < hand.trim_step(kit, DESIGN, corner)
+    # a loaded side steps less, and the range is the steps summed
+    assert hand.trim_step(kit, DESIGN, TT, 63) < hand.trim_step(kit, DESIGN, TT)
+    steps = sum(hand.trim_step(kit, DESIGN, TT, c) for c in range(63))
+    assert hand.trim_range(kit, DESIGN, TT) == pytest.approx(steps, rel=0.01)
+
+
+def test_unit_adds_its_on_charge_only(kit):
+    # dC is the unit on less the unit off, both over the same swing
+    s = hand.swings(kit, DESIGN, TT)
+    table = hand.devices(DESIGN, TT)
+    on = table.unit_capacitance("unit_x", 0.0, 1.8, s["x_decision"])
+    off = table.unit_capacitance("unit_x", 1.8, 1.8, s["x_decision"])
+    assert hand.unit_on(kit, DESIGN, TT, "x") == pytest.approx(on - off)
+    assert 0 < hand.unit_on(kit, DESIGN, TT, "x") < on
+
+
+def test_delay_is_the_sum_of_its_phases(kit):
+    p = hand.phases(kit, DESIGN, TT, 63)
+    assert hand.decision_time(kit, DESIGN, TT, 63) == pytest.approx(
+        p["x_slew"] + p["o_common"] + p["regeneration"] + p["output"])
+    assert min(p["x_slew"], p["o_common"], p["regeneration"], p["output"]) > 0
+
+    # loaded nodes slew later
+    assert p["x_slew"] > hand.phases(kit, DESIGN, TT)["x_slew"]
+
+
+def test_energy_parts_by_hand(kit):
+    parts = hand.energy_parts(kit, DESIGN, TT)
+    assert parts["total"] == pytest.approx(sum(v for k, v in parts.items() if k != "total"))
+
+    # the outputs part holds at least the 20 fF load charged to 1.8 V once a decision
+    assert parts["outputs"] > 20e-15 * 1.8 ** 2
+    assert hand.energy_parts(kit, DESIGN, TT, 63)["xp"] > parts["xp"]
+
+    # wiring adds C V^2
+    wired = hand.energy_parts(kit, DESIGN, TT, 0, {"xp": 10e-15})
+    assert wired["xp"] - parts["xp"] == pytest.approx(10e-15 * 1.8 ** 2)
+
+
+def test_noise_by_hand(kit):
+    noise = hand.noise_rms(kit, DESIGN, TT)
+    p = hand.phases(kit, DESIGN, TT)
+    c_x = hand.node_capacitance(kit, DESIGN, TT, "x")
+    c_o = hand.node_capacitance(kit, DESIGN, TT, "o")
+    kelvin = 300.15
+    expected = math.sqrt(2 * 1.380649e-23 * kelvin * (1 / c_x + 1 / c_o)) / p["gain"]
+    assert noise["ktc"] == pytest.approx(expected)
+    assert noise["total"] == pytest.approx(math.hypot(noise["ktc"], noise["channel"]))
 
 
 def test_largest_of_twenty():
@@ -107,44 +171,7 @@ def test_drift_bound_follows_the_swing(kit, monkeypatch):
     assert bound > 0
 
 
-# Equations against a second simulation
-
-UNIT_DECK = """* one trim unit's charge over a full fall of its node, on and off
-.lib {kit}/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param ctl=0
-VG g 0 pwl(0 1.8 1n 1.8 11n 0)
-VC c 0 {{ctl}}
-X1 c g c 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-.control
-set num_threads=1
-foreach level 0 1.8
-  alterparam ctl=$level
-  reset
-  tran 10p 11n
-  meas tran charge integ i(vc) from=1n to=11n
-  let farad = abs(charge) / 1.8
-  echo unit $level $&farad
-end
-.endc
-.end
-"""
-
-
-def test_unit_capacitance_against_ngspice(kit, tmp_path):
-    (tmp_path / "deck.sp").write_text(UNIT_DECK.format(kit=os.environ["PDK_ROOT"]))
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/spinit",
-                tmp_path / ".spiceinit")
-    text = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=120).stdout
-    values = dict(re.findall(r"^unit (\S+) (\S+)", text, re.MULTILINE))
-    on, off = float(values["0"]), float(values["1.8"])
-
-    # off: the two overlaps; on: overlaps and the channel above the unit's threshold
-    corner = hand.Corner("tt", 1.8, 27)
-    assert hand.unit_off(kit, DESIGN, "x") == pytest.approx(off, rel=0.1)
-    assert hand.unit_on(kit, DESIGN, corner, "x") + hand.unit_off(kit, DESIGN, "x") \
-        == pytest.approx(on, rel=0.25)
-
+# The extracted cell's LSB
 
 @pytest.fixture(scope="module")
 def lsb_runs(tmp_path_factory, extracted_comparator):
@@ -171,9 +198,63 @@ def test_lsb_spread_leaves_the_range(lsb_runs):
     assert 63 * min(lsb_runs.values()) * 0.5 >= 25
 
 
-@pytest.mark.xfail(strict=True, reason="known miss: the one-phase hand LSB is several times the "
-                                       "simulated one (doc/sizing.md)")
-def test_hand_lsb_within_a_factor_of_two(kit, lsb_runs):
-    corner = hand.Corner("tt", 1.8, 27)
-    ratio = hand.trim_step(kit, DESIGN, corner) * 1e3 / lsb_runs["tt"]
-    assert 0.5 < ratio < 2
+# Hand figures against the schematic
+
+# Each hand figure that lies outside 0.7 to 1.3 of the simulated one, with the ratio of the
+# sizing run, stays listed here as an expected failure until the model is mended.
+MISSES = {}
+
+SCHEMATIC = [
+    ("LSB (mV)", "tt"), ("LSB (mV)", "fs_hot"), ("range (mV)", "tt"), ("energy (fJ)", "tt"),
+    ("delay (ns)", "ss_hot"),
+    *[(label, corner) for label in ("C_X (fF)", "C_O (fF)", "X swing at decision (mV)",
+                                    "pair Id/gm (mV)", "X slewing (ps)", "O common mode (ps)",
+                                    "regeneration (ps)", "output stage (ps)")
+      for corner in hand.CORNERS],
+]
+
+
+@pytest.fixture(scope="module")
+def schematic_runs(tmp_path_factory):
+    """Figures of the schematic: the phases at every corner and each row's bench where the
+    hand model is compared with it."""
+    folder = tmp_path_factory.mktemp("hand")
+    netlist = render_cell(DESIGN)
+    jobs, keys = [], []
+    for corner in hand.CORNERS:
+        jobs.append(bench_run.Job(folder / f"phases_{corner}", study.phases_deck(DESIGN, corner),
+                                  netlist, corner, study.PHASE_CYCLES))
+        keys.append(("phases", corner))
+    for bench, corner, changes in (("trim_sweep", "tt", {"first": 0, "last": 1}),
+                                   ("trim_sweep", "fs_hot", {"first": 0, "last": 1}),
+                                   ("trim_ends", "tt", {}), ("energy", "tt", {}),
+                                   ("delay", "ss_hot", {})):
+        steps = bench_run.steps_bound(bench, DESIGN.bits, changes.get("first"),
+                                      changes.get("last"))
+        jobs.append(bench_run.Job(folder / f"{bench}_{corner}",
+                                  render_bench(bench, DESIGN.bits, **changes), netlist, corner,
+                                  steps))
+        keys.append((bench, corner))
+    outcomes = bench_run.run_many(jobs, workers=2)
+    return {key: {"figures": outcome.value(), "error": None}
+            for key, outcome in zip(keys, outcomes)}
+
+
+def marked(cases):
+    out = []
+    for label, corner in cases:
+        ratio = MISSES.get((label, corner))
+        marks = [pytest.mark.xfail(strict=True, reason=f"listed miss: hand over simulated "
+                                                        f"{ratio:.2f} in the sizing run")] \
+            if ratio else []
+        out.append(pytest.param(label, corner, marks=marks, id=f"{label}-{corner}"))
+    return out
+
+
+@pytest.mark.parametrize("label, corner", marked(SCHEMATIC))
+def test_hand_within_thirty_percent_of_the_schematic(schematic_runs, label, corner):
+    figures = {corner: hand.figures(DESIGN)[corner]}
+    value, simulated, ratio = study.comparison(schematic_runs, figures)[(label, corner)]
+    assert simulated is not None
+    assert study.agrees(ratio), f"{label} at {corner}: hand {value:.3g}, simulated " \
+                                f"{simulated:.3g}, ratio {ratio:.2f}"

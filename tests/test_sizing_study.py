@@ -9,6 +9,11 @@ FIGURES = {
     "trim_ends": {"top_mv": 40.0, "bottom_mv": -41.0, "range_mv": 40.0},
     "delay": {"decision_ns": 2.0},
     "energy": {"per_decision_fj": 550.0},
+    "phases": {"c_x_ff": 32.0, "c_o_ff": 28.0, "dvx_mv": 1500.0, "id_over_gm_mv": 115.0,
+               "x_slew_ps": 200.0, "o_common_ps": 220.0, "regeneration_ps": 250.0,
+               "output_ps": 220.0},
+    "delay_bare": {"decision_ns": 1.8},
+    "energy_bare": {"per_decision_fj": 500.0},
 }
 
 
@@ -44,8 +49,8 @@ def test_lsb_window_is_named_just_past_its_ends(largest, words):
 
 def test_failed_run_is_shown_and_listed():
     text = study.report(results(failed=[("delay", "ss_hot")]), {}, "run test", "abc1234", False)
-    row = next(line for line in text.splitlines() if line.startswith("| ss_hot |"))
-    assert "| failed |" in row
+    rows = [line for line in text.splitlines() if line.startswith("| ss_hot |")]
+    assert "| failed |" in rows[1]
     assert "- delay at ss_hot: no figures printed" in text
 
 
@@ -67,3 +72,45 @@ def test_offset_spread_fails_on_a_missing_sample():
 
 def test_missing_attempt_reads_failed():
     assert "| failed |" in study.report(results(), {}, "run test", "abc1234", False)
+
+
+def test_agreement_just_past_its_ends():
+    assert study.agrees(0.70) and study.agrees(1.30)
+    assert not study.agrees(0.699) and not study.agrees(1.301)
+    assert not study.agrees(None)
+
+
+@pytest.mark.parametrize("ranges, worst", [((40.0, 30.0), "tt"), ((30.0, 40.0), "ss_hot")])
+def test_least_range_is_the_worst_corner_in_both_orders(ranges, worst):
+    found = results()
+    found[("trim_ends", "tt")]["figures"]["range_mv"] = ranges[1]
+    found[("trim_ends", "ss_hot")]["figures"]["range_mv"] = ranges[0]
+    assert study.worst_corner(found, "range (mV)", ["tt", "ss_hot"]) == worst
+
+
+@pytest.mark.parametrize("delays, worst", [((2.0, 2.5), "ss_hot"), ((2.5, 2.0), "tt")])
+def test_longest_delay_is_the_worst_corner_in_both_orders(delays, worst):
+    found = results()
+    found[("delay", "tt")]["figures"]["decision_ns"] = delays[0]
+    found[("delay", "ss_hot")]["figures"]["decision_ns"] = delays[1]
+    assert study.worst_corner(found, "delay (ns)", ["tt", "ss_hot"]) == worst
+
+
+def test_a_miss_is_listed_with_its_ratio_and_term():
+    text = study.report(results(), {}, "run test", "abc1234", False)
+    misses = text.split("## Where the hand equations miss")[1].split("##")[0]
+    assert "- regeneration (ps) at" in misses or "within the aim" in misses
+    for line in misses.splitlines():
+        if line.startswith("- "):
+            assert "ratio" in line and "Missing:" in line
+
+
+def test_diffusion_change_is_printed():
+    text = study.report(results(), {}, "run test", "abc1234", False)
+    assert "| tt | 1.80 | 2.00 | +11 % | 500.00 | 550.00 | +10 % |" in text
+
+
+def test_diffusion_is_taken_out_of_every_instance():
+    line = "XA d g s b sky130_fd_pr__nfet_01v8 W=1.000 L=0.150 ad=0.14 as=0.285 pd=1.28 ps=2.57"
+    assert study.without_diffusion(line) == \
+        "XA d g s b sky130_fd_pr__nfet_01v8 W=1.000 L=0.150"

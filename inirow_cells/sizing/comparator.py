@@ -1,4 +1,4 @@
-"""Hand equations of the trimmed comparator and the sizes the study chose."""
+"""Hand equations of the trimmed comparator, on the kit's device figures at each corner."""
 from __future__ import annotations
 
 import math
@@ -11,22 +11,13 @@ from pathlib import Path
 from scipy.optimize import brentq
 from scipy.stats import norm
 
+from ..blocks.comparator import TrimmedComparator
 from ..conditions import CORNERS as GATE_CORNERS, SETTINGS, spec_row
-from .design import COMPARATOR, ComparatorSizes, Fet
+from . import kit_devices
+from .design import COMPARATOR, Fet
 
 BOLTZMANN = 1.380649e-23      # J/K
 EPSILON_OX = 3.9 * 8.854e-12  # F/m
-
-# Square-law parameters that the kit does not state as such: our hand values for sky130
-# 1.8 V devices, judged against the kit's simulated figures in doc/sizing.md
-MOBILITY_COX = {"n": 270e-6, "p": 60e-6}                     # A/V^2 at 27 C, tt
-VTH = {"n": 0.48, "p": 0.45}                                   # |V| at 27 C, tt
-PROCESS_SHIFT = {"t": (0.0, 1.0), "s": (0.04, 0.9), "f": (-0.04, 1.1)}   # (dVth V, mobility)
-VTH_TEMPCO = -0.8e-3                                           # V/K, both kinds
-BODY = (0.5, 0.8)            # body factor gamma (V^0.5) and 2 phi_F (V), nfet
-CRITICAL_FIELD = 5e6         # V/m, velocity saturation of short channels
-MOBILITY_EXPONENT = -1.5
-DRAIN_LENGTH = 0.29           # um of diffusion beside a gate, contact to gate edge
 
 # Gate corners and the drift row from the locked limits, and the benches' conditions
 CORNERS = {name: (c.process, c.vdd, c.temp) for name, c in GATE_CORNERS.items()}
@@ -38,6 +29,9 @@ VCM = SETTINGS["vcm"]
 OVERDRIVE = SETTINGS["overdrive"] * 1e-3
 LOAD = SETTINGS["load_ff"] * 1e-15
 LSB_WINDOW = (0.72e-3, 1.1e-3)   # V at the strongest corner, where a doubled bit 0 must fail
+
+# Channel noise factor of the input pair, long-channel value
+NOISE_GAMMA = 2 / 3
 
 
 # Kit figures, read from the model files
@@ -135,180 +129,381 @@ class Corner:
     vdd: float
     temp: float
 
-    def vth(self, kit: Kit, kind: str) -> float:
-        letter = self.process[0 if kind == "n" else 1]
-        return VTH[kind] + PROCESS_SHIFT[letter][0] + VTH_TEMPCO * (self.temp - 27)
 
-    def mobility_cox(self, kind: str) -> float:
-        letter = self.process[0 if kind == "n" else 1]
-        kelvin = (self.temp + 273.15) / 300.15
-        return MOBILITY_COX[kind] * PROCESS_SHIFT[letter][1] * kelvin ** MOBILITY_EXPONENT
+def block(d) -> TrimmedComparator:
+    """The block of a set of sizes, whose rows carry the drawn diffusion of each node."""
+    return d if isinstance(d, TrimmedComparator) else TrimmedComparator.of(d)
 
 
-def beta(corner: Corner, kind: str, fet: Fet) -> float:
-    """A/V^2 of all fingers."""
-    return corner.mobility_cox(kind) * fet.w / fet.l * fet.fingers
+def device_sizes(d) -> dict[str, tuple[str, Fet]]:
+    """Every device size of the comparator by name, one finger each."""
+    sizes = {"pair": ("n", d.pair), "unit_x": ("n", Fet(d.unit_w_x, d.unit_l)),
+             "unit_o": ("n", Fet(d.unit_w_o, d.unit_l))}
+    for name in ("tail", "latch_n", "latch_p", "reset", "buffer_n", "buffer_p", "nor_n",
+                 "nor_p", "driver_n", "driver_p"):
+        fet = getattr(d, name)
+        sizes[name] = ("n" if name in ("tail",) or name.endswith("_n") else "p", fet)
+    return sizes
 
 
-# Capacitances, in F
+@lru_cache(maxsize=64)
+def _table(sizes: tuple, corner: Corner) -> kit_devices.Table:
+    return kit_devices.table(list(sizes), kit_devices.Corner(corner.process, corner.vdd,
+                                                             corner.temp))
+
+
+def devices(d, corner: Corner) -> kit_devices.Table:
+    """The kit's device figures at this corner for every size the design uses."""
+    sizes = tuple(kit_devices.Size(name, kind, fet.w, fet.l)
+                  for name, (kind, fet) in sorted(device_sizes(d).items()))
+    return _table(sizes, corner)
+
+
+def diffusion(d, net: str) -> dict[str, tuple[float, float]]:
+    """Drawn junction area (um2) and perimeter (um) on a net, by device kind."""
+    out = {"n": [0.0, 0.0], "p": [0.0, 0.0]}
+    for dev in block(d).devices():
+        kind = "n" if "nfet" in dev.model else "p"
+        if dev.d == net:
+            out[kind][0] += dev.ad
+            out[kind][1] += dev.pd
+        if dev.s == net:
+            out[kind][0] += dev.as_
+            out[kind][1] += dev.ps
+    return {kind: tuple(v) for kind, v in out.items()}
+
+
+def gates_on(d, net: str) -> list[tuple[str, Fet]]:
+    """(kind, size of all fingers) of each device group whose gate is on a net, trim units
+    left out."""
+    groups: dict[tuple, int] = {}
+    for dev in block(d).devices():
+        if dev.g == net and not dev.name.startswith("CAP"):
+            key = ("n" if "nfet" in dev.model else "p", dev.w, dev.l)
+            groups[key] = groups.get(key, 0) + 1
+    return [(kind, Fet(w, l, n)) for (kind, w, l), n in groups.items()]
+
+
+# Capacitances, in F, each averaged over the swing the node makes before the decision
 
 def overlap(kit: Kit, kind: str, fet: Fet) -> float:
     return kit.overlap[kind] * fet.w * 1e-6 * fet.fingers
 
 
-def gate(kit: Kit, kind: str, fet: Fet) -> float:
-    return kit.cox(kind) * fet.w * fet.l * fet.fingers + 2 * overlap(kit, kind, fet)
+def gate(kit: Kit, kind: str, fet: Fet, on: bool = True) -> float:
+    """Gate of all fingers: the channel while inverted, both overlaps always."""
+    channel = kit.cox(kind) * fet.w * fet.l * fet.fingers if on else 0.0
+    return channel + 2 * overlap(kit, kind, fet)
 
 
-def junction(kit: Kit, kind: str, fet: Fet, sides: float) -> float:
-    """Drain or source junction of `sides` diffusion strips of the finger width."""
-    area = fet.w * DRAIN_LENGTH * sides * 1e-12
-    return kit.junction[kind] * area + kit.sidewall[kind] * fet.w * 1e-6 * sides
+def junction(d, corner: Corner, net: str, v_high: float, v_low: float) -> float:
+    """Drawn drain and source junctions on a net, averaged while it falls from v_high to
+    v_low. An n+ junction's reverse bias is the node voltage, a p+ one's the supply minus it."""
+    table = devices(d, corner)
+    total = 0.0
+    for kind, (area, perimeter) in diffusion(d, net).items():
+        if not area:
+            continue
+        if kind == "n":
+            per_area, per_edge = table.junction_capacitance("n", v_high, v_low)
+        else:
+            per_area, per_edge = table.junction_capacitance("p", corner.vdd - v_low,
+                                                            corner.vdd - v_high)
+        total += per_area * area + per_edge * perimeter
+    return total
 
 
-def unit_on(kit: Kit, d: ComparatorSizes, corner: Corner, node: str) -> float:
-    """Added capacitance of one trim unit turned on, averaged over the node's full swing:
-    the channel holds charge only while the node is above the unit's threshold."""
-    w = d.unit_w_x if node == "x" else d.unit_w_o
-    channel = kit.cox("n") * w * d.unit_l
-    return channel * max(0.0, 1 - corner.vth(kit, "n") / corner.vdd)
+def unit_on(kit: Kit, d, corner: Corner, node: str) -> float:
+    """Added capacitance of one trim unit turned on, over the node's swing to the decision."""
+    high, low = corner.vdd, swings(kit, d, corner)[f"{node}_decision"]
+    table = devices(d, corner)
+    unit = f"unit_{node}"
+    return (table.unit_capacitance(unit, 0.0, high, low)
+            - table.unit_capacitance(unit, corner.vdd, high, low))
 
 
-def unit_off(kit: Kit, d: ComparatorSizes, node: str) -> float:
-    w = d.unit_w_x if node == "x" else d.unit_w_o
-    return 2 * kit.overlap["n"] * w * 1e-6
+def unit_off(kit: Kit, d, corner: Corner, node: str) -> float:
+    high, low = corner.vdd, swings(kit, d, corner)[f"{node}_decision"]
+    return devices(d, corner).unit_capacitance(f"unit_{node}", corner.vdd, high, low)
 
 
-def node_capacitance(kit: Kit, d: ComparatorSizes, corner: Corner, node: str) -> float:
-    """X (input-pair drain) or O (latch output) node at code 0, every trim unit off."""
-    units = 2 ** d.bits - 1
-    reset = junction(kit, "p", d.reset, 1) + overlap(kit, "p", d.reset)
+def node_capacitance(kit: Kit, d, corner: Corner, node: str, low: float | None = None) -> float:
+    """X (input-pair drain) or O (latch output) node of one side at code 0, every trim unit
+    off, averaged from the supply down to `low` (default the node's voltage at decision)."""
+    high = corner.vdd
+    if low is None:
+        low = swings(kit, d, corner)[f"{node}_decision"]
+    net = "xp" if node == "x" else "op"
+    table = devices(d, corner)
+    units = (2 ** d.bits - 1) * table.unit_capacitance(f"unit_{node}", corner.vdd, high, low)
+    fixed = junction(d, corner, net, high, low) + overlap(kit, "p", d.reset)
     if node == "x":
-        pair = Fet(d.pair.w, d.pair.l, d.pair.fingers)
-        return (junction(kit, "n", pair, pair.fingers / 2) + overlap(kit, "n", pair)
-                + junction(kit, "n", d.latch_n, d.latch_n.fingers) + reset
-                + units * unit_off(kit, d, "x"))
-    latch = (junction(kit, "n", d.latch_n, d.latch_n.fingers)
-             + junction(kit, "p", d.latch_p, d.latch_p.fingers)
-             + gate(kit, "n", d.latch_n) + gate(kit, "p", d.latch_p))
-    buffer = gate(kit, "n", d.buffer_n) + gate(kit, "p", d.buffer_p)
-    return latch + buffer + reset + units * unit_off(kit, d, "o")
+        # pair drains face a steady gate, latch nfet sources a moving one
+        return fixed + overlap(kit, "n", d.pair) + overlap(kit, "n", d.latch_n) + units
+
+    # O gates: the nfets on it conduct, the pfets are off until the decision
+    gates = sum(gate(kit, kind, fet, on=(kind == "n")) for kind, fet in gates_on(d, net))
+    drains = overlap(kit, "n", d.latch_n) + overlap(kit, "p", d.latch_p)
+    return fixed + gates + drains + units
 
 
-# Operating point of the preamplifying phase
+# Operating points
 
-def pair_overdrive(kit: Kit, d: ComparatorSizes, corner: Corner) -> tuple[float, float]:
-    """(Vov of the input pair, pair current) with the tail switch in triode, in V and A.
-    The pair's source rises until the tail carries its current, so the pair sees body effect
-    and the short tail loses current to velocity saturation."""
-    vthn = corner.vth(kit, "n")
-    pair, tail = beta(corner, "n", d.pair), beta(corner, "n", d.tail)
-    gamma, phi = BODY
+def solve(function, low: float, high: float, what: str) -> float:
+    if function(low) * function(high) > 0:
+        raise ValueError(f"no {what} between {low:.3f} and {high:.3f} V")
+    return brentq(function, low, high, xtol=1e-6)
 
-    def vth_pair(vs: float) -> float:
-        return vthn + gamma * (math.sqrt(phi + vs) - math.sqrt(phi))
+
+@lru_cache(maxsize=256)
+def pair_point(d, corner: Corner, drain: float | None = None) -> dict:
+    """Input pair and tail at vd = 0 with both drains at `drain` (default the supply):
+    tail node, current and gm of one side, and the pair's threshold with body effect."""
+    table = devices(d, corner)
+    drain = corner.vdd if drain is None else drain
+    side = d.pair.fingers
 
     def balance(vs: float) -> float:
-        vov = max(0.0, VCM - vs - vth_pair(vs))
-        ipair = pair * vov ** 2 / (1 + vov / (CRITICAL_FIELD * d.pair.l * 1e-6))
-        itail = tail * ((corner.vdd - vthn) * vs - vs * vs / 2) \
-            / (1 + vs / (CRITICAL_FIELD * d.tail.l * 1e-6))
-        return ipair - itail
+        pair = 2 * side * table.id("pair", VCM - vs, drain - vs, vs)
+        return pair - d.tail.fingers * table.id("tail", corner.vdd, vs, 0.0)
 
-    top = brentq(lambda vs: VCM - vs - vth_pair(vs), 0.0, VCM)
-    if top <= 0:
-        raise ValueError(f"input pair off at {corner}: vcm {VCM} V below vth {vthn:.3f} V")
-    vs = brentq(balance, 0.0, top)
-    vov = VCM - vs - vth_pair(vs)
-    return vov, pair * vov ** 2 / (1 + vov / (CRITICAL_FIELD * d.pair.l * 1e-6))
+    vs = solve(balance, table.vds[0], min(VCM, drain - table.vds[0]) - 1e-3, "tail node voltage")
+    vgs, vds = VCM - vs, drain - vs
+    return {"tail": vs, "current": side * table.id("pair", vgs, vds, vs),
+            "gm": side * table.gm("pair", vgs, vds, vs), "vth": table.vth("pair", vs)}
 
 
-# Hand figures
+def swings(kit: Kit, d, corner: Corner) -> dict:
+    """Node voltages that close each phase: X where the latch nfets start to conduct, O where
+    the latch pfets do, and X when the latch nfets carry the pair's current with O there."""
+    return _swings(d, corner)
+
+
+@lru_cache(maxsize=256)
+def _swings(d, corner: Corner) -> dict:
+    table = devices(d, corner)
+    vdd = corner.vdd
+    kit = read_kit()
+
+    # thresholds at the drain voltage each device sees then, which moves them by DIBL
+    vth_p = solve(lambda v: v - table.vth("latch_p", 0.0, v), table.vds[2], vdd, "latch pfet vth")
+    o_decision = vdd - vth_p
+    x_on = solve(lambda x: vdd - x - table.vth("latch_n", x, max(vdd - x, table.vds[2])),
+                 0.0, table.vsb[-1], "X where the latch nfets turn on")
+
+    # While O and X fall together, the side current divides between them as their capacitances
+    c_x = node_capacitance(kit, d, corner, "x", x_on)
+    c_o = node_capacitance(kit, d, corner, "o", o_decision)
+    carried = pair_point(d, corner)["current"] * c_o / (c_o + c_x)
+
+    def balance(x: float) -> float:
+        v = o_decision - x
+        return d.latch_n.fingers * table.id("latch_n", v, v, x) - carried
+
+    # A slow latch nfet cannot carry it even with X at ground, and X then falls all the way
+    if balance(0.0) < 0:
+        x_decision = 0.0
+    else:
+        x_decision = solve(balance, 0.0, min(o_decision - table.vds[0], table.vsb[-1]),
+                           "X at the decision")
+    return {"x_on": x_on, "x_decision": x_decision, "o_decision": o_decision,
+            "dvx": vdd - x_decision, "dvo": vdd - o_decision}
+
+
+# Trim
+
+def id_over_gm(d, corner: Corner) -> float:
+    """Id/gm (V) of one pair side, with its drains halfway down their swing."""
+    x = swings(read_kit(), d, corner)
+    point = pair_point(d, corner, round((corner.vdd + x["x_decision"]) / 2, 4))
+    return point["current"] / point["gm"]
+
+
+def trim_terms(kit, d, corner) -> tuple[float, float]:
+    """(charge a unit pair adds, charge a side removes before the decision), in C."""
+    s = swings(kit, d, corner)
+    added = unit_on(kit, d, corner, "x") * s["dvx"] + unit_on(kit, d, corner, "o") * s["dvo"]
+    removed = (node_capacitance(kit, d, corner, "x") * s["dvx"]
+               + node_capacitance(kit, d, corner, "o") * s["dvo"])
+    return added, removed
+
 
 def trim_step(kit, d, corner, code: int = 0) -> float:
-    """Threshold change (V) of one LSB at `code`: dV ~ (Vov/2) dC/C on X and O."""
-    vov, _ = pair_overdrive(kit, d, corner)
-    total = 0.0
-    for node in ("x", "o"):
-        c = node_capacitance(kit, d, corner, node) + abs(code) * unit_on(kit, d, corner, node)
-        total += vov / 2 * unit_on(kit, d, corner, node) / c
-    return total
+    """Threshold change (V) of one LSB at `code`:
+    (Id/gm) dC (dVx + dVo) / (Cx dVx + Co dVo), the loaded side carrying |code| units."""
+    added, removed = trim_terms(kit, d, corner)
+    return id_over_gm(d, corner) * added / (removed + abs(code) * added)
 
 
 def trim_range(kit, d, corner) -> float:
-    """Threshold (V) at the top code, by the same law with the load it adds."""
-    vov, _ = pair_overdrive(kit, d, corner)
-    top = 2 ** d.bits - 1
-    total = 0.0
-    for node in ("x", "o"):
-        c = node_capacitance(kit, d, corner, node)
-        added = top * unit_on(kit, d, corner, node)
-        total += vov / 2 * math.log(1 + added / c)
-    return total
+    """Threshold (V) at the top code: the steps of the law above summed, a logarithm."""
+    added, removed = trim_terms(kit, d, corner)
+    return id_over_gm(d, corner) * math.log(1 + (2 ** d.bits - 1) * added / removed)
 
 
-def integration(kit, d, corner) -> tuple[float, float]:
-    """(time in s, gain) of the preamplifying phase: X falls by one nfet threshold."""
-    vov, current = pair_overdrive(kit, d, corner)
-    c_x = node_capacitance(kit, d, corner, "x")
-    time = c_x * corner.vth(kit, "n") / (current / 2)
-    gm = 2 * (current / 2) / vov
-    return time, gm * time / c_x
+# Decision time, phase by phase
+
+def latch_gm(d, corner: Corner, o: float, x: float) -> tuple[float, float]:
+    """Effective gm (S) of the latch's nfets and pfets of one side with O at o and X at x. The
+    nfets' sources sit on X, which only the input pair's drain conductance holds, so their
+    gm is degenerated by it."""
+    table = devices(d, corner)
+    x = max(x, table.vds[2])
+    gm_n = d.latch_n.fingers * table.gm("latch_n", o - x, o - x, x)
+    vs = pair_point(d, corner, x)["tail"]
+    held = d.pair.fingers * table.gds("pair", VCM - vs, max(x - vs, table.vds[0]), vs)
+    gm_p = d.latch_p.fingers * table.gm("latch_p", corner.vdd - o, corner.vdd - o, 0.0)
+    return gm_n / (1 + gm_n / held), gm_p
 
 
-def regeneration_tau(kit, d, corner) -> float:
-    """C_out / gm of the latch's nfet and pfet at half supply (s)."""
-    gm = (beta(corner, "n", d.latch_n) * (corner.vdd / 2 - corner.vth(kit, "n"))
-          + beta(corner, "p", d.latch_p) * (corner.vdd / 2 - corner.vth(kit, "p")))
-    if gm <= 0:
-        raise ValueError(f"latch off at half supply at {corner}")
-    return node_capacitance(kit, d, corner, "o") / gm
+def set_capacitance(kit, d, corner) -> float:
+    """Buffer output setp: the SR latch gates on it and the buffer drains."""
+    vdd = corner.vdd
+    gates = sum(gate(kit, kind, fet) for kind, fet in gates_on(d, "setp"))
+    return gates + junction(d, corner, "setp", vdd, 0.0)
 
 
-def output_delay(kit, d, corner) -> float:
-    """Buffer and NOR into the 20 fF load, 0.69 R C each (s)."""
-    r_nor = 1 / (beta(corner, "p", d.nor_p) / 2 * (corner.vdd - corner.vth(kit, "p")))
-    r_buffer = 1 / (beta(corner, "p", d.buffer_p) * (corner.vdd - corner.vth(kit, "p")))
-    c_set = gate(kit, "n", d.nor_n) + gate(kit, "p", d.nor_p)
-    return 0.69 * (r_buffer * c_set + r_nor * LOAD)
+def output_capacitance(kit, d, corner) -> float:
+    """OUTP: the load, the other NOR gate's inputs and the NOR drains."""
+    vdd = corner.vdd
+    gates = sum(gate(kit, kind, fet) for kind, fet in gates_on(d, "OUTP"))
+    return LOAD + gates + junction(d, corner, "OUTP", vdd, 0.0)
+
+
+def drive(d, corner: Corner, name: str) -> float:
+    """Mean current (A) of a fully driven device while its output moves through the first
+    half of the supply: the mean of its saturated and its half-supply current."""
+    table = devices(d, corner)
+    vdd = corner.vdd
+    fet = getattr(d, name)
+    return fet.fingers * (table.id(name, vdd, vdd, 0.0) + table.id(name, vdd, vdd / 2, 0.0)) / 2
+
+
+def phases(kit, d, corner, code: int = 0) -> dict:
+    """Times (s) of the decision at 1 mV beyond the threshold. X slews from its clock-edge
+    kick until the latch nfets conduct, O falls in common mode with X until the latch pfets
+    conduct, the O difference regenerates to half supply, and the SR latch's outputs follow
+    (one NOR falling, the other rising through two pfets in series). The buffer switches
+    while O regenerates. At a trim code each side carries half its units on."""
+    s = swings(kit, d, corner)
+    vdd = corner.vdd
+    start = pair_point(d, corner)
+    middle = pair_point(d, corner, round((vdd + s["x_on"]) / 2, 4))
+    loaded = abs(code) / 2
+    c_x = node_capacitance(kit, d, corner, "x") + loaded * unit_on(kit, d, corner, "x")
+    c_o = node_capacitance(kit, d, corner, "o") + loaded * unit_on(kit, d, corner, "o")
+
+    # The clock edge lifts X through the reset switch's overlap before the tail conducts
+    kick = overlap(kit, "p", d.reset) * vdd / c_x
+    edge = SETTINGS["t_edge"] * 1e-12 / 2
+    x_slew = edge + c_x * (vdd + kick - s["x_on"]) / middle["current"]
+    o_common = (c_o * s["dvo"] + c_x * (s["x_on"] - s["x_decision"])) / start["current"]
+
+    # The difference the pair has integrated over both phases, on the O nodes
+    difference = start["gm"] * OVERDRIVE * (x_slew - edge + o_common) / c_o
+    gm_n, gm_p = latch_gm(d, corner, (s["o_decision"] + vdd / 2) / 2, s["x_decision"] / 2)
+    tau = c_o / (gm_n + gm_p)
+    regeneration = tau * math.log(vdd / 2 / difference)
+
+    out = output_capacitance(kit, d, corner)
+    falling = out * vdd / 2 / drive(d, corner, "nor_n")
+    rising = out * vdd / 2 / (drive(d, corner, "nor_p") / 2)
+    return {"x_slew": x_slew, "o_common": o_common, "regeneration": regeneration,
+            "output": falling + rising, "tau": tau, "start": difference,
+            "gain": start["gm"] * (x_slew - edge) / c_x}
 
 
 def decision_time(kit, d, corner, code: int = 0) -> float:
-    """CLK to output at 1 mV overdrive (s)."""
-    time, gain = integration(kit, d, corner)
-    start = gain * OVERDRIVE
-    tau = regeneration_tau(kit, d, corner)
-    return time + tau * math.log(corner.vdd / 2 / start) + output_delay(kit, d, corner)
+    """CLK to the later output at 1 mV overdrive (s), the sum of the four phases."""
+    p = phases(kit, d, corner, code)
+    return p["x_slew"] + p["o_common"] + p["regeneration"] + p["output"]
 
 
-def noise_rms(kit, d, corner) -> float:
-    """Input-referred kT/C of the two X nodes, through the preamplifying gain (V rms)."""
+# Noise and offset
+
+def noise_rms(kit, d, corner) -> dict:
+    """Input-referred noise (V rms): reset kT/C on XP, XN, OP and ON, each node difference
+    met by the signal the X slew has built, and the pair's channel noise over the slew."""
     kelvin = corner.temp + 273.15
-    _, gain = integration(kit, d, corner)
-    return math.sqrt(2 * BOLTZMANN * kelvin / node_capacitance(kit, d, corner, "x")) / gain
+    p = phases(kit, d, corner)
+    c_x = node_capacitance(kit, d, corner, "x")
+    c_o = node_capacitance(kit, d, corner, "o")
+    ktc = math.sqrt(2 * BOLTZMANN * kelvin * (1 / c_x + 1 / c_o)) / p["gain"]
+    gm = pair_point(d, corner)["gm"]
+    channel = math.sqrt(4 * BOLTZMANN * kelvin * NOISE_GAMMA / (gm * p["x_slew"]))
+    return {"ktc": ktc, "channel": channel, "total": math.hypot(ktc, channel)}
 
 
 def offset_sigma(kit, d, corner) -> dict:
-    """Untrimmed offset sigma (V): input pair, latch pairs through the preamplifying gain."""
-    _, gain = integration(kit, d, corner)
+    """Untrimmed offset sigma (V): the input pair, the latch nfets through the slew's gain and
+    the latch pfets through the gain at the decision."""
+    p = phases(kit, d, corner)
+    late = p["start"] / OVERDRIVE
     pair = math.sqrt(2) * kit.sigma_vth("n", d.pair)
-    latch_n = math.sqrt(2) * kit.sigma_vth("n", d.latch_n) / gain
-    latch_p = math.sqrt(2) * kit.sigma_vth("p", d.latch_p) / gain
+    latch_n = math.sqrt(2) * kit.sigma_vth("n", d.latch_n) / p["gain"]
+    latch_p = math.sqrt(2) * kit.sigma_vth("p", d.latch_p) / late
     return {"pair": pair, "latch_n": latch_n, "latch_p": latch_p,
             "total": math.sqrt(pair ** 2 + latch_n ** 2 + latch_p ** 2)}
 
 
 def load_mismatch(kit, d, corner, code: int) -> float:
     """Offset sigma (V) from the on units' vth spread at `code`: each unit's charge moves by
-    Cox W L dVth, which is a capacitance error of Cox W L dVth / vdd."""
+    Cox W L dVth, which is a capacitance error of Cox W L dVth over the X swing."""
     if code == 0:
         return 0.0
-    vov, _ = pair_overdrive(kit, d, corner)
+    s = swings(kit, d, corner)
     unit = Fet(d.unit_w_x, d.unit_l, 1)
-    error = kit.cox("n") * unit.w * unit.l * kit.sigma_vth("n", unit) / corner.vdd
-    c = node_capacitance(kit, d, corner, "x")
-    return vov / 2 * math.sqrt(2 * abs(code)) * error / c
+    error = kit.cox("n") * unit.w * unit.l * kit.sigma_vth("n", unit) / s["dvx"]
+    _, removed = trim_terms(kit, d, corner)
+    return id_over_gm(d, corner) * math.sqrt(2 * abs(code)) * error * s["dvx"] / removed
 
+
+# Energy a decision, C V^2 of each part
+
+def energy_parts(kit, d, corner, code: int = 0, wiring: dict | None = None) -> dict:
+    """Energy (J) a decision drawn from the supplies, by part, while the outputs toggle every
+    cycle: both X nodes fall to ground, one O node does and the other dips to its decision
+    value, one buffer output and one SR latch output rise, and the clock driver charges CLK.
+    `wiring` adds extracted capacitance (F) by node."""
+    vdd = corner.vdd
+    wiring = wiring or {}
+    s = swings(kit, d, corner)
+    table = devices(d, corner)
+    loaded = abs(code)
+
+    def full(node: str, net: str, on: int) -> float:
+        units = (2 ** d.bits - 1 - on) * table.unit_capacitance(f"unit_{node}", vdd, vdd, 0.0) \
+            + on * table.unit_capacitance(f"unit_{node}", 0.0, vdd, 0.0)
+        rest = node_capacitance(kit, d, corner, node, 0.0) - (2 ** d.bits - 1) \
+            * table.unit_capacitance(f"unit_{node}", vdd, vdd, 0.0)
+        return rest + units + wiring.get(net, 0.0)
+
+    parts = {
+        "xp": full("x", "xp", loaded) * vdd ** 2,
+        "xn": full("x", "xn", 0) * vdd ** 2,
+        # one O node falls, the other dips; taken half each way over many decisions
+        "op": (full("o", "op", loaded) * vdd ** 2
+               + node_capacitance(kit, d, corner, "o") * s["dvo"] * vdd) / 2,
+        "on": (full("o", "on", 0) * vdd ** 2
+               + node_capacitance(kit, d, corner, "o") * s["dvo"] * vdd) / 2,
+        "outputs": (output_capacitance(kit, d, corner) + set_capacitance(kit, d, corner))
+        * vdd ** 2,
+        "clock": clock_capacitance(kit, d, corner) * vdd ** 2,
+    }
+    parts["total"] = sum(parts.values())
+    return parts
+
+
+def clock_capacitance(kit, d, corner) -> float:
+    """CLK: tail and reset gates, and the overlaps of the bench driver, whose drains the bench
+    writes without diffusion."""
+    gates = sum(gate(kit, kind, fet) for kind, fet in gates_on(d, "CLK"))
+    driver = (overlap(kit, "n", Fet(SETTINGS["clock_wn"], 0.15))
+              + overlap(kit, "p", Fet(SETTINGS["clock_wp"], 0.15)))
+    return gates + driver
+
+
+# Drift
 
 def sensitivity_swing(kit, d) -> float:
     """Largest relative change of the trim step over the drift box at tt."""
@@ -328,31 +523,51 @@ def drift_bound(kit, d) -> float:
     return DRIFT_LIMIT / (largest_of(DRIFT_SAMPLES) * sensitivity_swing(kit, d))
 
 
-def figures(d: ComparatorSizes | None = None, pdk_root: str | None = None) -> dict:
-    """Hand figures at every gate corner, in mV, ns and fF."""
+# Tables
+
+def figures(d=None, pdk_root: str | None = None) -> dict:
+    """Hand figures at every gate corner, in mV, ns, fF and fJ."""
     d = d or COMPARATOR
     kit = read_kit(pdk_root)
     top = 2 ** d.bits - 1
     out = {}
     for name, (process, vdd, temp) in CORNERS.items():
         corner = Corner(process, vdd, temp)
-        vov, current = pair_overdrive(kit, d, corner)
+        point = pair_point(d, corner)
+        s = swings(kit, d, corner)
+        p = phases(kit, d, corner)
+        noise = noise_rms(kit, d, corner)
         out[name] = {
-            "vov_mv": vov * 1e3,
+            "vth_pair_mv": point["vth"] * 1e3,
+            "tail_mv": point["tail"] * 1e3,
+            "current_ua": point["current"] * 1e6,
+            "id_over_gm_mv": id_over_gm(d, corner) * 1e3,
+            "dvx_mv": s["dvx"] * 1e3,
+            "dvo_mv": s["dvo"] * 1e3,
             "c_x_ff": node_capacitance(kit, d, corner, "x") * 1e15,
             "c_o_ff": node_capacitance(kit, d, corner, "o") * 1e15,
+            "c_x_window_ff": node_capacitance(kit, d, corner, "x", s["x_on"]) * 1e15,
+            "c_o_window_ff": node_capacitance(kit, d, corner, "o", s["o_decision"]) * 1e15,
+            "unit_x_ff": unit_on(kit, d, corner, "x") * 1e15,
+            "unit_o_ff": unit_on(kit, d, corner, "o") * 1e15,
             "lsb_mv": trim_step(kit, d, corner) * 1e3,
             "step_top_mv": trim_step(kit, d, corner, top) * 1e3,
             "range_mv": trim_range(kit, d, corner) * 1e3,
-            "tau_ps": regeneration_tau(kit, d, corner) * 1e12,
-            "decision_ns": decision_time(kit, d, corner) * 1e9,
-            "noise_mv": noise_rms(kit, d, corner) * 1e3,
+            "x_slew_ps": p["x_slew"] * 1e12,
+            "o_common_ps": p["o_common"] * 1e12,
+            "regeneration_ps": p["regeneration"] * 1e12,
+            "output_ps": p["output"] * 1e12,
+            "tau_ps": p["tau"] * 1e12,
+            "decision_ns": decision_time(kit, d, corner, top) * 1e9,
+            "energy_fj": energy_parts(kit, d, corner, top)["total"] * 1e15,
+            "noise_mv": noise["total"] * 1e3,
+            "ktc_mv": noise["ktc"] * 1e3,
             "offset_mv": offset_sigma(kit, d, corner)["total"] * 1e3,
         }
     return out
 
 
-def summary(d: ComparatorSizes | None = None, pdk_root: str | None = None) -> dict:
+def summary(d=None, pdk_root: str | None = None) -> dict:
     """Corner-independent hand figures: LSB spread, doubled-LSB margin, drift."""
     d = d or COMPARATOR
     kit = read_kit(pdk_root)

@@ -30,8 +30,8 @@ FORMAT = 1
 
 # Grid axes, V
 VGS_STEP = 0.025
-VDS = (0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.75, 0.9, 1.2, 1.5)
-VSB = (0.0, 0.1, 0.2, 0.3, 0.45, 0.6)
+VDS = (0.01, 0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.75, 0.9, 1.2, 1.5)
+VSB = (0.0, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8)
 
 # BSIM4 values per size
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vgs", "vds")
@@ -97,8 +97,8 @@ def check_sizes(sizes: tuple[Size, ...]) -> None:
 def check_corner(corner: Corner) -> None:
     if corner.process not in PROCESSES:
         raise KitTableError(f"process {corner.process!r} is not one of {', '.join(PROCESSES)}")
-    if not (math.isfinite(corner.vdd) and VSB[-1] < corner.vdd <= 2.0):
-        raise KitTableError(f"vdd {corner.vdd} V is outside ({VSB[-1]}, 2.0] V")
+    if not (math.isfinite(corner.vdd) and VDS[-1] < corner.vdd <= 2.0):
+        raise KitTableError(f"vdd {corner.vdd} V is outside ({VDS[-1]}, 2.0] V")
     if not (math.isfinite(corner.temp) and -55.0 <= corner.temp <= 150.0):
         raise KitTableError(f"temperature {corner.temp} C is outside -55..150 C")
 
@@ -132,8 +132,8 @@ def drain_axis(vdd: float) -> np.ndarray:
     return np.array([v for v in VDS if v < vdd - 1e-9] + [vdd])
 
 
-def body_axis() -> np.ndarray:
-    return np.array(VSB)
+def body_axis(vdd: float) -> np.ndarray:
+    return np.array([v for v in VSB if v < vdd - 1e-9])
 
 
 def number(value: float) -> str:
@@ -199,7 +199,7 @@ def plan(sizes: tuple[Size, ...], corner: Corner, library: Path) -> Plan:
     # Sweeps and their files
     size_vectors = [v for d in devices for v in d["vectors"]]
     blocks = []
-    for vsb in body_axis():
+    for vsb in body_axis(corner.vdd):
         for vds in drain_axis(corner.vdd):
             blocks.append({"file": f"grid{len(blocks)}.dat", "vds": float(vds),
                            "vsb": float(vsb), "vd": number(vds), "vb": number(-vsb),
@@ -322,7 +322,7 @@ def terminal(values: dict[str, np.ndarray], vgs: np.ndarray, vds: float) -> dict
 
 
 def collect(folder: Path, run: Plan, corner: Corner) -> dict:
-    vgs, vds, vsb = gate_axis(corner.vdd), drain_axis(corner.vdd), body_axis()
+    vgs, vds, vsb = gate_axis(corner.vdd), drain_axis(corner.vdd), body_axis(corner.vdd)
     shape = (len(vgs), len(vds), len(vsb))
     sizes = {}
     for device in run.devices:

@@ -19,7 +19,7 @@ Other targets are `layouts`, `netlists`, `benches`, `check-guard-ring`, `check-f
 | command | does |
 |---|---|
 | `make pair-mismatch` | cc_pair's offset over 100 seeded mismatch samples on the schematic and on the extracted netlist, in `doc/reports/pair_mismatch.md` |
-| `make sizing` | the comparator's four benches on the schematic at the five gate corners, beside the hand equations, in `doc/sizing.md` |
+| `make sizing` | the comparator's benches and a phase-by-phase deck on the schematic at the five gate corners, beside the hand equations, in `doc/sizing.md` |
 | `make layout-offset` | the extracted wiring capacitance of XP, XN, OP and ON, and the offset that the layout adds, in `doc/reports/layout_offset.md` |
 | `make picture` | `doc/trimmed_comparator.png`, drawn from the comparator's GDS |
 
@@ -57,12 +57,20 @@ size we test is also clean in DRC and LVS.
 
 ## The comparator
 
-`trimmed_comparator` (`inirow_cells/blocks/comparator.py`, drawn by `comparator_layout.py`) is a
+`trimmed_comparator` (`inirow_cells/blocks/comparator.py`, placed by `comparator_layout.py`) is a
 StrongARM latch with an nfet input pair, four 6-bit nfet MOS-capacitor trim arrays on XP, XN, OP
-and ON, an inverter on every trim line, and an SR latch on the outputs. Its sizes are in
-`inirow_cells/sizing/design.py`. The hand equations are in `inirow_cells/sizing/comparator.py`.
+and ON, an inverter on every trim line, and an SR latch on the outputs. Its sizes are numbers in
+`inirow_cells/sizing/design.py`. The block turns them into rows of fingers, and the layout and
+the schematic are both made from those rows, so each schematic instance carries the diffusion
+drawn beside its gate. The hand equations are in `inirow_cells/sizing/comparator.py`, on device
+figures that `inirow_cells/sizing/kit_devices.py` takes from the kit's models at each corner.
 The layout, its floorplan and the sizes revised on the extracted cell are described in
 `doc/layout.md`, with a picture that `make picture` draws from the GDS.
+
+Imports run one way: the sizes and the bench conditions (`inirow_cells/conditions.py`) at the
+bottom, then drawing, primitives, blocks and the list of cells, with the builders, checks and
+studies on top. The benches take what they need from the built netlist.
+`tests/test_house.py` holds that order.
 
 | port | what |
 |---|---|
