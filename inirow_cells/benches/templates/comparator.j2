@@ -1,6 +1,6 @@
 {#- Circuit and control-script pieces that every comparator bench shares. -#}
 
-{% macro circuit(bits, clock="source") -%}
+{% macro circuit(bits, clock="source", meter_loads=false) -%}
 * supply and inputs
 .param vcm={{ vcm }}
 VDD vdd 0 {vdd}
@@ -30,8 +30,15 @@ VDDCLK vddclk 0 {vdd}
 
 * device under test, outputs loaded with {{ load_ff }} fF each
 XDUT vdd 0 clk inp inn outp outn {% for side in "pn" %}{% for k in range(bits) %}t{{ side }}[{{ k }}] {% endfor %}{% endfor %}trimmed_comparator
+{% if meter_loads -%}
+VLOADP outp loadp 0
+VLOADN outn loadn 0
+CLOADP loadp 0 {{ load_ff }}f
+CLOADN loadn 0 {{ load_ff }}f
+{%- else -%}
 CLOADP outp 0 {{ load_ff }}f
 CLOADN outn 0 {{ load_ff }}f
+{%- endif %}
 
 * the SR latch starts holding OUTN, or OUTP with hold=1
 .param hold=0

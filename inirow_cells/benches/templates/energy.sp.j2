@@ -1,12 +1,12 @@
-* energy: energy a decision from VDD and the clock driver, inputs +/-10 mV about each code's threshold
+{% block title %}* energy: energy a decision from VDD and the clock driver, inputs +/-10 mV about each code's threshold{% endblock %}
 {% import "comparator.j2" as bench with context %}
-{{ bench.circuit(bits, clock="inverter") }}
+{% block circuit %}{{ bench.circuit(bits, clock="inverter") }}{% endblock %}
 
 .control
 {{ bench.start(["e_worst", "toggles", "sample", "previous"]) }}
 let e_worst = 0
 
-{% for code in [-top, 0, top] %}
+{% for code in codes | default([-top, 0, top]) %}
 * code {{ code }}: threshold, then alternate about it
 let code = {{ code }}
 {{ bench.set_code() }}
@@ -35,6 +35,7 @@ if toggles <> {{ cycles }}
   let failed = 1
   echo code {{ code }}: only $&toggles of {{ cycles }} decisions toggled
 end
+{% block measures scoped %}{% endblock -%}
 if e_cycle > e_worst
   let e_worst = e_cycle
 end
