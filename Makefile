@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD  := build
 
 .PHONY: all layouts netlists benches check-guard-ring check-fingers pytest test signoff pending \
-        pair-mismatch sizing picture clean
+        pair-mismatch sizing picture energy-anatomy clean
 
 all: layouts netlists benches signoff
 
@@ -53,6 +53,15 @@ layout-offset: layouts netlists
 	  --schematic $(BUILD)/spice/trimmed_comparator.spice \
 	  --extracted $(BUILD)/extracted/trimmed_comparator.spice \
 	  --out $(BUILD)/studies/layout_offset --report doc/reports/layout_offset.md
+
+# Outside CI: energy a decision at tt by supply and by part, at codes 0 and 63, on the schematic
+# and the extracted cell, beside C V^2 by hand
+energy-anatomy: layouts netlists benches
+	signoff extract signoff/comparator.toml trimmed_comparator --to $(BUILD)/extracted
+	$(PYTHON) -m inirow_cells.studies.energy_anatomy \
+	  --schematic $(BUILD)/spice/trimmed_comparator.spice \
+	  --extracted $(BUILD)/extracted/trimmed_comparator.spice \
+	  --out $(BUILD)/studies/energy_anatomy --report doc/reports/energy_anatomy.md --workers 2
 
 pending:
 	@cat signoff/pending

@@ -14,13 +14,14 @@ specification is the locked `signoff/comparator.limits.toml`, and what is not me
 | `make test` | the test command: layouts, schematics, benches, `make check-guard-ring`, `make check-fingers`, pytest, then `signoff run signoff/comparator.toml` |
 
 Other targets are `layouts`, `netlists`, `benches`, `check-guard-ring`, `check-fingers`,
-`pytest`, `signoff`, `pending` and `clean`. Four more run outside CI.
+`pytest`, `signoff`, `pending` and `clean`. Five more run outside CI.
 
 | command | does |
 |---|---|
 | `make pair-mismatch` | cc_pair's offset over 100 seeded mismatch samples on the schematic and on the extracted netlist, in `doc/reports/pair_mismatch.md` |
 | `make sizing` | the comparator's four benches on the schematic at the five gate corners, beside the hand equations, in `doc/sizing.md` |
 | `make layout-offset` | the extracted wiring capacitance of XP, XN, OP and ON, and the offset that the layout adds, in `doc/reports/layout_offset.md` |
+| `make energy-anatomy` | the comparator's energy a decision at tt by supply and by part, at codes 0 and 63 on the schematic and the extracted cell, beside C V^2 by hand, in `doc/reports/energy_anatomy.md` |
 | `make picture` | `doc/trimmed_comparator.png`, drawn from the comparator's GDS |
 
 CI is `.ci/run`, which installs what the project uses, runs `make test` and prints
