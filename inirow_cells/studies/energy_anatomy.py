@@ -23,6 +23,7 @@ TOP = 2 ** DESIGN.bits - 1
 CODES = (0, TOP)
 CORNER = "tt"
 NETLISTS = ("schematic", "extracted")
+NAMES = {"schematic": "schematic", "extracted": "extracted cell"}
 NODES = ("xp", "xn", "op", "on")
 PARTS = ("reset_xp", "reset_xn", "reset_op", "reset_on", "latch", "output", "driver", "other")
 WIRED = ("xp", "xn", "op", "on", "tail", "setp", "setn", "OUTP", "OUTN", "CLK")
@@ -406,9 +407,11 @@ def on_units(hands: dict, sims: dict) -> list[str]:
         if any(rows is None for rows in found):
             continue
         sim_low, sim_top, hand_low, hand_top = (total(rows, side) for rows in found)
-        lines.append(f"On the {netlist}, the rows of XP, OP and the latch pfets take "
+        lines.append(f"On the {NAMES[netlist]}, the rows of XP, OP and the latch pfets take "
                      f"{sim_top - sim_low:,.1f} fJ more at code {TOP} than at code 0, against "
                      f"{hand_top - hand_low:,.1f} fJ by hand.")
+    if lines:
+        lines.append(f"That is what the {TOP} on units add, by hand through `unit_on`.")
     return lines
 
 
@@ -482,11 +485,12 @@ def report(hands: dict, sims: dict, levels: dict, hand_level: dict, counts: dict
         "",
         "The hand figures count the charge that capacitors and channels take from the supply. "
         "They leave out the current that flows through a pfet and an nfet together while a "
-        "gate's input passes through the middle of the supply. It is largest in the buffers, "
-        "whose O inputs rise slowly through the small reset pfets, in the NOR gates, and in "
-        "the clock driver. In reset the latch nfets join each X node to its O node, so a reset "
-        "pfet or a latch pfet charges part of another node. Charge moves between the rows of "
-        "XP, XN, OP, ON and the latch pfets, and their sum is the figure to compare.",
+        "gate's input passes through the middle of the supply, as in the buffers, whose O "
+        "inputs rise slowly through the small reset pfets, and in the NOR gates. We have not "
+        "measured that current apart from the rest. In reset the latch nfets join each X node "
+        "to its O node, so a reset pfet or a latch pfet charges part of another node. Charge "
+        "moves between the rows of XP, XN, OP, ON and the latch pfets, and their sum is the "
+        "figure to compare.",
     ]
     if not schematic_areas:
         lines += [
@@ -496,7 +500,7 @@ def report(hands: dict, sims: dict, levels: dict, hand_level: dict, counts: dict
             f"of {hand.DRAIN_LENGTH} um beside each gate on both netlists.",
         ]
     if seconds is not None:
-        lines += ["", f"The {len(NETLISTS) * len(CODES)} runs took {seconds:.0f} s wall, two "
+        lines += ["", f"All {len(NETLISTS) * len(CODES)} runs took {seconds:.0f} s wall, two "
                   "at a time."]
     lines += ["", "## Failures", ""]
     lines += [f"- {failure}" for failure in failures] or ["No run failed."]
