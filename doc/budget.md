@@ -63,3 +63,4 @@ benches after a few cycles.
 | `make pair-mismatch`, 100 samples on each of two netlists (run 5532914) | 9 s |
 | `make sizing` at 789d555, 20 bench runs, 3 attempts and 24 offset samples, 2 workers | about 51 min wall, beside CI run 789d555 |
 | `make layout-offset` at f0fc557, four bisections on two netlists | 45 s wall, 112 CPU-s |
+| `make energy-anatomy` at 3a57b2e, four metered energy runs on two netlists, 2 workers | 113 s wall for the runs, 118 s for the target, 219 CPU-s |
