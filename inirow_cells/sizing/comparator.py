@@ -460,36 +460,66 @@ def load_mismatch(kit, d, corner, code: int) -> float:
 
 # Energy a decision, C V^2 of each part
 
+def added(kit, d, corner: Corner, node: str, high: float, low: float) -> float:
+    """Capacitance (F) one trim unit adds when on, averaged while its node falls high to low."""
+    table = devices(d, corner)
+    unit = f"unit_{node}"
+    return (table.unit_capacitance(unit, 0.0, high, low)
+            - table.unit_capacitance(unit, corner.vdd, high, low))
+
+
+def channel(kit, kind: str, fet: Fet) -> float:
+    """Channel capacitance (F) of all fingers, overlaps left out."""
+    return kit.cox(kind) * fet.w * fet.l * fet.fingers
+
+
+def tail_at_reset(d, corner: Corner) -> float:
+    """Tail node (V) at the end of reset: the pair lifts it until it turns itself off."""
+    table = devices(d, corner)
+    return solve(lambda vs: VCM - vs - table.vth("pair", vs), 0.0, VCM, "tail at reset")
+
+
 def energy_parts(kit, d, corner, code: int = 0, wiring: dict | None = None) -> dict:
-    """Energy (J) a decision drawn from the supplies, by part, while the outputs toggle every
-    cycle: both X nodes fall to ground, one O node does and the other dips to its decision
-    value, one buffer output and one SR latch output rise, and the clock driver charges CLK.
-    `wiring` adds extracted capacitance (F) by node."""
+    """Energy (J) a decision by part while the outputs toggle every cycle. Both X nodes fall to
+    ground, one O node does and the other dips to its decision value, which the latch pfets
+    restore, one set line and one output rise, and the bench's driver charges CLK. A channel
+    that is full at the end of evaluation and empty after reset hands its charge to the reset
+    supply in every decision: the input pair's, whose gates sit at the common mode while X and
+    the tail fall, and the winning latch nfets', whose gate stays at the supply. `wiring` adds
+    extracted capacitance (F) by net."""
     vdd = corner.vdd
     wiring = wiring or {}
     s = swings(kit, d, corner)
     table = devices(d, corner)
-    loaded = abs(code)
+    units = {"p": max(code, 0), "n": max(-code, 0)}
 
-    def full(node: str, net: str, on: int) -> float:
-        units = (2 ** d.bits - 1 - on) * table.unit_capacitance(f"unit_{node}", vdd, vdd, 0.0) \
-            + on * table.unit_capacitance(f"unit_{node}", 0.0, vdd, 0.0)
-        rest = node_capacitance(kit, d, corner, node, 0.0) - (2 ** d.bits - 1) \
-            * table.unit_capacitance(f"unit_{node}", vdd, vdd, 0.0)
-        return rest + units + wiring.get(net, 0.0)
+    def wired(*nets: str) -> float:
+        return sum(wiring.get(net, 0.0) for net in nets) / len(nets)
 
-    parts = {
-        "xp": full("x", "xp", loaded) * vdd ** 2,
-        "xn": full("x", "xn", 0) * vdd ** 2,
-        # one O node falls, the other dips; taken half each way over many decisions
-        "op": (full("o", "op", loaded) * vdd ** 2
-               + node_capacitance(kit, d, corner, "o") * s["dvo"] * vdd) / 2,
-        "on": (full("o", "on", 0) * vdd ** 2
-               + node_capacitance(kit, d, corner, "o") * s["dvo"] * vdd) / 2,
-        "outputs": (output_capacitance(kit, d, corner) + set_capacitance(kit, d, corner))
-        * vdd ** 2,
-        "clock": clock_capacitance(kit, d, corner) * vdd ** 2,
-    }
+    def full(net: str) -> float:
+        node = net[0]
+        return (node_capacitance(kit, d, corner, node, 0.0) + wired(net)
+                + units[net[1]] * added(kit, d, corner, node, vdd, 0.0))
+
+    def dipping(net: str) -> float:
+        return (node_capacitance(kit, d, corner, "o") + wired(net)
+                + units[net[1]] * added(kit, d, corner, "o", vdd, s["o_decision"]))
+
+    # The tail is shared, half of it a side
+    tail_reset = tail_at_reset(d, corner)
+    tail = junction(d, corner, "tail", tail_reset, 0.0) + 2 * overlap(kit, "n", d.pair) \
+        + wired("tail")
+    pair = channel(kit, "n", d.pair) * (VCM - pair_point(d, corner)["vth"])
+    latch = channel(kit, "n", d.latch_n) * (vdd - table.vth("latch_n", 0.0))
+
+    set_line = set_capacitance(kit, d, corner) + wired("setp", "setn")
+    output = output_capacitance(kit, d, corner) - LOAD + wired("OUTP", "OUTN")
+    parts = {net: (full(net) * vdd + tail * tail_reset / 2 + pair) * vdd for net in ("xp", "xn")}
+    parts.update({net: (full(net) * vdd + latch) * vdd / 2 for net in ("op", "on")})
+    parts.update(latch=(dipping("op") + dipping("on")) / 2 * s["dvo"] * vdd,
+                 output=(set_line + output) * vdd ** 2, load=LOAD * vdd ** 2,
+                 driver=0.0, other=0.0,
+                 clock=(clock_capacitance(kit, d, corner) + wired("CLK")) * vdd ** 2)
     parts["total"] = sum(parts.values())
     return parts
 

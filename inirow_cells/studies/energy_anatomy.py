@@ -9,10 +9,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..benches import run as bench_run
-from ..benches.render import SETTINGS, render_bench
-from ..blocks.comparator import NFET, PFET, Fet, trim_pin
+from ..benches.render import render_bench
 from ..cells import CELLS
+from ..conditions import SETTINGS
+from ..tech import DEVICES
 from ..sizing import comparator as hand
+from ..sizing.kit_devices import KitTableError
 from . import layout_offset
 from .layout_offset import wiring
 from .pair_mismatch import git_state
@@ -27,7 +29,7 @@ NAMES = {"schematic": "schematic", "extracted": "extracted cell"}
 NODES = ("xp", "xn", "op", "on")
 PARTS = ("reset_xp", "reset_xn", "reset_op", "reset_on", "latch", "output", "driver", "other")
 WIRED = ("xp", "xn", "op", "on", "tail", "setp", "setn", "OUTP", "OUTN", "CLK")
-MODELS = {NFET: "n", PFET: "p"}
+MODELS = {spec["model"]: kind for kind, spec in DEVICES.items()}
 TERMINALS = ("drain", "gate", "source", "body")
 AGREEMENT = 0.25
 METER_TOLERANCE = 0.002    # meters' sum against the VDD source, relative
@@ -85,7 +87,7 @@ def on_net(net: str, names) -> bool:
     return net.lower() in {name.lower() for name in names}
 
 
-TRIM_PINS = tuple(trim_pin(side, k) for side in "pn" for k in range(DESIGN.bits))
+TRIM_PINS = tuple(f"t{side}[{k}]" for side in "pn" for k in range(DESIGN.bits))
 RULES = (
     *(Rule(f"reset_{node}", ("CLK",), (node,)) for node in NODES),
     Rule("latch", ("op", "on"), ("op", "on")),
@@ -182,7 +184,7 @@ def meter(text: str, rules=RULES, cell: str = CELL) -> tuple[str, dict[str, int]
 
 def deck(bench: str, code: int, **changes) -> str:
     """A bench deck at one code; the study's only call of render_bench."""
-    return render_bench(bench, DESIGN, codes=[code], **changes)
+    return render_bench(bench, DESIGN.bits, codes=[code], **changes)
 
 
 def steps_bound() -> int:
@@ -254,63 +256,19 @@ def simulated_levels(figures: dict[str, float], code: int) -> dict[str, float]:
 # Hand side
 
 def hand_levels(kit, corner) -> dict[str, float]:
-    """Node levels in V that the hand figures assume. The O nodes fall together until the
-    latch pfets turn on, so the loser dips by one pfet threshold. The tail floats in reset, and
-    the pair charges it until the pair turns off, one nfet threshold below the common mode."""
+    """Node levels in V that the hand figures assume: the losing O node dips to its decision
+    value, and the tail floats up in reset until the pair turns off."""
     return {"x_end": 0.0, "winner_end": 0.0,
-            "loser_least": corner.vdd - corner.vth(kit, "p"), "loser_end": corner.vdd,
-            "set_end": corner.vdd, "tail_reset": hand.VCM - corner.vth(kit, "n")}
+            "loser_least": hand.swings(kit, DESIGN, corner)["o_decision"],
+            "loser_end": corner.vdd, "set_end": corner.vdd,
+            "tail_reset": hand.tail_at_reset(DESIGN, corner)}
 
 
 def hand_parts(kit, d, corner, code: int, wire: dict[str, float]) -> dict[str, float]:
-    """C V^2 a decision of each report row in fJ, wiring `wire` in fF by node. A device whose
-    channel is full at the end of evaluation and empty at the end of reset hands its channel's
-    charge to the reset supply in every decision. These are the input pair, whose gates sit at
-    the common mode while X and the tail fall to 0 V, and the winning side's latch nfets,
-    whose gate stays at VDD."""
-    v = corner.vdd
-    level = hand_levels(kit, corner)
-    units = {"p": max(code, 0), "n": max(-code, 0)}
-
-    def wired(*nodes: str) -> float:
-        return statistics.mean(wire.get(node, 0.0) for node in nodes) * 1e-15
-
-    def channel(fet: Fet) -> float:
-        return hand.gate(kit, "n", fet) - 2 * hand.overlap(kit, "n", fet)
-
-    def full(node: str) -> float:
-        kind = node[0]
-        return (hand.node_capacitance(kit, d, corner, kind)
-                + units[node[1]] * hand.unit_on(kit, d, corner, kind) + wired(node))
-
-    def dipping(node: str) -> float:
-        # An on unit keeps its whole channel while its node dips from VDD
-        unit = channel(Fet(d.unit_w_o, d.unit_l))
-        return hand.node_capacitance(kit, d, corner, "o") + units[node[1]] * unit + wired(node)
-
-    # Nodes beside the four
-    tail = (hand.junction(kit, "n", d.pair, d.pair.fingers) + 2 * hand.overlap(kit, "n", d.pair)
-            + hand.junction(kit, "n", d.tail, d.tail.fingers) + wired("tail"))
-    set_line = (hand.junction(kit, "n", d.buffer_n, 1) + hand.junction(kit, "p", d.buffer_p, 1)
-                + hand.gate(kit, "n", d.nor_n) + hand.gate(kit, "p", d.nor_p)
-                + wired("setp", "setn"))
-    output = (2 * hand.junction(kit, "n", d.nor_n, 1) + hand.junction(kit, "p", d.nor_p, 1)
-              + hand.gate(kit, "n", d.nor_n) + hand.gate(kit, "p", d.nor_p)
-              + wired("OUTP", "OUTN"))
-    clock = hand.gate(kit, "n", d.tail) + 4 * hand.gate(kit, "p", d.reset) + wired("CLK")
-
-    # Channel charges
-    pair = channel(d.pair) * (hand.VCM - corner.vth(kit, "n"))
-    latch = channel(d.latch_n) * (v - corner.vth(kit, "n"))
-
-    # Rows
-    rows = {node: (full(node) * v + tail * level["tail_reset"] / 2 + pair) * v
-            for node in ("xp", "xn")}
-    rows.update({node: (full(node) * v + latch) * v / 2 for node in ("op", "on")})
-    rows.update(latch=(dipping("op") + dipping("on")) / 2 * (v - level["loser_least"]) * v,
-                output=(set_line + output) * v * v, load=hand.LOAD * v * v,
-                driver=0.0, other=0.0, clock=clock * v * v)
-    return {row: joules * 1e15 for row, joules in rows.items()}
+    """C V^2 a decision of each report row in fJ, wiring `wire` in fF by node."""
+    parts = hand.energy_parts(kit, d, corner, code,
+                              {net: value * 1e-15 for net, value in wire.items()})
+    return {row: parts[row] * 1e15 for row in ROWS}
 
 
 def agree(hand_total: float, simulated_total: float) -> bool:
@@ -496,8 +454,7 @@ def report(hands: dict, sims: dict, levels: dict, hand_level: dict, counts: dict
         lines += [
             "",
             "The schematic gives its devices no diffusion areas (ad, as, pd, ps), so its "
-            "junctions are not the drawn ones, while the hand figures count a junction strip "
-            f"of {hand.DRAIN_LENGTH} um beside each gate on both netlists.",
+            "junctions are not the drawn ones, while the hand figures count the drawn ones.",
         ]
     if seconds is not None:
         lines += ["", f"All {len(NETLISTS) * len(CODES)} runs took {seconds:.0f} s wall, two "
@@ -560,7 +517,7 @@ def main(argv=None) -> int:
         text, complete = study({"schematic": args.schematic, "extracted": args.extracted},
                                args.out, args.workers)
     except (StudyError, layout_offset.StudyError, bench_run.BenchError,
-            hand.KitError) as error:
+            hand.KitError, KitTableError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(text)
