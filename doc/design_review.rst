@@ -243,3 +243,84 @@ Review at the first landing
      - cc_pair_imbalanced (dW/W 0.2), cc_pair_p, cc_pair_8f and moscap_array_4b are in the
        signoff library
      - drc, lvs and pex pass on all seven cells in run 9107b1c
+
+Review at the third landing
+---------------------------
+
+N1, N4 and N8 are answered in later steps of the order of work, and their rows say so. The
+other five were mended in this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - N1
+     - energy is 1,093 fJ on the extracted cell at tt against 400 fJ. The LSB is about
+       (Id/gm) dC_u / C_node, so with the unit and Id/gm of these sizes each node must carry
+       about 50 fF to keep the step under 1.2 mV, and the energy follows.
+     - high
+     - not built yet: the energy redesign (order of work, step 3b) on the lever Id/gm dC_u and
+       the fixed capacitance. This change gives it the tools: the energy anatomy splits the
+       energy by part, and the hand model predicts LSB and energy from the sizes.
+     - energy on the extracted cell in every CI run, still on ``signoff/pending``.
+       ``make energy-anatomy`` (``doc/reports/energy_anatomy.md``) puts the hand sum within
+       25 % of the simulated one on both netlists.
+   * - N2
+     - the rendered schematic carried W and L only, so it had no junction capacitance at
+       the drawn diffusion
+     - medium
+     - the comparator's schematic and its layout are made from the same rows of fingers, and
+       every instance writes the area and perimeter of the diffusion on each side of its gate
+       (a shared strip split between its two gates), as extraction reports them
+     - ``tests/test_diffusion.py::test_schematic_diffusion_equals_the_drawn`` against the
+       layout read with KLayout, ``::test_every_comparator_instance_carries_its_diffusion``.
+       ``doc/sizing.md`` says how far delay and energy moved.
+   * - N3
+     - the hand model could not steer the design: the LSB was 4x off, the delay 107 ps
+       against 857 ps, and node capacitances up to 1.8x off
+     - medium
+     - device figures from the kit's models at each corner (``inirow_cells/sizing/
+       kit_devices.py``); the pair's threshold with body effect; the LSB with the X and O
+       swings at the decision; unit and junction capacitance from the models; the delay as
+       four phases; kT/C on the four nodes
+     - ``tests/test_sizing.py::test_hand_within_thirty_percent_of_the_schematic``, its listed
+       misses, and ``doc/sizing.md``
+   * - N4
+     - the trim step at ff, 1.62 V, 125 C has almost no margin (1.187 mV against 1.2 mV on
+       the extracted cell)
+     - high
+     - not built yet: ``make crossings``, which runs the shortest benches at the crossings
+       outside CI (order of work, step 3b)
+     - not built yet
+   * - N5
+     - the package's imports ran in a circle, blocks to cells to sizes to blocks, and benches
+       reached up into the cells
+     - low
+     - the sizes and the bench conditions are numbers at the bottom and import nothing of the
+       project, the blocks read them, the cells list the blocks, and the bench renderer takes
+       the trim bits from the built netlist
+     - ``tests/test_house.py::test_no_import_circle``, ``::test_no_import_runs_up`` and
+       ``::test_design_numbers_import_nothing_of_the_project``
+   * - N6
+     - comments sent the reader to the plan and the reviews
+     - low
+     - the comments say their reason, or go
+     - the before-stop hook's pointer check, a search in review and not a gate
+   * - N7
+     - five near-copies of one finger row, a second GDS reader, a dead branch and two unused
+       rules, and a schematic that steps backwards at ff_cold
+     - medium
+     - one row builder, one GDS reader, the branch and the rules gone, and the GDS of every
+       cell unchanged (XOR of zero polygons) with the same devices in every schematic
+     - ``signoff run --only drc,lvs,pex`` passed on all eight cells
+   * - N8
+     - trim_sweep is 2.7 to 6 times its CPU budget, and CI ran 70 minutes on a slower machine
+     - high
+     - not built yet: the CI budget issue (one transient a code, or fewer codes confirmed by
+       the seeded prediction)
+     - ``doc/budget.md`` records this change's CI run

@@ -7,7 +7,9 @@ from pathlib import Path
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "comparator.limits.toml"
 
-# Clock and bisection settings, in ns, ps, mV and fF
+# Clock and bisection settings, in ns, ps, mV and fF. A bisection cycle steps at most 100 ps:
+# at 200 ps the schematic at ff_cold, whose latch decides within 0.5 ns of the X nodes' fall,
+# took some decisions on the wrong side and read a negative trim step.
 SETTINGS = {
     "vcm": 0.9,
     "t_rise": 0.2,
@@ -15,7 +17,7 @@ SETTINGS = {
     "t_high": 10.0,
     "t_stop": 7.0,
     "t_long": 10.0,
-    "t_step": 200,
+    "t_step": 100,
     "t_step_timing": 100,
     "energy_step": 20,
     "load_ff": 20,

@@ -84,7 +84,7 @@ def test_nfet_current_and_gm_match_a_plain_op(table, tmp_path):
 
 
 def test_vth_rises_with_body_bias_and_pfet_vth_is_a_magnitude(table):
-    nfet = [table.vth("latch_n", vsb) for vsb in kd.VSB]
+    nfet = [table.vth("latch_n", vsb) for vsb in table.vsb]
     assert np.all(np.diff(nfet) > 0)
     assert nfet[3] - nfet[0] > 0.02
     assert 0.2 < table.vth("latch_p", 0.0) < 1.2
@@ -182,10 +182,10 @@ def test_missing_pdk_root_fails(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("lookup", [
     lambda t: t.id("latch_n", 1.85, 0.9, 0.0),
-    lambda t: t.gm("latch_n", 0.9, 0.01, 0.0),
-    lambda t: t.gds("latch_p", 0.9, 0.9, 0.7),
+    lambda t: t.gm("latch_n", 0.9, 0.005, 0.0),
+    lambda t: t.gds("latch_p", 0.9, 0.9, 1.85),
     lambda t: t.gmb("latch_p", 0.9, 0.9, -0.05),
-    lambda t: t.vth("latch_n", 0.65),
+    lambda t: t.vth("latch_n", 1.85),
     lambda t: t.id("tail", 0.9, 0.9, 0.0),
     lambda t: t.unit_capacitance("unit", 0.9, 1.8, 0.0),
     lambda t: t.unit_capacitance("latch_p", 0.0, 1.8, 0.0),

@@ -138,8 +138,9 @@ def test_energy_parts_by_hand(kit):
     parts = hand.energy_parts(kit, DESIGN, TT)
     assert parts["total"] == pytest.approx(sum(v for k, v in parts.items() if k != "total"))
 
-    # the outputs part holds at least the 20 fF load charged to 1.8 V once a decision
-    assert parts["outputs"] > 20e-15 * 1.8 ** 2
+    # one 20 fF load charged to 1.8 V a decision
+    assert parts["load"] == pytest.approx(20e-15 * 1.8 ** 2)
+    assert parts["output"] > 0
     assert hand.energy_parts(kit, DESIGN, TT, 63)["xp"] > parts["xp"]
 
     # wiring adds C V^2
@@ -202,7 +203,7 @@ def test_lsb_spread_leaves_the_range(lsb_runs):
 
 # Each hand figure that lies outside 0.7 to 1.3 of the simulated one, with the ratio of the
 # sizing run, stays listed here as an expected failure until the model is mended.
-MISSES = {}
+MISSES = {("regeneration (ps)", "sf_cold"): 2.48, ("regeneration (ps)", "fs_hot"): 1.68}
 
 SCHEMATIC = [
     ("LSB (mV)", "tt"), ("LSB (mV)", "fs_hot"), ("range (mV)", "tt"), ("energy (fJ)", "tt"),

@@ -215,6 +215,7 @@ MISSING = {
     "X slewing (ps)": "the lift of X at the clock edge, which the reset switch's overlap "
                       "accounts for only in part",
     "output stage (ps)": "the buffer, which starts to switch while O is still regenerating",
+    "delay (ns)": "the regeneration phase's start, as for regeneration",
 }
 
 # Rows of the specification and how the simulation picks the corner where each is worst

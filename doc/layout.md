@@ -2,9 +2,18 @@
 
 ![trimmed_comparator](trimmed_comparator.png)
 
-`trimmed_comparator` is drawn by `inirow_cells/blocks/comparator_layout.py` from the same design
-object as its schematic, so a size lives in `inirow_cells/sizing/design.py` only. The picture is
-made by `make picture` from the GDS.
+`trimmed_comparator` is placed by `inirow_cells/blocks/comparator_layout.py` from the rows of
+fingers that its design object makes, and the schematic is written from the same rows, so a
+size lives in `inirow_cells/sizing/design.py` only. Each schematic instance carries the area and
+perimeter of the diffusion beside its gate as drawn, a strip shared by two gates split between
+them. The picture is made by `make picture` from the GDS.
+
+Magic's extraction writes the same values for most devices, but a device whose source and drain
+are one net gets that net's whole diffusion on one terminal besides the halves of the others. On
+the extracted netlist the tail carries 13.19 um2 of n+ diffusion against 7.02 um2 drawn, the
+control line cp[5] 17.80 against 11.79 um2 and VSS 31.79 against 19.19 um2, while XP, XN, OP, ON,
+the set lines and the outputs carry what is drawn. The tail and the control lines are driven
+nodes, so the extra junction capacitance moves little, and we leave it as extracted.
 
 ## Floorplan
 
