@@ -54,9 +54,10 @@ First round
        this study (not kept), one pfet finger for every bit let an off bit-5 line follow its
        node, and the 31 to 32 step read 3.7 mV against 0.6 mV at sf_cold.
      - trim_sweep at five corners on the extracted cell in CI run 789d555 (``doc/layout.md``). The
-       schematic at the revised sizes is not monotonic at ff_cold (step_min -0.89 mV in
-       ``doc/sizing.md``), which is open. The carry steps within 50 % of the mean are not tested
-       yet.
+       schematic's negative step at ff_cold comes from the benches' 200 ps time step and not
+       from the inverters, and at 50 ps the schematic is monotonic at all five corners
+       (``doc/layout.md``, Control-line drivers). The carry steps within 50 % of the mean
+       are not tested yet.
    * - O3
      - no drift equation, and the permitted sigma fails the drift row
      - high

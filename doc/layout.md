@@ -88,12 +88,56 @@ now against 400 fJ. The wiring alone is about 105 fF on the four nodes, which is
 at 1.8 V, and the larger tail, latch and output stage add the rest. The row stays on
 `signoff/pending` with its figure.
 
-The schematic at the revised sizes is not monotonic at ff_cold. Sizing run 789d555
-(`doc/sizing.md`) gives a step_min of -0.89 mV there, with steps of -0.4 to -0.9 mV where bit 0
-turns on or a low carry lands, while the extracted cell's least step at ff_cold is 0.462 mV. The
-extracted control lines carry much more capacitance, which holds them against the nodes they
-trim. This says that the line inverters have little margin, as in finding O2, and we have not
-studied it further.
+The schematic at the revised sizes reads a negative step at ff_cold in trim_sweep. It comes from
+the bench's time step and not from the control-line inverters, as the next section shows.
+
+## Control-line drivers
+
+Each control line is driven by an inverter from its trim pin. Both devices of bit k's inverter
+have `driver_fingers(k)` fingers of 0.42/0.15 um, one for every four units of the bit, so bits 0
+to 2 get one finger, bit 3 two, bit 4 four and bit 5 eight. A high trim bit pulls the line to 0
+and turns its units on, and a low bit holds the line at VDD.
+
+When the X and O nodes fall in evaluation, the units push charge into their lines, and a line
+that moves changes the load it trims. In 2 ps transients of the schematic at ff_cold, an on line
+moved by at most 35 mV and an off line dipped by at most 45 mV, while the X nodes swing by about
+1.9 V. We then replaced the twelve inverters with ideal sources. At a 50 ps step, the steps of
+codes -8 to 8 at ff_cold, and of codes 28 to 36 (the 31 to 32 carry) at ff_cold and sf_cold,
+moved by at most 0.04 mV. These were scratch runs at commit e019dc2 (not kept). The inverters
+hold their lines well, and their sizes stay.
+
+The negative step comes from the bench's 200 ps time step instead. ff_cold is the fastest corner,
+and the schematic carries no wiring, so its X nodes fall in about 0.4 ns. ngspice then takes
+about six time points between the X nodes' fall and the latch's decision, and close to the
+threshold the decision can come out on the wrong side. At code 0 and +0.4 mV, for example, the
+schematic decided OUTN at 200 ps and OUTP at 50 ps. Over the whole sweep at ff_cold the
+thresholds moved by up to 0.97 mV between 200 ps and 50 ps, while over codes -8 to 8 a 50 ps and
+a 20 ps step agreed within 0.05 mV. The extracted cell is slower and takes about 22 time points
+there. At ff_cold its thresholds of codes -8 to 8 agree within 0.06 mV at 200 ps and 50 ps, so
+the rows signed off on it stand. The ff_cold figures of `doc/sizing.md` were made at the same
+200 ps step.
+
+The table below holds `signoff sim` runs of trim_sweep on this worktree at commit e019dc2, a clean
+tree. The 50 ps runs used a scratch copy of the configuration whose trim_sweep deck was rendered
+with `t_step` at 50 ps (not kept). The signed-off benches still step at 200 ps.
+
+| corner | schematic at 200 ps, step_min (mV) | step_max (mV) | schematic at 50 ps, step_min (mV) | step_max (mV) | extracted at 50 ps, step_min (mV) | step_max (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.818 | 1.545 | 0.807 | 1.535 | 0.499 | 0.956 |
+| ss_hot | 0.850 | 1.608 | 0.839 | 1.595 | 0.548 | 0.993 |
+| ff_cold | -0.456 | 3.025 | 0.750 | 1.452 | 0.473 | 0.890 |
+| sf_cold | 0.785 | 1.500 | 0.761 | 1.463 | 0.325 | 0.988 |
+| fs_hot | 0.838 | 1.658 | 0.862 | 1.643 | 0.618 | 0.986 |
+
+At 200 ps the schematic's one negative step is from code 0 to 1 at ff_cold. At 50 ps it is
+monotonic at all five corners. Its step_max is the step next to code 0 and lies above the 1.2 mV
+row at every corner, because its nodes lack the wiring of the extracted cell. That row is judged
+on the extracted cell.
+
+On the extracted cell the 50 ps figures lie within 0.012 mV of those of CI run 789d555 above,
+whose layout has the same geometry as commit e019dc2. A 200 ps run at e019dc2 repeated that CI
+run's figures. The 50 ps sweep took 3,739 s over the five corners against 2,536 s at 200 ps, with
+three runs at a time.
 
 ## Wiring and the offset it adds
 
