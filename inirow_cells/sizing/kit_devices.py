@@ -17,10 +17,11 @@ import numpy as np
 from scipy.integrate import cumulative_trapezoid
 from scipy.interpolate import RegularGridInterpolator
 
+from ..benches import run as benches_run
 from ..netlist.render import environment
 from ..tech import DEVICES
 
-KIT = "sky130A/libs.tech/combined"
+KIT = benches_run.KIT
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 BUILD = Path(__file__).resolve().parents[2] / "build" / "sizing" / "devices"
 ENV = environment(Path(__file__).parent / "templates")
@@ -104,14 +105,10 @@ def check_corner(corner: Corner) -> None:
 
 
 def kit_root(pdk_root: str | None = None) -> Path:
-    pdk_root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
-    if not pdk_root:
-        raise KitTableError("PDK_ROOT is not set")
-    for name in ("sky130.lib.spice", "spinit"):
-        path = Path(pdk_root) / KIT / name
-        if not path.is_file():
-            raise KitTableError(f"{path} is missing")
-    return Path(pdk_root).resolve()
+    try:
+        return benches_run.kit_root(pdk_root).resolve()
+    except benches_run.BenchError as error:
+        raise KitTableError(str(error)) from None
 
 
 def kit_library(root: Path) -> Path:

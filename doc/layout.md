@@ -115,38 +115,45 @@ codes -8 to 8 at ff_cold, and of codes 28 to 36 (the 31 to 32 carry) at ff_cold 
 moved by at most 0.04 mV. These were scratch runs at commit e019dc2 (not kept). The inverters
 hold their lines well, and their sizes stay.
 
-The negative step comes from the bench's 200 ps time step instead. ff_cold is the fastest corner,
-and the schematic carries no wiring, so its X nodes fall in about 0.4 ns. ngspice then takes
-about six time points between the X nodes' fall and the latch's decision, and close to the
-threshold the decision can come out on the wrong side. At code 0 and +0.4 mV, for example, the
+The negative step came from the benches' time step instead, 200 ps then. ff_cold is the fastest
+corner, and the schematic carries no wiring, so its X nodes fall in about 0.4 ns. ngspice then
+took about six time points between the X nodes' fall and the latch's decision, and close to the
+threshold the decision could come out on the wrong side. At code 0 and +0.4 mV, for example, the
 schematic decided OUTN at 200 ps and OUTP at 50 ps. Over the whole sweep at ff_cold the
 thresholds moved by up to 0.97 mV between 200 ps and 50 ps, while over codes -8 to 8 a 50 ps and
 a 20 ps step agreed within 0.05 mV. The extracted cell is slower and takes about 22 time points
 there. At ff_cold its thresholds of codes -8 to 8 agree within 0.06 mV at 200 ps and 50 ps, so
-the rows signed off on it stand. The ff_cold figures of `doc/sizing.md` were made at the same
-200 ps step.
+the rows signed off on it stood.
 
-The table below holds `signoff sim` runs of trim_sweep on this worktree at commit e019dc2, a clean
-tree. The 50 ps runs used a scratch copy of the configuration whose trim_sweep deck was rendered
-with `t_step` at 50 ps (not kept). The signed-off benches still step at 200 ps.
+The benches now step at 100 ps. A faster redesign would have met the same fault on the extracted
+cell, and at this step the schematic agrees with the 50 ps runs within 0.02 mV.
+`tests/test_seeded.py::test_bench_time_step_resolves_the_fastest_decision` holds the step from
+code 0 to 1 at ff_cold against a step a fifth as long.
 
-| corner | schematic at 200 ps, step_min (mV) | step_max (mV) | schematic at 50 ps, step_min (mV) | step_max (mV) | extracted at 50 ps, step_min (mV) | step_max (mV) |
-|---|---|---|---|---|---|---|
-| tt | 0.818 | 1.545 | 0.807 | 1.535 | 0.499 | 0.956 |
-| ss_hot | 0.850 | 1.608 | 0.839 | 1.595 | 0.548 | 0.993 |
-| ff_cold | -0.456 | 3.025 | 0.750 | 1.452 | 0.473 | 0.890 |
-| sf_cold | 0.785 | 1.500 | 0.761 | 1.463 | 0.325 | 0.988 |
-| fs_hot | 0.838 | 1.658 | 0.862 | 1.643 | 0.618 | 0.986 |
+The table holds `signoff sim` runs of trim_sweep on the schematic and on the extracted cell at
+commit e019dc2, a clean tree, whose layout and schematic are unchanged since. The 50 ps runs used a
+scratch copy of the configuration whose trim_sweep deck was rendered with `t_step` at 50 ps (not
+kept). The 100 ps column comes from the same deck rendered at 100 ps, run on the schematic outside
+signoff.
 
-At 200 ps the schematic's one negative step is from code 0 to 1 at ff_cold. At 50 ps it is
-monotonic at all five corners. Its step_max is the step next to code 0 and lies above the 1.2 mV
-row at every corner, because its nodes lack the wiring of the extracted cell. That row is judged
-on the extracted cell.
+| corner | schematic at 200 ps, step_min (mV) | step_max (mV) | at 100 ps, step_min (mV) | step_max (mV) | at 50 ps, step_min (mV) | step_max (mV) | extracted at 50 ps, step_min (mV) | step_max (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.818 | 1.545 | 0.818 | 1.538 | 0.807 | 1.535 | 0.499 | 0.956 |
+| ss_hot | 0.850 | 1.608 | 0.840 | 1.595 | 0.839 | 1.595 | 0.548 | 0.993 |
+| ff_cold | -0.456 | 3.025 | 0.750 | 1.457 | 0.750 | 1.452 | 0.473 | 0.890 |
+| sf_cold | 0.785 | 1.500 | 0.764 | 1.457 | 0.761 | 1.463 | 0.325 | 0.988 |
+| fs_hot | 0.838 | 1.658 | 0.848 | 1.641 | 0.862 | 1.643 | 0.618 | 0.986 |
+
+At 200 ps the schematic's one negative step was from code 0 to 1 at ff_cold. At 100 ps and at
+50 ps it is monotonic at all five corners. Its step_max is the step next to code 0 and lies above
+the 1.2 mV row at every corner, because its nodes lack the wiring of the extracted cell. That row
+is judged on the extracted cell.
 
 On the extracted cell the 50 ps figures lie within 0.012 mV of those of CI run 789d555 above,
 whose layout has the same geometry as commit e019dc2. A 200 ps run at e019dc2 repeated that CI
 run's figures. The 50 ps sweep took 3,739 s over the five corners against 2,536 s at 200 ps, with
-three runs at a time.
+three runs at a time. At 100 ps on the schematic a clock cycle took as long as at 200 ps, 0.70
+to 0.91 s, and fewer cycles fell back to the full bracket.
 
 ## Wiring and the offset it adds
 
