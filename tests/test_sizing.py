@@ -148,6 +148,15 @@ def test_energy_parts_by_hand(kit):
     assert wired["xp"] - parts["xp"] == pytest.approx(10e-15 * 1.8 ** 2)
 
 
+def test_tail_rises_through_reset(kit, monkeypatch):
+    tail = hand.tail_at_reset(kit, DESIGN, TT)
+    assert 0 < tail < hand.VCM - hand.pair_point(DESIGN, TT)["vth"] + 0.3
+
+    # a reset a tenth as long leaves the tail lower
+    monkeypatch.setitem(hand.SETTINGS, "t_high", 1.0)
+    assert hand.tail_at_reset(kit, DESIGN, TT) < tail
+
+
 def test_noise_by_hand(kit):
     noise = hand.noise_rms(kit, DESIGN, TT)
     p = hand.phases(kit, DESIGN, TT)

@@ -473,10 +473,22 @@ def channel(kit, kind: str, fet: Fet) -> float:
     return kit.cox(kind) * fet.w * fet.l * fet.fingers
 
 
-def tail_at_reset(d, corner: Corner) -> float:
-    """Tail node (V) at the end of reset: the pair lifts it until it turns itself off."""
+def tail_at_reset(kit, d, corner: Corner) -> float:
+    """Tail node (V) at the end of reset. The pair lifts it from ground, more and more slowly
+    as its gates' overdrive falls into weak inversion, for the half clock period that reset
+    lasts: the tail where the time to charge its capacitance, summed in 5 mV slices, runs out."""
     table = devices(d, corner)
-    return solve(lambda vs: VCM - vs - table.vth("pair", vs), 0.0, VCM, "tail at reset")
+    reset = SETTINGS["t_high"] * 1e-9
+    capacitance = junction(d, corner, "tail", VCM / 2, 0.0) + 2 * overlap(kit, "n", d.pair)
+    elapsed, vs = 0.0, 0.0
+    while vs < VCM - 0.005:
+        current = 2 * d.pair.fingers * table.id("pair", VCM - vs - 0.0025,
+                                                  corner.vdd - vs - 0.0025, vs + 0.0025)
+        elapsed += capacitance * 0.005 / current
+        if elapsed > reset:
+            break
+        vs += 0.005
+    return vs
 
 
 def energy_parts(kit, d, corner, code: int = 0, wiring: dict | None = None) -> dict:
@@ -506,7 +518,7 @@ def energy_parts(kit, d, corner, code: int = 0, wiring: dict | None = None) -> d
                 + units[net[1]] * added(kit, d, corner, "o", vdd, s["o_decision"]))
 
     # The tail is shared, half of it a side
-    tail_reset = tail_at_reset(d, corner)
+    tail_reset = tail_at_reset(kit, d, corner)
     tail = junction(d, corner, "tail", tail_reset, 0.0) + 2 * overlap(kit, "n", d.pair) \
         + wired("tail")
     pair = channel(kit, "n", d.pair) * (VCM - pair_point(d, corner)["vth"])

@@ -257,11 +257,11 @@ def simulated_levels(figures: dict[str, float], code: int) -> dict[str, float]:
 
 def hand_levels(kit, corner) -> dict[str, float]:
     """Node levels in V that the hand figures assume: the losing O node dips to its decision
-    value, and the tail floats up in reset until the pair turns off."""
+    value, and the pair lifts the tail through reset."""
     return {"x_end": 0.0, "winner_end": 0.0,
             "loser_least": hand.swings(kit, DESIGN, corner)["o_decision"],
             "loser_end": corner.vdd, "set_end": corner.vdd,
-            "tail_reset": hand.tail_at_reset(DESIGN, corner)}
+            "tail_reset": hand.tail_at_reset(kit, DESIGN, corner)}
 
 
 def hand_parts(kit, d, corner, code: int, wire: dict[str, float]) -> dict[str, float]:
