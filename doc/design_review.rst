@@ -11,19 +11,25 @@ Severity is **high** where a binding row or a fault's catch would be judged wron
 overrun its budget. It is **medium** where a figure or a part is off but no row would pass
 falsely, and **low** for the documents and the order of work.
 
-Five runs are named below.
+These runs are named below.
 
 * Run 9107b1c is ``.ci/run`` on a clean clone of commit 9107b1c with ``taskset -c 0,1`` and an
   empty HOME. It took 29 s, 102 tests passed, and the verdict was SIGNOFF OPEN with drc, lvs
   and pex passing on all seven cells.
 * Run 5532914 is ``make pair-mismatch`` at commit 5532914 (clean tree). Its report is
   ``doc/reports/pair_mismatch.md``.
-* Sizing run b705329 is ``make sizing`` at commit b705329 (clean tree), the comparator's four benches at
-  the five gate corners on the schematic. Its report is ``doc/sizing.md``.
+* Sizing run b705329 is ``make sizing`` at commit b705329 (clean tree), the comparator's four
+  benches at the five gate corners on the schematic, as the sizes were then.
 * CI run b705329 is ``.ci/run`` on a clean clone of commit b705329 with ``taskset -c 0,1`` and an
   empty HOME, with the comparator held to its rows on the schematic.
 * CI run 789d555 is the same at commit 789d555, the first with the comparator laid out. Its
-  figures are in ``doc/budget.md`` and ``doc/layout.md``.
+  figures are in ``doc/layout.md``.
+* Sizing run a01c8f0 is the sizing study at commit a01c8f0 (clean tree), with the hand model on
+  the kit's device figures and the phase-by-phase deck. Its report is ``doc/sizing.md``.
+* CI run 9f4a02a is ``.ci/run`` on a clean clone of commit 9f4a02a with an empty HOME, the first
+  with the benches at 100 ps. Its figures are in ``doc/budget.md``.
+* The drc, lvs and pex run of the clean-ups is ``signoff run --only drc,lvs,pex`` on the tree
+  of commit e019dc2, whose GDS matched that of commit aba5575 with an XOR of zero polygons.
 
 First round
 -----------
@@ -53,11 +59,11 @@ First round
        has one nfet and one pfet finger for every four units of its bit. In a scratch run of
        this study (not kept), one pfet finger for every bit let an off bit-5 line follow its
        node, and the 31 to 32 step read 3.7 mV against 0.6 mV at sf_cold.
-     - trim_sweep at five corners on the extracted cell in CI run 789d555 (``doc/layout.md``). The
-       schematic's negative step at ff_cold comes from the benches' 200 ps time step and not
-       from the inverters, and at 50 ps the schematic is monotonic at all five corners
-       (``doc/layout.md``, Control-line drivers). The carry steps within 50 % of the mean
-       are not tested yet.
+     - trim_sweep at five corners on the extracted cell in CI run 9f4a02a (``doc/budget.md``),
+       and on the schematic in sizing run a01c8f0 (``doc/sizing.md``), monotonic at all five.
+       The schematic's negative step at ff_cold came from the benches' 200 ps time step and not
+       from the inverters (``doc/layout.md``, Control-line drivers), and the benches now step at
+       100 ps. The carry steps within 50 % of the mean are not tested yet.
    * - O3
      - no drift equation, and the permitted sigma fails the drift row
      - high
@@ -314,11 +320,16 @@ other five were mended in this change.
      - the before-stop hook's pointer check, a search in review and not a gate
    * - N7
      - five near-copies of one finger row, a second GDS reader, a dead branch and two unused
-       rules, and a schematic that steps backwards at ff_cold
+       rules, and a schematic that stepped backwards at ff_cold
      - medium
      - one row builder, one GDS reader, the branch and the rules gone, and the GDS of every
-       cell unchanged (XOR of zero polygons) with the same devices in every schematic
-     - ``signoff run --only drc,lvs,pex`` passed on all eight cells
+       cell unchanged (XOR of zero polygons) with the same devices in every schematic. The
+       backward step came from the benches' 200 ps time step, not from the line inverters,
+       whose lines move by 45 mV at most and whose replacement by ideal sources moved the steps
+       by 0.04 mV at most. The benches now step at 100 ps, and the inverters keep their sizes.
+     - ``signoff run --only drc,lvs,pex`` passed on all eight cells.
+       ``tests/test_seeded.py::test_bench_time_step_resolves_the_fastest_decision``, and
+       trim_sweep on the schematic at ff_cold in sizing run a01c8f0 with step_min 0.750 mV
    * - N8
      - trim_sweep is 2.7 to 6 times its CPU budget, and CI ran 70 minutes on a slower machine
      - high

@@ -393,3 +393,24 @@ def test_shared_run_folder_fails(tmp_path):
     job = br.Job(tmp_path / "run", "* title\n.end\n", "", "tt", 1)
     with pytest.raises(br.BenchError, match="share a run folder"):
         br.run_many([job, job])
+
+
+# Trim bits from the built netlist
+
+def test_trim_bits_are_read_from_the_netlist(tmp_path):
+    from inirow_cells.benches.render import RenderError, trim_bits
+    from inirow_cells.netlist.render import render_cell
+
+    good = tmp_path / "cell.spice"
+    good.write_text(render_cell(DESIGN))
+    assert trim_bits(good) == DESIGN.bits
+
+    # a side without its tn pins, another cell, a missing file
+    lopsided = tmp_path / "lopsided.spice"
+    lopsided.write_text(good.read_text().replace(" tn[5]", "", 1))
+    other = tmp_path / "other.spice"
+    other.write_text(good.read_text().replace(".subckt trimmed_comparator", ".subckt other"))
+    for path, says in ((lopsided, "no matching"), (other, "no subcircuit"),
+                       (tmp_path / "missing.spice", "No such file")):
+        with pytest.raises(RenderError, match=says):
+            trim_bits(path)

@@ -137,13 +137,14 @@ def block(d) -> TrimmedComparator:
 
 def device_sizes(d) -> dict[str, tuple[str, Fet]]:
     """Every device size of the comparator by name, one finger each."""
-    sizes = {"pair": ("n", d.pair), "unit_x": ("n", Fet(d.unit_w_x, d.unit_l)),
-             "unit_o": ("n", Fet(d.unit_w_o, d.unit_l))}
-    for name in ("tail", "latch_n", "latch_p", "reset", "buffer_n", "buffer_p", "nor_n",
-                 "nor_p", "driver_n", "driver_p"):
-        fet = getattr(d, name)
-        sizes[name] = ("n" if name in ("tail",) or name.endswith("_n") else "p", fet)
-    return sizes
+    return {"pair": ("n", d.pair), "unit_x": ("n", Fet(d.unit_w_x, d.unit_l)),
+            "unit_o": ("n", Fet(d.unit_w_o, d.unit_l)), **block(d).core()}
+
+
+@lru_cache(maxsize=16)
+def drawn(d) -> tuple:
+    """The block's fingers, each with its nets and drawn diffusion."""
+    return tuple(block(d).devices())
 
 
 @lru_cache(maxsize=64)
@@ -162,7 +163,7 @@ def devices(d, corner: Corner) -> kit_devices.Table:
 def diffusion(d, net: str) -> dict[str, tuple[float, float]]:
     """Drawn junction area (um2) and perimeter (um) on a net, by device kind."""
     out = {"n": [0.0, 0.0], "p": [0.0, 0.0]}
-    for dev in block(d).devices():
+    for dev in drawn(d):
         kind = "n" if "nfet" in dev.model else "p"
         if dev.d == net:
             out[kind][0] += dev.ad
@@ -177,7 +178,7 @@ def gates_on(d, net: str) -> list[tuple[str, Fet]]:
     """(kind, size of all fingers) of each device group whose gate is on a net, trim units
     left out."""
     groups: dict[tuple, int] = {}
-    for dev in block(d).devices():
+    for dev in drawn(d):
         if dev.g == net and not dev.name.startswith("CAP"):
             key = ("n" if "nfet" in dev.model else "p", dev.w, dev.l)
             groups[key] = groups.get(key, 0) + 1
@@ -215,16 +216,7 @@ def junction(d, corner: Corner, net: str, v_high: float, v_low: float) -> float:
 
 def unit_on(kit: Kit, d, corner: Corner, node: str) -> float:
     """Added capacitance of one trim unit turned on, over the node's swing to the decision."""
-    high, low = corner.vdd, swings(kit, d, corner)[f"{node}_decision"]
-    table = devices(d, corner)
-    unit = f"unit_{node}"
-    return (table.unit_capacitance(unit, 0.0, high, low)
-            - table.unit_capacitance(unit, corner.vdd, high, low))
-
-
-def unit_off(kit: Kit, d, corner: Corner, node: str) -> float:
-    high, low = corner.vdd, swings(kit, d, corner)[f"{node}_decision"]
-    return devices(d, corner).unit_capacitance(f"unit_{node}", corner.vdd, high, low)
+    return added(kit, d, corner, node, corner.vdd, swings(kit, d, corner)[f"{node}_decision"])
 
 
 def node_capacitance(kit: Kit, d, corner: Corner, node: str, low: float | None = None) -> float:
@@ -444,18 +436,6 @@ def offset_sigma(kit, d, corner) -> dict:
     latch_p = math.sqrt(2) * kit.sigma_vth("p", d.latch_p) / late
     return {"pair": pair, "latch_n": latch_n, "latch_p": latch_p,
             "total": math.sqrt(pair ** 2 + latch_n ** 2 + latch_p ** 2)}
-
-
-def load_mismatch(kit, d, corner, code: int) -> float:
-    """Offset sigma (V) from the on units' vth spread at `code`: each unit's charge moves by
-    Cox W L dVth, which is a capacitance error of Cox W L dVth over the X swing."""
-    if code == 0:
-        return 0.0
-    s = swings(kit, d, corner)
-    unit = Fet(d.unit_w_x, d.unit_l, 1)
-    error = kit.cox("n") * unit.w * unit.l * kit.sigma_vth("n", unit) / s["dvx"]
-    _, removed = trim_terms(kit, d, corner)
-    return id_over_gm(d, corner) * math.sqrt(2 * abs(code)) * error * s["dvx"] / removed
 
 
 # Energy a decision, C V^2 of each part

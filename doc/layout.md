@@ -78,27 +78,25 @@ Pelgrom offset of the pfets grows by about 1.4 times (issue 4 measures the offse
 
 ## Rows on the extracted cell
 
-CI run 789d555 is `.ci/run` on a clean clone of commit 789d555 with `taskset -c 0,1` and an
-empty HOME. signoff ran the four benches on the netlist it extracted from the layout.
+CI run 9f4a02a is `.ci/run` on a clean clone of commit 9f4a02a with an empty HOME, the first with
+the benches at 100 ps (`doc/budget.md` says how it was run). signoff ran the four benches on the
+netlist it extracted from the layout, which is the layout of CI run 789d555.
 
 | corner | step_max (mV) | step_min (mV) | LSB (mV) | range (mV) | delay (ns) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| tt | 0.958 | 0.500 | 0.931 | 45.32 | | 1,093 |
-| ss_hot | 1.005 | 0.544 | 0.978 | 47.98 | 2.214 | |
-| ff_cold | 0.896 | 0.462 | 0.869 | 42.00 | | |
-| sf_cold | 0.993 | 0.329 | 0.906 | 43.09 | | |
-| fs_hot | 0.997 | 0.615 | 0.997 | 48.52 | | |
+| tt | 0.957 | 0.509 | 0.930 | 45.34 | | 1,093 |
+| ss_hot | 1.004 | 0.546 | 0.982 | 48.00 | 2.210 | |
+| ff_cold | 0.893 | 0.480 | 0.866 | 42.01 | | |
+| sf_cold | 0.978 | 0.334 | 0.917 | 43.05 | | |
+| fs_hot | 0.988 | 0.607 | 0.986 | 48.50 | | |
 
 trim_step (at most 1.2 mV), trim_monotonic (at least 0 mV), trim_range (at least 25 mV) and
-delay (at most 3 ns) are met and have left `signoff/pending`. The LSB at fs_hot, the strongest
-corner, is inside the 0.72 to 1.1 mV window of finding L3, so a doubled bit 0 would step by about
-2 mV there. Energy is not met. It was 558 fJ on the schematic with the first sizes and is 1,093 fJ
-now against 400 fJ. The wiring alone is about 105 fF on the four nodes, which is 340 fJ a decision
-at 1.8 V, and the larger tail, latch and output stage add the rest. The row stays on
-`signoff/pending` with its figure.
-
-The schematic at the revised sizes reads a negative step at ff_cold in trim_sweep. It comes from
-the bench's time step and not from the control-line inverters, as the next section shows.
+delay (at most 3 ns) are met. Against CI run 789d555 at 200 ps, no step moved by more than 0.02
+mV, no range by more than 0.04 mV, and the delay by 0.004 ns. The LSB at fs_hot, the strongest
+corner, is inside the 0.72 to 1.1 mV window of finding L3, so a doubled bit 0 would step by
+about 2 mV there. Energy is not met, at 1,093 fJ against 400 fJ. `doc/reports/energy_anatomy.md`
+splits it by part, and the X nodes with their arrays and wiring take about half of it. The row
+stays on `signoff/pending` with its figure.
 
 ## Control-line drivers
 
