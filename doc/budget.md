@@ -64,6 +64,6 @@ benches after a few cycles.
 |---|---|
 | `make pair-mismatch`, 100 samples on each of two netlists (run 5532914) | 9 s |
 | sizing study at a01c8f0, 40 bench and phase runs, 3 attempts and 24 offset samples, 4 workers | about 28 min wall |
-| `make energy-anatomy` at d5217ca, four metered energy runs, 2 workers | 101 s wall |
+| `make energy-anatomy` at bececa9, four metered energy runs, 2 workers | 102 s wall |
 | `make layout-offset` at f0fc557, four bisections on two netlists | 45 s wall, 112 CPU-s |
 | trim_sweep on the extracted cell at 50 ps, five corners, `signoff sim` at e019dc2 | 3,739 CPU-s |
