@@ -39,11 +39,11 @@ def test_pelgrom_by_hand(kit):
 
 
 def fake_kit(tmp_path: Path, change=None) -> str:
-    """A copy of the three kit files the equations read, with one text change."""
+    """A copy of the two kit files the equations read, with one text change."""
     source = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous"
     folder = tmp_path / "sky130A/libs.tech/combined/continuous"
     folder.mkdir(parents=True)
-    for name in ("models_fet.spice", "models_global.spice", "parameters_fet_tt.spice"):
+    for name in ("models_fet.spice", "models_global.spice"):
         text = (source / name).read_text()
         if change and change[0] == name:
             text = text.replace(change[1], change[2])

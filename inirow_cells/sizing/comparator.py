@@ -63,14 +63,12 @@ def _number(pattern: str, text: str, what: str) -> float:
 
 @dataclass(frozen=True)
 class Kit:
-    """Per kind: matching constant (V um), geometry factor of delvto, oxide (m), overlap
-    (F/m), junction area (F/m^2) and gate-side sidewall (F/m)."""
+    """Per kind: matching constant (V um), geometry factor of delvto, oxide (m) and overlap
+    (F/m). Junctions come from the device table at each corner."""
     a_vt: dict
     geometry: dict
     tox: dict
     overlap: dict
-    junction: dict
-    sidewall: dict
 
     def mismatch_factor(self, kind: str, w: float, l: float) -> float:
         return eval(self.geometry[kind], {"__builtins__": {}}, {"w": w, "l": l})
@@ -94,9 +92,8 @@ def read_kit(pdk_root: str | None = None) -> Kit:
     combined = Path(root) / "sky130A/libs.tech/combined"
     models = _read(combined / "continuous/models_fet.spice")
     globals_ = _read(combined / "continuous/models_global.spice")
-    tt = _read(combined / "continuous/parameters_fet_tt.spice")
-    out = {k: {} for k in ("a_vt", "geometry", "tox", "overlap", "junction", "sidewall")}
-    for kind, junction in (("n", "nsd_pw"), ("p", "psd_nw")):
+    out = {k: {} for k in ("a_vt", "geometry", "tox", "overlap")}
+    for kind in ("n", "p"):
         sub = _subckt(models, kind)
         out["a_vt"][kind] = _number(rf"sw_mm_vth0_sky130_fd_pr__{kind}fet_01v8 = ([0-9.e+-]+)",
                                     globals_, f"{kind}fet matching constant")
@@ -115,9 +112,6 @@ def read_kit(pdk_root: str | None = None) -> Kit:
             raise KitError(f"kit: {kind}fet delvto is not of the form the equations assume")
         out["tox"][kind] = _number(r"toxe = ([0-9.eE+-]+)", sub, f"{kind}fet toxe")
         out["overlap"][kind] = _number(r"cgso = \{([0-9.eE+-]+)/", sub, f"{kind}fet cgso")
-        out["sidewall"][kind] = _number(r"cjswgs = \{([0-9.eE+-]+)\*", sub, f"{kind}fet cjswgs")
-        out["junction"][kind] = _number(rf"sw_{junction}_cj = \{{([0-9.eE+-]+)\+", tt,
-                                        f"{kind} junction capacitance")
     return Kit(**out)
 
 
@@ -193,8 +187,7 @@ def overlap(kit: Kit, kind: str, fet: Fet) -> float:
 
 def gate(kit: Kit, kind: str, fet: Fet, on: bool = True) -> float:
     """Gate of all fingers: the channel while inverted, both overlaps always."""
-    channel = kit.cox(kind) * fet.w * fet.l * fet.fingers if on else 0.0
-    return channel + 2 * overlap(kit, kind, fet)
+    return (channel(kit, kind, fet) if on else 0.0) + 2 * overlap(kit, kind, fet)
 
 
 def junction(d, corner: Corner, net: str, v_high: float, v_low: float) -> float:
