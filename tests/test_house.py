@@ -16,7 +16,7 @@ LEVELS = {
     "inirow_cells.blocks": 3,
     "inirow_cells.cells": 4,
     # the hand equations read the block's rows for the diffusion on each node
-    "inirow_cells.sizing.comparator": 4,
+    "inirow_cells.sizing.comparator": 4, "inirow_cells.sizing.options": 4,
     "inirow_cells.build": 5, "inirow_cells.checks": 5, "inirow_cells.views": 5,
     "inirow_cells.studies": 5, "inirow_cells.sizing.study": 5,
 }

@@ -91,6 +91,8 @@ class TrimmedComparator(ComparatorSizes):
             if getattr(self, part).fingers != 1:
                 raise DesignError(f"{self.name}.{part}: drawn with one finger only")
         self.input_pair().validate()
+        if not self.unit_w_o:
+            raise DesignError(f"{self.name}: unit_w_o = 0, but the O nodes must carry units")
         for array in self.arrays().values():
             array.validate()
         if isinstance(self.driver_units, bool) or not isinstance(self.driver_units, int) \
@@ -151,9 +153,10 @@ class TrimmedComparator(ComparatorSizes):
 
     def arrays(self) -> dict[str, MoscapArray]:
         """The four trim arrays by node."""
+        widths = {"x": self.unit_w_x, "o": self.unit_w_o}
         return {node: MoscapArray(name=f"{self.name}_{node}", l=self.unit_l, bits=self.bits,
-                                  w=self.unit_w_x if node[0] == "x" else self.unit_w_o)
-                for node in ("xp", "op", "xn", "on")}
+                                  w=widths[node[0]])
+                for node in ("xp", "op", "xn", "on") if widths[node[0]]}
 
     def draw(self):
         self.validate()

@@ -131,8 +131,9 @@ def block(d) -> TrimmedComparator:
 
 def device_sizes(d) -> dict[str, tuple[str, Fet]]:
     """Every device size of the comparator by name, one finger each."""
-    return {"pair": ("n", d.pair), "unit_x": ("n", Fet(d.unit_w_x, d.unit_l)),
-            "unit_o": ("n", Fet(d.unit_w_o, d.unit_l)), **block(d).core()}
+    units = {f"unit_{node}": ("n", Fet(w, d.unit_l))
+             for node, w in (("x", d.unit_w_x), ("o", d.unit_w_o)) if w}
+    return {"pair": ("n", d.pair), **units, **block(d).core()}
 
 
 @lru_cache(maxsize=16)
@@ -207,6 +208,10 @@ def junction(d, corner: Corner, net: str, v_high: float, v_low: float) -> float:
     return total
 
 
+def has_units(d, node: str) -> bool:
+    return bool(d.unit_w_x if node == "x" else d.unit_w_o)
+
+
 def unit_on(kit: Kit, d, corner: Corner, node: str) -> float:
     """Added capacitance of one trim unit turned on, over the node's swing to the decision."""
     return added(kit, d, corner, node, corner.vdd, swings(kit, d, corner)[f"{node}_decision"])
@@ -220,7 +225,9 @@ def node_capacitance(kit: Kit, d, corner: Corner, node: str, low: float | None =
         low = swings(kit, d, corner)[f"{node}_decision"]
     net = "xp" if node == "x" else "op"
     table = devices(d, corner)
-    units = (2 ** d.bits - 1) * table.unit_capacitance(f"unit_{node}", corner.vdd, high, low)
+    units = 0.0
+    if has_units(d, node):
+        units = (2 ** d.bits - 1) * table.unit_capacitance(f"unit_{node}", corner.vdd, high, low)
     fixed = junction(d, corner, net, high, low) + overlap(kit, "p", d.reset)
     if node == "x":
         # pair drains face a steady gate, latch nfet sources a moving one
@@ -335,7 +342,11 @@ def latch_gm(d, corner: Corner, o: float, x: float) -> tuple[float, float]:
     table = devices(d, corner)
     x = max(x, table.vds[2])
     gm_n = d.latch_n.fingers * table.gm("latch_n", o - x, o - x, x)
-    vs = pair_point(d, corner, x)["tail"]
+    try:
+        vs = pair_point(d, corner, x)["tail"]
+    except ValueError:
+        # X too low for the table to place the tail between it and ground
+        vs = 0.0
     held = d.pair.fingers * table.gds("pair", VCM - vs, max(x - vs, table.vds[0]), vs)
     gm_p = d.latch_p.fingers * table.gm("latch_p", corner.vdd - o, corner.vdd - o, 0.0)
     return gm_n / (1 + gm_n / held), gm_p
@@ -435,6 +446,8 @@ def offset_sigma(kit, d, corner) -> dict:
 
 def added(kit, d, corner: Corner, node: str, high: float, low: float) -> float:
     """Capacitance (F) one trim unit adds when on, averaged while its node falls high to low."""
+    if not has_units(d, node):
+        return 0.0
     table = devices(d, corner)
     unit = f"unit_{node}"
     return (table.unit_capacitance(unit, 0.0, high, low)

@@ -16,7 +16,7 @@ class Fet:
 class ComparatorSizes:
     """The input pair has `pair.fingers` fingers a side, a multiple of 4. A trim bit k has 2^k
     units of unit_w_x on its side's X node and 2^k units of unit_w_o on its O node, so X:O is one
-    ratio for every bit. driver_units is the number of trim units that one finger of each
+    ratio for every bit. unit_w_x = 0 puts every unit on the O nodes. driver_units is the number of trim units that one finger of each
     control-line inverter device serves."""
     tail: Fet
     pair: Fet
@@ -51,3 +51,18 @@ COMPARATOR = ComparatorSizes(
     driver_n=Fet(0.42, 0.15, 1), driver_p=Fet(0.42, 0.15, 1), driver_units=4,
     buffer_n=Fet(0.84, 0.15, 1), buffer_p=Fet(1.68, 0.15, 1),
     nor_n=Fet(1.0, 0.15, 1), nor_p=Fet(2.0, 0.15, 1))
+
+
+# Redesign for energy: every unit on the O nodes, a shorter pair at a lower Id/gm, the latch,
+# buffers and NOR gates at the sizes the delay row needs
+LIGHT_LOGIC = {"buffer_n": Fet(0.42, 0.15, 1), "buffer_p": Fet(0.84, 0.15, 1),
+               "nor_n": Fet(0.64, 0.15, 1), "nor_p": Fet(1.28, 0.15, 1)}
+REDESIGN = ComparatorSizes(
+    tail=Fet(1.5, 0.15, 3),
+    pair=Fet(2.0, 0.3, 8),
+    latch_n=Fet(1.0, 0.15, 2),
+    latch_p=Fet(1.0, 0.15, 2),
+    reset=Fet(0.42, 0.15, 1),
+    unit_l=0.20, unit_w_x=0.0, unit_w_o=0.42,
+    driver_n=Fet(0.42, 0.15, 1), driver_p=Fet(0.42, 0.15, 1), driver_units=4,
+    **LIGHT_LOGIC)

@@ -1,6 +1,7 @@
 """Device figures of the kit's 1.8 V fets at a corner, from one ngspice run."""
 from __future__ import annotations
 
+import fcntl
 import hashlib
 import json
 import math
@@ -563,13 +564,21 @@ def cached_table(sizes: tuple[Size, ...], corner: Corner, folder: Path | None,
     if cached is not None:
         return cached
 
-    # Fresh run
+    # Two processes that want one table share its folder, so the first runs it under a lock
+    # and the second reads its cache.
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in [*folder.glob("*.dat"), folder / CACHE]:
-        stale.unlink(missing_ok=True)
-    began = time.monotonic()
-    simulate(folder, run.deck, run.points, str(root))
-    seconds = time.monotonic() - began
-    result = Table(corner, collect(folder, run, corner), seconds, folder)
-    store(folder / CACHE, key, result)
-    return result
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        cached = load(folder / CACHE, key)
+        if cached is not None:
+            return cached
+
+        # Fresh run
+        for stale in [*folder.glob("*.dat"), folder / CACHE]:
+            stale.unlink(missing_ok=True)
+        began = time.monotonic()
+        simulate(folder, run.deck, run.points, str(root))
+        seconds = time.monotonic() - began
+        result = Table(corner, collect(folder, run, corner), seconds, folder)
+        store(folder / CACHE, key, result)
+        return result

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import pickle
 import dataclasses
 import re
 import statistics
@@ -10,30 +11,38 @@ from pathlib import Path
 
 from ..benches import run as bench_run
 from ..benches.render import BENCHES, ENV, render_bench
-from ..conditions import SETTINGS, bracket_mv
-from .design import Fet
-from ..cells import CELLS
+from ..conditions import SETTINGS, bracket_mv, spec_row
+from ..blocks.comparator import TrimmedComparator
 from ..netlist.render import render_cell
 from ..studies.pair_mismatch import git_state
 from . import comparator as hand
+from . import options
+from .design import COMPARATOR, REDESIGN, Fet
 
-CELL = "trimmed_comparator"
 STEPS = re.compile(r"^bisection steps (\d+)", re.MULTILINE)
 FALLBACKS = re.compile(r"^fallbacks to the full bracket (\d+)", re.MULTILINE)
 
-# Sizes tried in the first study, each a change of the present design
-LEAST_LATCH = {"latch_n": Fet(0.42, 0.15, 2), "latch_p": Fet(0.42, 0.15, 2)}
+# Designs simulated for the energy redesign, in the order they were tried: what changed
+LEAN_LATCH = {"latch_n": Fet(0.7, 0.15, 2), "latch_p": Fet(0.5, 0.15, 2),
+              "nor_n": Fet(0.42, 0.15, 1), "nor_p": Fet(0.84, 0.15, 1)}
 ATTEMPTS = [
-    ("pair 4 x 2/0.5 um, tail 4 x 1/0.15 um, reset 0.84 um",
-     {"pair": Fet(2.0, 0.5, 4), "tail": Fet(1.0, 0.15, 4), "reset": Fet(0.84, 0.15, 1)},
-     "a strong tail raises the pair's overdrive and the LSB"),
-    ("least latch devices, tail 1 x 1.25/0.15 um",
-     {**LEAST_LATCH, "tail": Fet(1.25, 0.15, 1)},
-     "the untrimmed offset spread grows (the design, above)"),
-    ("pair 8 x 1/1.0 um, tail 1 x 0.6/0.15 um, least latch devices",
-     {"pair": Fet(1.0, 1.0, 8), "tail": Fet(0.6, 0.15, 1), **LEAST_LATCH},
-     "a narrow pair raises the overdrive and the LSB"),
+    ("every unit on the O nodes, pair 8 x 2.0/0.3, tail 3 x 1.5/0.15, latch 2 + 2 fingers, "
+     "light buffers and NOR", REDESIGN),
+    ("attempt 1 with pair 4 x 2.0/0.3, tail 2 x 1.0/0.15, unit L 0.15, latch n 2 x 0.7, "
+     "latch p 2 x 0.5, NOR 0.42/0.84",
+     dataclasses.replace(REDESIGN, pair=Fet(2.0, 0.3, 4), tail=Fet(1.0, 0.15, 2), unit_l=0.15,
+                         **LEAN_LATCH)),
+    ("attempt 1 with pair 8 x 1.5/0.3, tail 2 x 1.5/0.15, unit L 0.18, latch n 2 x 0.7, "
+     "latch p 2 x 0.5, NOR 0.42/0.84",
+     dataclasses.replace(REDESIGN, pair=Fet(1.5, 0.3, 8), tail=Fet(1.5, 0.15, 2), unit_l=0.18,
+                         **LEAN_LATCH)),
 ]
+
+# Wiring of the signed-off layout: extracted less schematic energy at code 63, from the energy
+# anatomy (doc/reports/energy_anatomy.md)
+ANATOMY_RUN = "bececa9"
+WIRING_FJ = 1092.8 - 717.5
+BENCHES_OF_ATTEMPT = ("trim_ends", "trim_sweep", "delay", "energy")
 OFFSET_SAMPLES = 12
 OFFSET_CORNER = bench_run.Corner("tt_mm", "tt_mm", 1.8, 27)
 
@@ -67,18 +76,19 @@ def phases_deck(design, corner: str) -> str:
         o_top=round(c.vdd - 0.05, 4), o_decision=round(swings["o_decision"], 4))
 
 
-def simulate(out: Path, workers: int) -> dict:
-    """Every bench at every corner, the phases at code 0, and delay and energy on the schematic
-    without diffusion: figures, wall seconds and clock cycles of each run."""
-    design = CELLS[CELL]
+def design_jobs(design, out: Path, full: bool) -> tuple[list, list]:
+    """Jobs of one design: trim_ends, trim_sweep, delay and energy at every corner, and when
+    full the phases at code 0 and delay and energy without diffusion too."""
     netlist = render_cell(design)
     jobs, keys = [], []
-    for bench in BENCHES:
+    for bench in BENCHES if full else BENCHES_OF_ATTEMPT:
         deck = render_bench(bench, design.bits)
         for corner in hand.CORNERS:
             jobs.append(bench_run.Job(out / bench / corner, deck, netlist, corner,
                                       bench_run.steps_bound(bench, design.bits)))
             keys.append((bench, corner))
+    if not full:
+        return jobs, keys
     for corner in hand.CORNERS:
         jobs.append(bench_run.Job(out / "phases" / corner, phases_deck(design, corner), netlist,
                                   corner, PHASE_CYCLES))
@@ -89,68 +99,71 @@ def simulate(out: Path, workers: int) -> dict:
                                       without_diffusion(netlist), corner,
                                       bench_run.steps_bound(bench, design.bits)))
             keys.append((f"{bench}_bare", corner))
-    outcomes = bench_run.run_many(jobs, workers)
+    return jobs, keys
 
-    results = {}
-    for (bench, corner), outcome in zip(keys, outcomes):
-        text = (outcome.folder / "ngspice.out").read_text(errors="replace") \
-            if (outcome.folder / "ngspice.out").is_file() else ""
-        steps = STEPS.search(text)
-        fallbacks = FALLBACKS.search(text)
-        results[(bench, corner)] = {
-            "figures": outcome.figures,
-            "error": str(outcome.error) if outcome.error else None,
-            "seconds": outcome.seconds,
-            "cycles": int(steps.group(1)) if steps else None,
-            "fallbacks": int(fallbacks.group(1)) if fallbacks else None,
-        }
+
+def entry(outcome) -> dict:
+    """Figures, error, wall seconds, clock cycles and bracket fallbacks of one run."""
+    path = outcome.folder / "ngspice.out"
+    text = path.read_text(errors="replace") if path.is_file() else ""
+    steps = STEPS.search(text)
+    fallbacks = FALLBACKS.search(text)
+    return {"figures": outcome.figures, "error": str(outcome.error) if outcome.error else None,
+            "seconds": outcome.seconds, "cycles": int(steps.group(1)) if steps else None,
+            "fallbacks": int(fallbacks.group(1)) if fallbacks else None}
+
+
+def designs() -> dict:
+    """The signed-off design and every attempt by label, each drawn as a block."""
+    out = {"signed-off": TrimmedComparator.of(COMPARATOR)}
+    out.update({f"attempt {k + 1}": TrimmedComparator.of(sizes)
+                for k, (_, sizes) in enumerate(ATTEMPTS)})
+    return out
+
+
+def chosen_label() -> str:
+    for k, (_, sizes) in enumerate(ATTEMPTS):
+        if sizes == REDESIGN:
+            return f"attempt {k + 1}"
+    raise ValueError("the redesign is none of the attempts")
+
+
+def simulate(out: Path, workers: int) -> dict:
+    """Runs of every design by label, the chosen attempt in full."""
+    chosen = chosen_label()
+    jobs, keys = [], []
+    for label, design in designs().items():
+        more, where = design_jobs(design, out / label.replace(" ", "_"), label == chosen)
+        jobs += more
+        keys += [(label, *key) for key in where]
+    outcomes = bench_run.run_many(jobs, workers)
+    results: dict = {label: {} for label in designs()}
+    for (label, bench, corner), outcome in zip(keys, outcomes):
+        results[label][(bench, corner)] = entry(outcome)
     return results
 
 
-def explore(out: Path, workers: int) -> dict:
-    """Energy and LSB of each attempt at tt, the chosen design without output loads, and the
-    untrimmed offset spread of the chosen latch against the least one."""
-    chosen = CELLS[CELL]
-    designs = {"chosen": chosen}
-    designs.update({f"attempt {k + 1}": dataclasses.replace(chosen, **change)
-                    for k, (_, change, _) in enumerate(ATTEMPTS)})
-    jobs, keys = [], []
-    for label, design in designs.items():
-        netlist = render_cell(design)
-        slug = label.replace(" ", "_")
-        if label != "chosen":
-            for bench, corner, changes in (("energy", "tt", {}),
-                                           ("trim_sweep", "tt", {"first": 0, "last": 1}),
-                                           ("trim_sweep", "fs_hot", {"first": 0, "last": 1})):
-                steps = bench_run.steps_bound(bench, design.bits, changes.get("first"),
-                                              changes.get("last"))
-                jobs.append(bench_run.Job(out / slug / f"{bench}_{corner}",
-                                          render_bench(bench, design.bits, **changes), netlist,
-                                          corner, steps))
-                keys.append((label, bench, corner))
-        else:
-            jobs.append(bench_run.Job(out / slug / "energy_unloaded",
-                                      render_bench("energy", design.bits, load_ff=0.001), netlist,
-                                      "tt", bench_run.steps_bound("energy", design.bits)))
-            keys.append((label, "energy unloaded", "tt"))
-        if label in ("chosen", "attempt 2"):
-            values = dict(SETTINGS, bits=design.bits, bracket=bracket_mv(design.bits))
-            for seed in range(1, OFFSET_SAMPLES + 1):
-                deck = ENV.get_template("offset_spread.sp.j2").render(values, seed=seed)
-                jobs.append(bench_run.Job(out / slug / f"offset_{seed}", deck, netlist,
-                                          OFFSET_CORNER, 2 + SETTINGS["max_steps"]))
-                keys.append((label, "offset", seed))
-    outcomes = bench_run.run_many(jobs, workers)
+def simulate_design(design, out: Path, workers: int) -> dict:
+    """Every run of one design in full, by (bench, corner)."""
+    jobs, keys = design_jobs(design, out, True)
+    return {key: entry(outcome) for key, outcome in zip(keys, bench_run.run_many(jobs, workers))}
 
-    found: dict = {}
-    for key, outcome in zip(keys, outcomes):
-        label, what, where = key
-        if what == "offset":
-            sample = outcome.figures["untrimmed_mv"] if outcome.figures else None
-            found.setdefault((label, "offset"), []).append(sample)
-        else:
-            found[(label, what, where)] = outcome.figures
-    return found
+
+def explore(out: Path, workers: int) -> dict:
+    """The chosen design without output loads, and its untrimmed offset spread."""
+    design = TrimmedComparator.of(REDESIGN)
+    netlist = render_cell(design)
+    jobs = [bench_run.Job(out / "energy_unloaded",
+                          render_bench("energy", design.bits, load_ff=0.001), netlist,
+                          "tt", bench_run.steps_bound("energy", design.bits))]
+    values = dict(SETTINGS, bits=design.bits, bracket=bracket_mv(design.bits))
+    for seed in range(1, OFFSET_SAMPLES + 1):
+        deck = ENV.get_template("offset_spread.sp.j2").render(values, seed=seed)
+        jobs.append(bench_run.Job(out / f"offset_{seed}", deck, netlist, OFFSET_CORNER,
+                                  2 + SETTINGS["max_steps"]))
+    outcomes = bench_run.run_many(jobs, workers)
+    return {"energy unloaded": outcomes[0].figures,
+            "offset": [o.figures["untrimmed_mv"] if o.figures else None for o in outcomes[1:]]}
 
 
 def offset_spread(samples: list) -> str:
@@ -279,38 +292,9 @@ def change(results: dict, bench: str, figure: str, corner: str) -> str:
     return f"{bare:.2f} | {now:.2f} | {100 * (now / bare - 1):+.0f} %"
 
 
-def report(results: dict, found: dict, run_name: str, commit: str, dirty: bool) -> str:
-    design = CELLS[CELL]
-    figures = hand.figures(design)
-    summary = hand.summary(design)
-    corners = list(hand.CORNERS)
-    compared = comparison(results, figures)
-    state = "uncommitted changes on " + commit if dirty else "a clean tree"
-    chosen_offset = offset_spread(found.get(("chosen", "offset")))
-    least_offset = offset_spread(found.get(("attempt 2", "offset")))
-
+def hand_sections(results: dict, figures: dict, compared: dict, corners: list[str]) -> list[str]:
+    """The hand model, and its figures beside the redesign's schematic."""
     lines = [
-        "# Sizing of the trimmed comparator",
-        "",
-        "Generated by `python3 -m inirow_cells.sizing.study` (`make sizing`) from the hand "
-        "equations in `inirow_cells/sizing/comparator.py`, the comparator's benches and a "
-        f"phase-by-phase deck on the schematic at the five gate corners. This is {run_name}, made "
-        f"from {state}. Edits are lost on the next run.",
-        "",
-        "## The design",
-        "",
-        "These are the signed-off sizes. This study chose the first ones on the schematic, and "
-        "they were revised on the extracted cell (`doc/layout.md`). B is 6, X:O is 1:1 (every "
-        "bit has as many units on its O node as on its X node), and each control-line inverter "
-        "has one nfet and one pfet finger for every four units of its bit. Every instance of "
-        "the schematic carries the diffusion area and perimeter drawn beside its gate, so the "
-        "schematic has the drawn junction capacitance, and only the wiring is missing against "
-        "the extracted cell. With the least latch devices the untrimmed offset spread of "
-        f"{OFFSET_SAMPLES} seeded samples at tt is {least_offset} mV, against {chosen_offset} mV "
-        "with these.",
-        "",
-        *sizes_table(design),
-        "",
         "## The hand model",
         "",
         "The device figures come from the kit's models at each corner "
@@ -416,11 +400,18 @@ def report(results: dict, found: dict, run_name: str, commit: str, dirty: bool) 
         lines.append("")
         for label, c, ratio in misses:
             why = MISSING.get(label, "no missing term is named yet")
-            shown = f"{ratio:.2f}" if ratio else "no simulated figure"
-            lines.append(f"- {label} at {c}: ratio {shown}. Missing: {why}.")
+            ratio_text = f"{ratio:.2f}" if ratio else "no simulated figure"
+            lines.append(f"- {label} at {c}: ratio {ratio_text}. Missing: {why}.")
     else:
         lines.append("Every compared hand figure lies within the aim at every corner.")
 
+    return lines + [""]
+
+
+def trim_sections(results: dict, figures: dict, summary: dict, corners: list[str],
+                  chosen_offset: str) -> list[str]:
+    """Doubled LSB, drift, offset and noise of the redesign."""
+    lines: list[str] = []
     offset = summary["offset_mv"]
     lsb_sim = {c: simulated(results, "trim_sweep", c, "lsb_mv") for c in corners}
     lsb_sim = {c: v for c, v in lsb_sim.items() if v is not None}
@@ -431,9 +422,10 @@ def report(results: dict, found: dict, run_name: str, commit: str, dirty: bool) 
         lines.append(
             f"The strongest corner on the schematic is {strongest}, where the simulated LSB is "
             f"{lsb_sim[strongest]:.3f} mV, {'inside' if inside else 'outside'} the 0.72 to "
-            "1.1 mV window of finding L3. The window is held on the extracted cell "
-            "(`tests/test_sizing.py`), where the lsb_trim_cap_doubled fault will be caught. "
-            "The 0.6 mV stretch row cannot be met together with that catch, and stays unmet.")
+            "1.1 mV window of finding L3. The wiring of a layout lowers the LSB, so the window "
+            "is judged on an extracted cell (`tests/test_sizing.py` on the signed-off one), and "
+            "the redesign's unit is to be set again on its own. The 0.6 mV stretch row cannot "
+            "be met together with that catch, and stays unmet.")
     else:
         lines.append("No corner gave an LSB, so the doubled-LSB margin is not known.")
     noise = {c: figures[c]["noise_mv"] for c in corners}
@@ -448,45 +440,248 @@ def report(results: dict, found: dict, run_name: str, commit: str, dirty: bool) 
         f"{offset['latch_p']:.2f}), which predicts a drift of "
         f"{summary['predicted_drift_mv']:.1f} mV on the worst of 20 samples. The hand "
         f"input-referred noise is largest at {loudest}, {noise[loudest]:.2f} mV rms, of which "
-        f"the reset kT/C of the four nodes is {figures[loudest]['ktc_mv']:.2f} mV.",
+        f"the reset kT/C of the four nodes is {figures[loudest]['ktc_mv']:.2f} mV. Twelve "
+        f"seeded mismatch samples of the schematic at tt spread by {chosen_offset} mV (one "
+        "standard deviation) at code 0.",
         "",
+    ]
+    return lines
+
+
+def drawn_area(design) -> float:
+    """Gate and diffusion area of every finger (um2), a measure of a layout's size."""
+    return sum(d.w * d.l + d.ad + d.as_ for d in design.devices())
+
+
+def wiring_room(design) -> float:
+    """Wiring energy (fJ) of the signed-off layout scaled to a design: wire length goes with
+    the side of the cell, so by the square root of the drawn area."""
+    scale = drawn_area(design) / drawn_area(TrimmedComparator.of(COMPARATOR))
+    return WIRING_FJ * scale ** 0.5
+
+
+def figure_of(results: dict, bench: str, figure: str, pick, corners: list[str]):
+    """(value, corner) of the worst simulated figure, or (None, None) if any corner failed."""
+    found = {c: simulated(results, bench, c, figure) for c in corners}
+    if any(v is None for v in found.values()):
+        return None, None
+    corner = pick(found, key=found.get)
+    return found[corner], corner
+
+
+def shown(value, digits: int, corner: str | None = None) -> str:
+    if value is None:
+        return "failed"
+    return f"{value:.{digits}f}" + (f" ({corner})" if corner else "")
+
+
+def hand_of(design) -> dict:
+    """The hand figures an attempt's row prints."""
+    figures = hand.figures(design)
+    summary = hand.summary(design)
+    return {"energy_fj": figures["tt"]["energy_fj"],
+            "lsb_mv": max(f["lsb_mv"] for f in figures.values()),
+            "range_mv": min(f["range_mv"] for f in figures.values()),
+            "delay_ns": figures["ss_hot"]["decision_ns"],
+            "sigma_mv": summary["offset_mv"]["total"],
+            "drift_mv": summary["predicted_drift_mv"]}
+
+
+def attempt_row(k: int, text: str, mine: dict | None, results: dict) -> str:
+    """What changed, the hand prediction and the schematic's figures of one attempt."""
+    corners = list(hand.CORNERS)
+    mine = mine or {}
+    lsb, strongest = figure_of(results, "trim_sweep", "lsb_mv", max, corners)
+    step_max, _ = figure_of(results, "trim_sweep", "step_max_mv", max, corners)
+    step_min, _ = figure_of(results, "trim_sweep", "step_min_mv", min, corners)
+    least, weakest = figure_of(results, "trim_ends", "range_mv", min, corners)
+    return (f"| {k} | {text} | {shown(mine.get('energy_fj'), 0)} "
+            f"| {shown(simulated(results, 'energy', 'tt', 'per_decision_fj'), 0)} "
+            f"| {shown(mine.get('lsb_mv'), 2)} | {shown(lsb, 2, strongest)} "
+            f"| {shown(step_max, 2)} | {shown(step_min, 2)} | {shown(mine.get('range_mv'), 1)} "
+            f"| {shown(least, 1, weakest)} | {shown(mine.get('delay_ns'), 2)} "
+            f"| {shown(simulated(results, 'delay', 'ss_hot', 'decision_ns'), 2)} "
+            f"| {shown(mine.get('sigma_mv'), 1)} | {shown(mine.get('drift_mv'), 1)} |")
+
+
+def hand_figures() -> dict:
+    """Hand figures of the options and of every design the study simulates."""
+    return {"options": options.table(),
+            "hand": {label: hand_of(design) for label, design in designs().items()}}
+
+
+def report(runs: dict, found: dict, run_name: str, commit: str, dirty: bool) -> str:
+    label = chosen_label()
+    results = runs[label]
+    design = TrimmedComparator.of(REDESIGN)
+    signed_off = TrimmedComparator.of(COMPARATOR)
+    figures = hand.figures(design)
+    summary = hand.summary(design)
+    corners = list(hand.CORNERS)
+    compared = comparison(results, figures)
+    state = "uncommitted changes on " + commit if dirty else "a clean tree"
+    chosen_offset = offset_spread(found.get("offset"))
+    unloaded = (found.get("energy unloaded") or {}).get("per_decision_fj")
+    energies = {lab: simulated(r, "energy", "tt", "per_decision_fj") for lab, r in runs.items()
+                if lab != "signed-off"}
+    best = min((v, lab) for lab, v in energies.items() if v is not None) \
+        if any(v is not None for v in energies.values()) else (None, None)
+    room = wiring_room(design)
+    energy_limit = spec_row("energy")["max"]
+    stretch = spec_row("energy_stretch")["max"]
+
+    lines = [
+        "# Sizing of the trimmed comparator",
+        "",
+        "Generated by `python3 -m inirow_cells.sizing.study` (`make sizing`) from the hand "
+        "equations in `inirow_cells/sizing/`, the comparator's benches and a phase-by-phase "
+        f"deck on the schematic at the five gate corners. This is {run_name}, made from "
+        f"{state}. Edits are lost on the next run.",
+        "",
+        "## The redesign",
+        "",
+        "The signed-off design spends 1,093 fJ a decision on its extracted cell at tt against "
+        f"the {energy_limit:.0f} fJ row. We redesign it for energy on the schematic here. The "
+        "redesign is a candidate. The cell that CI lays out and signs off keeps the signed-off "
+        "sizes until the redesign is laid out and holds every met row on its extracted cell.",
+        "",
+        "In the redesign every trim unit sits on an O node, and the X nodes carry none. Both X "
+        "nodes fall to ground in every decision, but only the winning O node does, so a "
+        "femtofarad on O costs about half of one on X. A unit on O moves the threshold less, "
+        "by dVo against dVx in the LSB equation, but the X nodes then keep only their own 8 fF. "
+        "The O swing at the decision is set by the latch pfets' threshold and moves less over "
+        "the corners than the X swing, so the LSB spreads less (1.2 times here against 1.5 "
+        "times for X:O 1:1). A shorter pair on a smaller tail lowers Id/gm, and the latch, "
+        "buffers and NOR gates are cut to what the delay row needs. B stays 6, and each "
+        "control-line inverter still has one finger for every four units of its bit.",
+        "",
+        "| device | kind | W (um) | L (um) | fingers | signed-off W | L | fingers |",
+        "|---|---|---|---|---|---|---|---|",
+        *sizes_rows(design, signed_off),
+        "",
+        "## Options by equation",
+        "",
+        "Each row is one move from the signed-off design, or several together, by the hand "
+        "model alone. Energy is at tt and the top code without wiring, the LSB is the step from "
+        "code 0 to 1 at the corners where it is largest and least, the range is the least of "
+        "the five corners, sigma is the untrimmed offset by Pelgrom from the kit's "
+        "coefficients, noise is the largest of the five corners, and drift is the predicted "
+        "move of the worst of 20 samples.",
+        "",
+        *(options.markdown(found["options"]) if found.get("options")
+          else ["The options were not computed."]),
+        "",
+        "The pair nearer weak inversion cuts sigma and Id/gm, but its wide drains load the X "
+        "nodes and its channel charge is refilled from the supply in every decision, so the "
+        "energy rises. The smallest unit cuts the LSB more than the energy, because the off "
+        "units' overlap, which does not shrink with L, is most of each node. Moving every unit "
+        "to the O nodes is the one move that cuts the energy by a third alone. Together with "
+        "less fixed capacitance and the shorter pair it is the redesign, which we picked "
+        "before simulating it because it keeps the LSB inside its window at every corner, "
+        "the range above 25 mV and 4 sigma, and the predicted drift well under 2 mV.",
+        "",
+        "## Attempts",
+        "",
+        "Each attempt is one design simulated on the schematic at the five corners. Hand "
+        "figures are the equations' prediction, simulated ones the benches that signoff runs. "
+        "The LSB is the largest step from code 0 to 1 and names its corner, the range the "
+        "least and names its corner. Energy is at tt at the worst code, delay at ss_hot.",
+        "",
+        "| attempt | change | energy hand (fJ) | energy sim | LSB hand | LSB sim (mV) "
+        "| step max sim | step min sim | range hand | range sim (mV) | delay hand (ns) "
+        "| delay sim | sigma hand (mV) | drift hand (mV) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        attempt_row(0, "the signed-off design", found.get("hand", {}).get("signed-off"),
+                    runs.get("signed-off", {})),
+        *[attempt_row(k + 1, text, found.get("hand", {}).get(f"attempt {k + 1}"),
+                      runs.get(f"attempt {k + 1}", {}))
+          for k, (text, _) in enumerate(ATTEMPTS)],
+        "",
+        "Attempt 1 is the redesign. Attempt 2 cuts the pair's area and the unit's length to "
+        "find how low the energy goes. Its offset sigma rises with the smaller pair, and the "
+        "predicted drift passes the 2 mV row. Attempt 3 keeps eight pair fingers at a smaller "
+        "width, and its predicted drift sits at the row's limit. We keep attempt 1, whose "
+        "rows all hold with margin, as the candidate.",
+        "",
+        "## The redesign at the five corners",
+        "",
+        "| corner | LSB (mV) | step max (mV) | step min (mV) | range (mV) | delay (ns) "
+        "| energy (fJ) |",
+        "|---|---|---|---|---|---|---|",
+        *[f"| {c} | {cell(results, 'trim_sweep', c, 'lsb_mv', 3)} "
+          f"| {cell(results, 'trim_sweep', c, 'step_max_mv', 3)} "
+          f"| {cell(results, 'trim_sweep', c, 'step_min_mv', 3)} "
+          f"| {cell(results, 'trim_ends', c, 'range_mv', 1)} "
+          f"| {cell(results, 'delay', c, 'decision_ns', 2)} "
+          f"| {cell(results, 'energy', c, 'per_decision_fj', 0)} |" for c in corners],
+        "",
+        f"The energy row ({energy_limit:.0f} fJ) and its {stretch:.0f} fJ stretch row are "
+        "stated at tt. The delay row is stated at ss_hot, and the step, monotonic and range "
+        f"rows at every corner. Without the 20 fF output loads the redesign reads "
+        f"{shown(unloaded, 0)} fJ on the schematic at tt.",
+        "",
+        "## Room for the wiring",
+        "",
+        f"On the signed-off cell the wiring adds {WIRING_FJ:.0f} fJ at the top code (energy "
+        f"anatomy, run {ANATOMY_RUN}). The redesign has {drawn_area(design):.0f} um2 of gate "
+        f"and diffusion against {drawn_area(signed_off):.0f} um2. Wire length goes with the "
+        "side of the cell, so in a layout of the same style its wiring would add about "
+        f"{room:.0f} fJ, and the schematic would have to stay under "
+        f"{energy_limit - room:.0f} fJ. No attempt comes near that. The least, attempt "
+        f"{best[1].split()[-1] if best[1] else '-'}, reads {shown(best[0], 0)} fJ. The 20 fF "
+        "loads, the clock inverter and the output stage alone take about a third of the "
+        "schematic's energy, and they do not shrink with the trim arrays.",
+        "",
+        f"So 400 fJ on the extracted cell is out of reach with wiring like today's. It needs a "
+        f"layout whose wiring adds at most {energy_limit - (best[0] or 0):.0f} fJ to the best "
+        "attempt, a few times less than the signed-off layout's, or a further lever on the X "
+        "nodes, such as a charge-limited tail. The energy row stays open with these figures.",
+        "",
+        *hand_sections(results, figures, compared, corners),
+        *trim_sections(results, figures, summary, corners, chosen_offset),
         "## Diffusion on the schematic",
         "",
-        "The schematic used to carry W and L only. The same benches on it with the diffusion "
-        "values taken out show what the drawn junctions add:",
+        "The same benches on the redesign's schematic with the diffusion values taken out show "
+        "what the drawn junctions add:",
         "",
         "| corner | delay without (ns) | with | change | energy without (fJ) | with | change |",
         "|---|---|---|---|---|---|---|",
         *[f"| {c} | {change(results, 'delay', 'decision_ns', c)} "
           f"| {change(results, 'energy', 'per_decision_fj', c)} |" for c in corners],
         "",
-        "## Energy",
-        "",
-        "The energy row is judged on the extracted cell (`doc/layout.md`), and "
-        "`doc/reports/energy_anatomy.md` splits it by part. The 20 fF output loads of the delay "
-        "bench are kept in the energy bench. Without them the design reads "
-        f"{attempt_figure(found, 'chosen', 'energy unloaded', 'tt', 'per_decision_fj', 0)} fJ "
-        "on the schematic. The attempts of the first study, each a change of the present "
-        "design:",
-        "",
-        "| attempt | change | energy at tt (fJ) | LSB at tt (mV) | LSB at fs_hot (mV) |",
-        "|---|---|---|---|---|",
-        *[f"| {k + 1} | {text} "
-          f"| {attempt_figure(found, f'attempt {k + 1}', 'energy', 'tt', 'per_decision_fj', 0)} "
-          f"| {attempt_figure(found, f'attempt {k + 1}', 'trim_sweep', 'tt', 'lsb_mv', 2)} "
-          f"| {attempt_figure(found, f'attempt {k + 1}', 'trim_sweep', 'fs_hot', 'lsb_mv', 2)} |"
-          for k, (text, _, _) in enumerate(ATTEMPTS)],
-        "",
         "## Failures and fallbacks",
         "",
     ]
-    failed = [f"{bench} at {corner}: {entry['error']}"
-              for (bench, corner), entry in results.items() if entry["error"]]
+    failed = [f"{lab}, {bench} at {corner}: {entry['error']}"
+              for lab, found_runs in runs.items()
+              for (bench, corner), entry in found_runs.items() if entry["error"]]
     lines += [f"- {line}" for line in failed] or ["No run failed."]
-    fallbacks = {c: results[("trim_sweep", c)]["fallbacks"] for c in corners}
-    lines += ["", "Seeded brackets that fell back to the full bracket in trim_sweep: "
-              + ", ".join(f"{c} {n}" for c, n in fallbacks.items()) + "."]
+    fallbacks = {c: (results.get(("trim_sweep", c)) or {}).get("fallbacks") for c in corners}
+    lines += ["", "Seeded brackets of the redesign that fell back to the full bracket in "
+              "trim_sweep: " + ", ".join(f"{c} {n}" for c, n in fallbacks.items()) + "."]
     return "\n".join(lines) + "\n"
+
+
+def sizes_rows(design, other) -> list[str]:
+    def parts(d):
+        return {"input pair (a side)": ("n", d.pair),
+                **{k.replace("_", " "): v for k, v in d.core().items()},
+                "trim unit, X node": ("n", Fet(d.unit_w_x, d.unit_l, 0)),
+                "trim unit, O node": ("n", Fet(d.unit_w_o, d.unit_l, 0))}
+
+    def fingers(fet):
+        return fet.fingers if fet.fingers else "2^k a bit"
+
+    lines = []
+    theirs = parts(other)
+    for part, (kind, fet) in parts(design).items():
+        old = theirs[part][1]
+        if part.startswith("trim unit") and not fet.w:
+            lines.append(f"| {part} | {kind}fet | none | | | {old.w} | {old.l} | {fingers(old)} |")
+            continue
+        lines.append(f"| {part} | {kind}fet | {fet.w} | {fet.l} | {fingers(fet)} "
+                     f"| {old.w} | {old.l} | {fingers(old)} |")
+    return lines
 
 
 def main(argv=None) -> int:
@@ -494,17 +689,26 @@ def main(argv=None) -> int:
     parser.add_argument("--out", default="build/sizing")
     parser.add_argument("--report", default="doc/sizing.md")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true",
+                        help="write the report from the runs the last study saved")
     args = parser.parse_args(argv)
 
-    commit, dirty = git_state()
-    results = simulate(Path(args.out), args.workers)
-    found = explore(Path(args.out) / "explore", args.workers)
-    run_name = f"run {commit}"
-    Path(args.report).write_text(report(results, found, run_name, commit, dirty))
+    # The runs are kept with the tree they were made from, which names the report's run
+    saved = Path(args.out) / "runs.pickle"
+    if args.reuse:
+        runs, found, commit, dirty = pickle.loads(saved.read_bytes())
+    else:
+        commit, dirty = git_state()
+        runs = simulate(Path(args.out), args.workers)
+        found = {**explore(Path(args.out) / "explore", args.workers), **hand_figures()}
+        saved.write_bytes(pickle.dumps((runs, found, commit, dirty)))
+    Path(args.report).write_text(report(runs, found, f"run {commit}", commit, dirty))
     print(f"sizing: wrote {args.report}")
-    failed = [key for key, entry in results.items() if entry["error"]]
-    for bench, corner in failed:
-        print(f"sizing: {bench} at {corner} failed: {results[(bench, corner)]['error']}")
+    failed = [(label, key) for label, results in runs.items()
+              for key, entry in results.items() if entry["error"]]
+    for label, (bench, corner) in failed:
+        print(f"sizing: {label}, {bench} at {corner} failed: "
+              f"{runs[label][(bench, corner)]['error']}")
     return 1 if failed else 0
 
 

@@ -1,0 +1,87 @@
+"""Energy options of the comparator by hand equation, each move alone and together."""
+from __future__ import annotations
+
+import dataclasses
+import sys
+
+from . import comparator as hand
+from .design import COMPARATOR, LIGHT_LOGIC, REDESIGN, Fet
+
+# Moves from the signed-off design
+WEAK_PAIR = {"pair": Fet(2.0, 0.5, 24), "tail": Fet(1.0, 0.15, 1)}
+SHORT_PAIR = {"pair": Fet(2.0, 0.3, 8), "tail": Fet(1.5, 0.15, 3)}
+SMALL_UNIT = {"unit_l": 0.15}
+O_ONLY = {"unit_w_x": 0.0}
+O_HEAVY = {"unit_w_o": 0.84}
+LIGHT = {"latch_n": Fet(1.0, 0.15, 2), "latch_p": Fet(1.0, 0.15, 2), **LIGHT_LOGIC}
+
+MOVES = [
+    ("signed-off design", {}),
+    ("pair nearer weak inversion: 24 x 2.0/0.5, tail 1 x 1.0/0.15", WEAK_PAIR),
+    ("shorter pair: 8 x 2.0/0.3, tail 3 x 1.5/0.15", SHORT_PAIR),
+    ("smallest unit: L 0.15", SMALL_UNIT),
+    ("X:O 1:2, O units 0.84 wide", O_HEAVY),
+    ("X:O 0:1, every unit on the O nodes", O_ONLY),
+    ("less fixed capacitance: latch 2 + 2 fingers, light buffers and NOR", LIGHT),
+    ("weak pair, smallest unit, less fixed", {**WEAK_PAIR, **SMALL_UNIT, **LIGHT}),
+    ("weak pair, X:O 0:1, less fixed", {**WEAK_PAIR, **O_ONLY, **LIGHT}),
+    ("X:O 0:1, less fixed", {**O_ONLY, **LIGHT}),
+    ("shorter pair, X:O 0:1, less fixed, unit L 0.20 (the redesign)", {}),
+    ("shorter pair, X:O 0:1, less fixed, smallest unit", {**SMALL_UNIT}),
+]
+
+
+def designs() -> list[tuple[str, object]]:
+    """Each option's sizes; the last two start from the redesign, the others from the
+    signed-off design."""
+    out = []
+    for label, change in MOVES:
+        base = REDESIGN if "shorter pair, X:O" in label else COMPARATOR
+        out.append((label, dataclasses.replace(base, **change)))
+    return out
+
+
+def option(d) -> dict:
+    """Hand figures of one option: energy at tt, LSB at its strongest and weakest corner,
+    least range, delay at ss_hot, untrimmed sigma, worst noise and predicted drift."""
+    per_corner = hand.figures(d)
+    total = hand.summary(d)
+    lsb = {name: f["lsb_mv"] for name, f in per_corner.items()}
+    return {
+        "energy_fj": per_corner["tt"]["energy_fj"],
+        "lsb_strongest_mv": max(lsb.values()), "strongest": max(lsb, key=lsb.get),
+        "lsb_weakest_mv": min(lsb.values()), "weakest": min(lsb, key=lsb.get),
+        "range_mv": min(f["range_mv"] for f in per_corner.values()),
+        "delay_ns": per_corner["ss_hot"]["decision_ns"],
+        "sigma_mv": total["offset_mv"]["total"],
+        "noise_mv": max(f["noise_mv"] for f in per_corner.values()),
+        "drift_mv": total["predicted_drift_mv"],
+        "id_over_gm_mv": per_corner["tt"]["id_over_gm_mv"],
+    }
+
+
+def table() -> list[tuple[str, dict]]:
+    return [(label, option(d)) for label, d in designs()]
+
+
+def markdown(rows: list[tuple[str, dict]]) -> list[str]:
+    lines = ["| option | energy at tt (fJ) | LSB strongest (mV) | LSB weakest (mV) | "
+             "range (mV) | delay ss_hot (ns) | sigma (mV) | noise (mV) | drift (mV) | "
+             "Id/gm tt (mV) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for label, f in rows:
+        lines.append(
+            f"| {label} | {f['energy_fj']:.0f} | {f['lsb_strongest_mv']:.2f} ({f['strongest']}) "
+            f"| {f['lsb_weakest_mv']:.2f} ({f['weakest']}) | {f['range_mv']:.1f} "
+            f"| {f['delay_ns']:.2f} | {f['sigma_mv']:.2f} | {f['noise_mv']:.2f} "
+            f"| {f['drift_mv']:.2f} | {f['id_over_gm_mv']:.0f} |")
+    return lines
+
+
+def main() -> int:
+    print("\n".join(markdown(table())))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
