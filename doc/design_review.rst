@@ -2,8 +2,9 @@ Design review table
 ===================
 
 We keep one row a finding of the design reviews: the first round on the plan (O, L, B, G), the
-second review's cases (R2) and the review at the first landing (M). Each row says what fails,
-how badly, what we changed, and which test or run covers it now. A part that does not exist yet
+second review's cases (R2), the reviews at the first and third landings (M, N) and the review of
+the energy redesign (E). Each row says what fails, how badly, what we changed, and which test or
+run covers it now. A part that does not exist yet
 says "not built yet" with the step of the order of work (architecture, section 8) that builds
 it.
 
@@ -28,6 +29,9 @@ These runs are named below.
   the kit's device figures and the phase-by-phase deck. Its report is ``doc/sizing.md``.
 * CI run 9f4a02a is ``.ci/run`` on a clean clone of commit 9f4a02a with an empty HOME, the first
   with the benches at 100 ps. Its figures are in ``doc/budget.md``.
+* Sizing run 4d729c8 is the sizing study at commit 4d729c8 (clean tree), with the signed-off
+  design and the three attempts of the energy redesign at the five gate corners. Its report is
+  ``doc/sizing.md``.
 * The drc, lvs and pex run of the clean-ups is ``signoff run --only drc,lvs,pex`` on the tree
   of commit e019dc2, whose GDS matched that of commit aba5575 with an XOR of zero polygons.
 
@@ -271,12 +275,14 @@ other five were mended in this change.
        (Id/gm) dC_u / C_node, so with the unit and Id/gm of these sizes each node must carry
        about 50 fF to keep the step under 1.2 mV, and the energy follows.
      - high
-     - not built yet: the energy redesign (order of work, step 3b) on the lever Id/gm dC_u and
-       the fixed capacitance. This change gives it the tools: the energy anatomy splits the
-       energy by part, and the hand model predicts LSB and energy from the sizes.
-     - energy on the extracted cell in every CI run, still on ``signoff/pending``.
-       ``make energy-anatomy`` (``doc/reports/energy_anatomy.md``) puts the hand sum within
-       25 % of the simulated one on both netlists.
+     - the energy redesign puts every trim unit on the O nodes and cuts the pair, the latch
+       and the logic. Its three attempts read 442, 331 and 378 fJ on the schematic at tt with
+       every held row met at the five corners, against 717 fJ for the signed-off design. The
+       wiring of today's layout style, scaled to the redesign's size, would add about 294 fJ,
+       so 400 fJ on an extracted cell is out of reach until a layout with a few times less
+       wiring is drawn. The redesign stays a candidate, and the row stays open.
+     - energy on the extracted cell in every CI run, still on ``signoff/pending``. Sizing run
+       4d729c8 (``doc/sizing.md``) records the options, the attempts and the analysis.
    * - N2
      - the rendered schematic carried W and L only, so it had no junction capacitance at
        the drawn diffusion
@@ -336,3 +342,72 @@ other five were mended in this change.
      - not built yet: the CI budget issue (one transient a code, or fewer codes confirmed by
        the seeded prediction)
      - ``doc/budget.md`` records this change's CI run
+
+Review of the energy redesign
+-----------------------------
+
+A fresh reviewer was given only the locked specification and the written redesign (attempt 1
+of ``doc/sizing.md``) with its schematic, and hunted with small ngspice runs of its own. Its
+runs read the kit through ``libs.tech/ngspice/sky130.lib.spice``, while our benches read
+``libs.tech/combined/sky130.lib.spice``, so its figures differ from ours by a few percent. We
+repeated each failing case on our benches and give our figures here. The hunts for the range
+at the weakest corner (41.1 mV at fs_hot, 28.7 mV at fs, 1.62 V, -40 C), the pair's headroom
+and the delay at ss_hot and sf_cold (1.49 ns at most), monotonic steps at ff_cold and at sf,
+1.98 V, 125 C, and the noise (about 0.38 mV rms at fs_hot from the pair and reset kT/C, latch
+noise left out) found nothing. None of these faults reaches the design that CI signs off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - E1
+     - the LSB rises with supply and temperature, so the five gate corners miss its peak. At
+       sf, 1.98 V, 125 C the step from code 0 to 1 is 1.42 mV, over the 1.2 mV row and outside
+       the 0.72 to 1.1 mV window. Over the full grid the LSB spreads 2.8 times, so a smaller
+       unit alone would take the range under 25 mV at fs, 1.62 V, -40 C.
+     - high
+     - none in this change, because the redesign is not laid out and the full grid
+       (``make corners-full``) is not built yet. Before the redesign is laid out, its LSB's
+       spread over supply and temperature must narrow, for example with part of each bit
+       back on the X nodes, whose swing follows the supply rather than the pfets' threshold.
+     - ``tests/test_redesign_review.py::test_step_holds_at_slow_n_fast_p_hot_and_high_supply``,
+       a listed miss
+   * - E2
+     - at the gate corners the step row and the window pass with little margin. At ff_cold
+       the step from code 0 to 1 is 1.078 mV against the window's 1.1 mV, and the hand LSB
+       there is 0.90 mV.
+     - medium
+     - none on the schematic. The wiring of a layout lowers the LSB (the signed-off design
+       went from 1.54 to about 1.0 mV at tt), so the unit is set again on the redesign's
+       extracted cell.
+     - sizing run 4d729c8, the five-corner table of the redesign
+   * - E3
+     - the trim step moves more over the drift box than the hand model says. From tt, 1.8 V,
+       27 C to 1.62 V, -40 C the LSB falls by 25 %, against 12 % by hand, so the hand drift
+       of 1.4 mV on the worst of 20 samples is about half of the trim term alone. A sample
+       beyond 8 mV then moves by more than 2 mV. With the schematic's spread of 4.5 mV over
+       twelve seeded samples (sizing run 4d729c8), at least one of 20 samples lies there in
+       about four draws of five.
+     - medium
+     - none yet. The drift bench decides the row. The hand sensitivity is a listed miss, and
+       the same change as for E1 narrows it.
+     - ``tests/test_redesign_review.py::test_hand_sensitivity_change_matches_the_schematic``,
+       a listed miss
+   * - E4
+     - a supply that settles just before the first evaluation leaves the trim-loaded O node
+       low, because one 0.42 um reset pfet charges it with its 63 units. With the supply
+       ramped over 9 ns and the first evaluation at 10 ns, at ss_hot and code +63, 1 mV short
+       of the threshold, OP starts evaluating at 1.57 V and the first decision flips. In
+       steady operation the node settles within about 1 ns, a tenth of the reset phase.
+     - low
+     - none in the cell, because no row states power-up. The datasheet is to state one full
+       reset phase after the supply settles, and the calibration loop discards its first
+       decision. Two fingers on the O nodes' reset pfets would also mend it, at a little
+       more clock energy.
+     - ``tests/test_redesign_review.py::test_first_decision_after_a_late_supply``, a listed
+       miss, with its deck in ``tests/cases/energy_review/``

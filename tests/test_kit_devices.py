@@ -196,3 +196,19 @@ def test_missing_pdk_root_fails(tmp_path, monkeypatch):
 def test_lookup_outside_the_grid_fails(table, lookup):
     with pytest.raises(KitTableError):
         lookup(table)
+
+
+def one_table(folder: str) -> float:
+    kd.cached_table.cache_clear()
+    result = kd.table([Size("lone", "n", 0.42, 0.15)], TT, folder=folder)
+    return float(result.id("lone", 1.8, 1.8))
+
+
+def test_two_processes_share_one_table(tmp_path):
+    # Two processes that start one table at once: the second waits and reads the first's cache
+    from concurrent.futures import ProcessPoolExecutor
+    folder = str(tmp_path / "shared")
+    with ProcessPoolExecutor(2) as pool:
+        currents = list(pool.map(one_table, [folder, folder]))
+    assert currents[0] == currents[1] > 0
+    assert len(list((tmp_path / "shared").glob("deck.sp"))) == 1

@@ -16,8 +16,8 @@ class Fet:
 class ComparatorSizes:
     """The input pair has `pair.fingers` fingers a side, a multiple of 4. A trim bit k has 2^k
     units of unit_w_x on its side's X node and 2^k units of unit_w_o on its O node, so X:O is one
-    ratio for every bit. unit_w_x = 0 puts every unit on the O nodes. driver_units is the number of trim units that one finger of each
-    control-line inverter device serves."""
+    ratio for every bit. unit_w_x = 0 puts every unit on the O nodes. driver_units is the
+    number of trim units that one finger of each control-line inverter device serves."""
     tail: Fet
     pair: Fet
     latch_n: Fet

@@ -440,7 +440,9 @@ def trim_sections(results: dict, figures: dict, summary: dict, corners: list[str
         f"{offset['latch_p']:.2f}), which predicts a drift of "
         f"{summary['predicted_drift_mv']:.1f} mV on the worst of 20 samples. The hand "
         f"input-referred noise is largest at {loudest}, {noise[loudest]:.2f} mV rms, of which "
-        f"the reset kT/C of the four nodes is {figures[loudest]['ktc_mv']:.2f} mV. Twelve "
+        f"the reset kT/C of the four nodes is {figures[loudest]['ktc_mv']:.2f} mV. The "
+        "schematic's trim step moves about twice as far as the hand step "
+        "(`doc/design_review.rst`, E3), which halves the bound on sigma. Twelve "
         f"seeded mismatch samples of the schematic at tt spread by {chosen_offset} mV (one "
         "standard deviation) at code 0.",
         "",
@@ -549,11 +551,12 @@ def report(runs: dict, found: dict, run_name: str, commit: str, dirty: bool) -> 
         "nodes fall to ground in every decision, but only the winning O node does, so a "
         "femtofarad on O costs about half of one on X. A unit on O moves the threshold less, "
         "by dVo against dVx in the LSB equation, but the X nodes then keep only their own 8 fF. "
-        "The O swing at the decision is set by the latch pfets' threshold and moves less over "
-        "the corners than the X swing, so the LSB spreads less (1.2 times here against 1.5 "
-        "times for X:O 1:1). A shorter pair on a smaller tail lowers Id/gm, and the latch, "
-        "buffers and NOR gates are cut to what the delay row needs. B stays 6, and each "
-        "control-line inverter still has one finger for every four units of its bit.",
+        "A shorter pair on a smaller tail lowers Id/gm, and the latch, buffers and NOR gates "
+        "are cut to what the delay row needs. B stays 6, and each control-line inverter still "
+        "has one finger for every four units of its bit. The O swing at the decision follows "
+        "the latch pfets' threshold, which falls with temperature, so the LSB of the redesign "
+        "rises with supply and temperature more than the gate corners show "
+        "(`doc/design_review.rst`, E1).",
         "",
         "| device | kind | W (um) | L (um) | fingers | signed-off W | L | fingers |",
         "|---|---|---|---|---|---|---|---|",
@@ -575,10 +578,10 @@ def report(runs: dict, found: dict, run_name: str, commit: str, dirty: bool) -> 
         "nodes and its channel charge is refilled from the supply in every decision, so the "
         "energy rises. The smallest unit cuts the LSB more than the energy, because the off "
         "units' overlap, which does not shrink with L, is most of each node. Moving every unit "
-        "to the O nodes is the one move that cuts the energy by a third alone. Together with "
-        "less fixed capacitance and the shorter pair it is the redesign, which we picked "
-        "before simulating it because it keeps the LSB inside its window at every corner, "
-        "the range above 25 mV and 4 sigma, and the predicted drift well under 2 mV.",
+        "to the O nodes is the one move that cuts the energy by almost a third alone. "
+        "Together with less fixed capacitance and the shorter pair it is the redesign, which "
+        "we picked before simulating it because it keeps the LSB inside its window at every "
+        "corner, the range above 25 mV and 4 sigma, and the predicted drift well under 2 mV.",
         "",
         "## Attempts",
         "",
@@ -600,8 +603,12 @@ def report(runs: dict, found: dict, run_name: str, commit: str, dirty: bool) -> 
         "Attempt 1 is the redesign. Attempt 2 cuts the pair's area and the unit's length to "
         "find how low the energy goes. Its offset sigma rises with the smaller pair, and the "
         "predicted drift passes the 2 mV row. Attempt 3 keeps eight pair fingers at a smaller "
-        "width, and its predicted drift sits at the row's limit. We keep attempt 1, whose "
-        "rows all hold with margin, as the candidate.",
+        "width, and its predicted drift sits at the row's limit. We keep attempt 1, which "
+        "holds every held row at the five corners with the least untrimmed sigma, as the "
+        "candidate. The review of the redesign found two faults that reach all three attempts "
+        "(`doc/design_review.rst`). The LSB peaks off the gate corners, at high supply and "
+        "temperature (E1), and the trim step moves about twice as far over the drift box as "
+        "the hand model says, which puts the drift row at risk (E3).",
         "",
         "## The redesign at the five corners",
         "",
@@ -629,8 +636,8 @@ def report(runs: dict, found: dict, run_name: str, commit: str, dirty: bool) -> 
         f"{room:.0f} fJ, and the schematic would have to stay under "
         f"{energy_limit - room:.0f} fJ. No attempt comes near that. The least, attempt "
         f"{best[1].split()[-1] if best[1] else '-'}, reads {shown(best[0], 0)} fJ. The 20 fF "
-        "loads, the clock inverter and the output stage alone take about a third of the "
-        "schematic's energy, and they do not shrink with the trim arrays.",
+        "loads, the clock inverter and the output stage alone take nearly a third of the "
+        "redesign's energy by hand, and they do not shrink with the trim arrays.",
         "",
         f"So 400 fJ on the extracted cell is out of reach with wiring like today's. It needs a "
         f"layout whose wiring adds at most {energy_limit - (best[0] or 0):.0f} fJ to the best "

@@ -19,7 +19,7 @@ Other targets are `layouts`, `netlists`, `benches`, `check-guard-ring`, `check-f
 | command | does |
 |---|---|
 | `make pair-mismatch` | cc_pair's offset over 100 seeded mismatch samples on the schematic and on the extracted netlist, in `doc/reports/pair_mismatch.md` |
-| `make sizing` | the comparator's benches and a phase-by-phase deck on the schematic at the five gate corners, beside the hand equations, in `doc/sizing.md` |
+| `make sizing` | the energy options by hand equation, and the comparator's benches on the schematic at the five gate corners for the signed-off design and each attempt of the redesign, beside the hand equations, in `doc/sizing.md` |
 | `make layout-offset` | the extracted wiring capacitance of XP, XN, OP and ON, and the offset that the layout adds, in `doc/reports/layout_offset.md` |
 | `make energy-anatomy` | the comparator's energy a decision at tt by supply and by part, at codes 0 and 63 on the schematic and the extracted cell, beside C V^2 by hand, in `doc/reports/energy_anatomy.md` |
 | `make picture` | `doc/trimmed_comparator.png`, drawn from the comparator's GDS |
@@ -67,6 +67,10 @@ drawn beside its gate. The hand equations are in `inirow_cells/sizing/comparator
 figures that `inirow_cells/sizing/kit_devices.py` takes from the kit's models at each corner.
 The layout, its floorplan and the sizes revised on the extracted cell are described in
 `doc/layout.md`, with a picture that `make picture` draws from the GDS.
+
+A redesign for energy (`REDESIGN` in the same file) puts every trim unit on the O nodes. It is a
+candidate on the schematic only, and CI lays out and signs off the signed-off sizes until the
+redesign holds every met row on its own extracted cell. `doc/sizing.md` compares the two.
 
 Imports run one way: the sizes and the bench conditions (`inirow_cells/conditions.py`) at the
 bottom, then drawing, primitives, blocks and the list of cells, with the builders, checks and
