@@ -6,7 +6,7 @@ import pytest
 from inirow_cells import DesignError
 from inirow_cells.blocks.comparator import TrimmedComparator
 from inirow_cells.sizing import comparator as hand
-from inirow_cells.sizing.design import COMPARATOR, REDESIGN
+from inirow_cells.sizing.design import COMPARATOR, REDESIGN, Fet
 
 
 def test_no_unit_on_the_x_nodes():
@@ -42,3 +42,16 @@ def test_hand_model_adds_nothing_on_x():
         * s["dvo"] / removed
     assert hand.trim_step(kit, REDESIGN, tt) == pytest.approx(expected, rel=1e-9)
     assert 0.5e-3 < expected < 1.5e-3
+
+
+def test_latch_gm_with_x_near_ground():
+    # A weak tail lets X fall so low that the table cannot place the tail under it
+    weak = dataclasses.replace(COMPARATOR, pair=Fet(2.0, 0.5, 24), tail=Fet(1.0, 0.15, 1))
+    tt = hand.Corner("tt", 1.8, 27)
+    with pytest.raises(ValueError, match="no room for the tail node"):
+        hand.pair_point(weak, tt, 0.02)
+    with pytest.raises(ValueError, match="no tail node voltage"):
+        hand.pair_point(weak, tt, 0.03)
+    for x in (0.02, 0.03, 0.2):
+        gm_n, gm_p = hand.latch_gm(weak, tt, 1.0, x)
+        assert 0 < gm_n < float("inf") and gm_p > 0

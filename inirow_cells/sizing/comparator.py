@@ -259,7 +259,10 @@ def pair_point(d, corner: Corner, drain: float | None = None) -> dict:
         pair = 2 * side * table.id("pair", VCM - vs, drain - vs, vs)
         return pair - d.tail.fingers * table.id("tail", corner.vdd, vs, 0.0)
 
-    vs = solve(balance, table.vds[0], min(VCM, drain - table.vds[0]) - 1e-3, "tail node voltage")
+    high = min(VCM, drain - table.vds[0]) - 1e-3
+    if high <= table.vds[0]:
+        raise ValueError(f"drains at {drain:.3f} V leave no room for the tail node")
+    vs = solve(balance, table.vds[0], high, "tail node voltage")
     vgs, vds = VCM - vs, drain - vs
     return {"tail": vs, "current": side * table.id("pair", vgs, vds, vs),
             "gm": side * table.gm("pair", vgs, vds, vs), "vth": table.vth("pair", vs)}

@@ -5,31 +5,31 @@ cores.
 
 ## CI
 
-CI run 9f4a02a is `.ci/run` on a clean clone of commit 9f4a02a, with an empty HOME and
-`taskset -c 6,7`, while the sizing study and a helper's scratch runs used the other six cores of
-the machine. The clone sat outside the project's folder, so signoff had no lock to compare. It
-ended green in 2,282 s with verdict SIGNOFF OPEN.
+CI run 7216473 is `.ci/run` on a clean clone of commit 7216473 inside the project's folder, with
+an empty HOME and `taskset -c 0,1`, while a pytest run used one other core. It ended green in
+2,127 s with verdict SIGNOFF OPEN, the lock compared and passed.
 
 | part | wall (s) | budget (CPU-s) |
 |---|---|---|
-| pytest, 315 tests and 2 expected failures | 785 | 600 for build, pytest, drc, lvs and pex |
-| signoff drc, lvs and pex, 8 cells | 14 | in the 600 |
-| signoff spec, the comparator's four benches on the extracted cell | 1,462 | see below |
-| faults, three | 30 | 1,900 |
-| **CI wall time** | **2,282** | 3,600 s |
+| pytest, 327 tests and 5 expected failures | 784 | 600 for build, pytest, drc, lvs and pex |
+| signoff drc, lvs and pex, 8 cells | 11 | in the 600 |
+| signoff spec, the comparator's four benches on the extracted cell | 1,313 | see below |
+| faults, three | 26 | 1,900 |
+| **CI wall time** | **2,127** | 3,600 s |
 
-Building the layouts, schematics and benches and the two own checks take the rest. CI run
-789d555 took 1,981 s with 207 tests in 347 s. This change added the kit's device tables (nine
-ngspice runs of about 8 s, once a build folder), the hand model against the schematic at five
-corners, the bench time-step check, the energy anatomy's metered run and the house's import
-check. pytest runs its ngspice decks two at a time, so its 785 s is about 1,570 CPU-s, well over
-its 600 CPU-s line, and the machine was shared.
+Building the layouts, schematics and benches and the two own checks take the rest. This change
+added the redesign's hand figures to the sizing study's tests (kit tables at nine corners and
+supplies), its block and hand-model tests, and the review's three failing cases, five short
+transients on its schematic. pytest runs its ngspice decks two at a time, so its 784 s is about
+1,570 CPU-s, still well over its 600 CPU-s line. CI run 9f4a02a, before this change, ran pytest
+in 785 s on a shared machine.
 
 ## Benches, on the extracted cell
 
 A clock cycle is one transient of a bisection, which steps at 100 ps since this change. A cycle
 with no decision by 7 ns runs again to 10 ns and counts twice. signoff runs two benches at a time
 on the two cores, so the seconds of a run are CPU-seconds. Figures from CI run 9f4a02a.
+The benches have not changed since, and CI run 7216473 spent 1,313 s in spec.
 
 | bench | runs | clock cycles a run | s a cycle | CPU-s | budget (CPU-s) |
 |---|---|---|---|---|---|
@@ -64,6 +64,7 @@ benches after a few cycles.
 |---|---|
 | `make pair-mismatch`, 100 samples on each of two netlists (run 5532914) | 9 s |
 | sizing study at a01c8f0, 40 bench and phase runs, 3 attempts and 24 offset samples, 4 workers | about 28 min wall |
+| sizing study at 4d729c8, the signed-off design and three attempts at five corners, the redesign's phases and 12 offset samples, 7 workers | about 25 min wall |
 | `make energy-anatomy` at bececa9, four metered energy runs, 2 workers | 102 s wall |
 | `make layout-offset` at f0fc557, four bisections on two netlists | 45 s wall, 112 CPU-s |
 | trim_sweep on the extracted cell at 50 ps, five corners, `signoff sim` at e019dc2 | 3,739 CPU-s |
