@@ -1,7 +1,7 @@
 """Sizes of the trimmed comparator, in um: numbers only, so that every other module may read them."""
 from __future__ import annotations
 
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 
 
 @dataclass(frozen=True)
@@ -55,14 +55,10 @@ COMPARATOR = ComparatorSizes(
 
 # Redesign for energy: every unit on the O nodes, a shorter pair at a lower Id/gm, the latch,
 # buffers and NOR gates at the sizes the delay row needs
-LIGHT_LOGIC = {"buffer_n": Fet(0.42, 0.15, 1), "buffer_p": Fet(0.84, 0.15, 1),
-               "nor_n": Fet(0.64, 0.15, 1), "nor_p": Fet(1.28, 0.15, 1)}
-REDESIGN = ComparatorSizes(
-    tail=Fet(1.5, 0.15, 3),
-    pair=Fet(2.0, 0.3, 8),
-    latch_n=Fet(1.0, 0.15, 2),
-    latch_p=Fet(1.0, 0.15, 2),
-    reset=Fet(0.42, 0.15, 1),
-    unit_l=0.20, unit_w_x=0.0, unit_w_o=0.42,
-    driver_n=Fet(0.42, 0.15, 1), driver_p=Fet(0.42, 0.15, 1), driver_units=4,
-    **LIGHT_LOGIC)
+REDESIGN = replace(
+    COMPARATOR,
+    tail=Fet(1.5, 0.15, 3), pair=Fet(2.0, 0.3, 8),
+    latch_n=Fet(1.0, 0.15, 2), latch_p=Fet(1.0, 0.15, 2),
+    unit_w_x=0.0,
+    buffer_n=Fet(0.42, 0.15, 1), buffer_p=Fet(0.84, 0.15, 1),
+    nor_n=Fet(0.64, 0.15, 1), nor_p=Fet(1.28, 0.15, 1))

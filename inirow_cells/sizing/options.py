@@ -5,40 +5,36 @@ import dataclasses
 import sys
 
 from . import comparator as hand
-from .design import COMPARATOR, LIGHT_LOGIC, REDESIGN, Fet
+from .design import COMPARATOR, REDESIGN, Fet
 
-# Moves from the signed-off design
+# Moves from the signed-off design, the redesign's own taken from its sizes
 WEAK_PAIR = {"pair": Fet(2.0, 0.5, 24), "tail": Fet(1.0, 0.15, 1)}
-SHORT_PAIR = {"pair": Fet(2.0, 0.3, 8), "tail": Fet(1.5, 0.15, 3)}
+SHORT_PAIR = {"pair": REDESIGN.pair, "tail": REDESIGN.tail}
 SMALL_UNIT = {"unit_l": 0.15}
 O_ONLY = {"unit_w_x": 0.0}
 O_HEAVY = {"unit_w_o": 0.84}
-LIGHT = {"latch_n": Fet(1.0, 0.15, 2), "latch_p": Fet(1.0, 0.15, 2), **LIGHT_LOGIC}
+LIGHT = {part: getattr(REDESIGN, part)
+         for part in ("latch_n", "latch_p", "buffer_n", "buffer_p", "nor_n", "nor_p")}
 
+# (label, the sizes a move starts from, the move)
 MOVES = [
-    ("signed-off design", {}),
-    ("pair nearer weak inversion: 24 x 2.0/0.5, tail 1 x 1.0/0.15", WEAK_PAIR),
-    ("shorter pair: 8 x 2.0/0.3, tail 3 x 1.5/0.15", SHORT_PAIR),
-    ("smallest unit: L 0.15", SMALL_UNIT),
-    ("X:O 1:2, O units 0.84 wide", O_HEAVY),
-    ("X:O 0:1, every unit on the O nodes", O_ONLY),
-    ("less fixed capacitance: latch 2 + 2 fingers, light buffers and NOR", LIGHT),
-    ("weak pair, smallest unit, less fixed", {**WEAK_PAIR, **SMALL_UNIT, **LIGHT}),
-    ("weak pair, X:O 0:1, less fixed", {**WEAK_PAIR, **O_ONLY, **LIGHT}),
-    ("X:O 0:1, less fixed", {**O_ONLY, **LIGHT}),
-    ("shorter pair, X:O 0:1, less fixed, unit L 0.20 (the redesign)", {}),
-    ("shorter pair, X:O 0:1, less fixed, smallest unit", {**SMALL_UNIT}),
+    ("signed-off design", COMPARATOR, {}),
+    ("pair nearer weak inversion: 24 x 2.0/0.5, tail 1 x 1.0/0.15", COMPARATOR, WEAK_PAIR),
+    ("shorter pair: 8 x 2.0/0.3, tail 3 x 1.5/0.15", COMPARATOR, SHORT_PAIR),
+    ("smallest unit: L 0.15", COMPARATOR, SMALL_UNIT),
+    ("X:O 1:2, O units 0.84 wide", COMPARATOR, O_HEAVY),
+    ("X:O 0:1, every unit on the O nodes", COMPARATOR, O_ONLY),
+    ("less fixed capacitance: latch 2 + 2 fingers, light buffers and NOR", COMPARATOR, LIGHT),
+    ("weak pair, smallest unit, less fixed", COMPARATOR, {**WEAK_PAIR, **SMALL_UNIT, **LIGHT}),
+    ("weak pair, X:O 0:1, less fixed", COMPARATOR, {**WEAK_PAIR, **O_ONLY, **LIGHT}),
+    ("X:O 0:1, less fixed", COMPARATOR, {**O_ONLY, **LIGHT}),
+    ("shorter pair, X:O 0:1, less fixed, unit L 0.20 (the redesign)", REDESIGN, {}),
+    ("shorter pair, X:O 0:1, less fixed, smallest unit", REDESIGN, SMALL_UNIT),
 ]
 
 
 def designs() -> list[tuple[str, object]]:
-    """Each option's sizes; the last two start from the redesign, the others from the
-    signed-off design."""
-    out = []
-    for label, change in MOVES:
-        base = REDESIGN if "shorter pair, X:O" in label else COMPARATOR
-        out.append((label, dataclasses.replace(base, **change)))
-    return out
+    return [(label, dataclasses.replace(base, **change)) for label, base, change in MOVES]
 
 
 def option(d) -> dict:

@@ -2,8 +2,8 @@
 from __future__ import annotations
 
 import argparse
-import pickle
 import dataclasses
+import pickle
 import re
 import statistics
 import sys
@@ -23,7 +23,7 @@ STEPS = re.compile(r"^bisection steps (\d+)", re.MULTILINE)
 FALLBACKS = re.compile(r"^fallbacks to the full bracket (\d+)", re.MULTILINE)
 
 # Designs simulated for the energy redesign, in the order they were tried: what changed
-LEAN_LATCH = {"latch_n": Fet(0.7, 0.15, 2), "latch_p": Fet(0.5, 0.15, 2),
+LEAN = {"latch_n": Fet(0.7, 0.15, 2), "latch_p": Fet(0.5, 0.15, 2),
               "nor_n": Fet(0.42, 0.15, 1), "nor_p": Fet(0.84, 0.15, 1)}
 ATTEMPTS = [
     ("every unit on the O nodes, pair 8 x 2.0/0.3, tail 3 x 1.5/0.15, latch 2 + 2 fingers, "
@@ -31,11 +31,11 @@ ATTEMPTS = [
     ("attempt 1 with pair 4 x 2.0/0.3, tail 2 x 1.0/0.15, unit L 0.15, latch n 2 x 0.7, "
      "latch p 2 x 0.5, NOR 0.42/0.84",
      dataclasses.replace(REDESIGN, pair=Fet(2.0, 0.3, 4), tail=Fet(1.0, 0.15, 2), unit_l=0.15,
-                         **LEAN_LATCH)),
+                         **LEAN)),
     ("attempt 1 with pair 8 x 1.5/0.3, tail 2 x 1.5/0.15, unit L 0.18, latch n 2 x 0.7, "
      "latch p 2 x 0.5, NOR 0.42/0.84",
      dataclasses.replace(REDESIGN, pair=Fet(1.5, 0.3, 8), tail=Fet(1.5, 0.15, 2), unit_l=0.18,
-                         **LEAN_LATCH)),
+                         **LEAN)),
 ]
 
 # Wiring of the signed-off layout: extracted less schematic energy at code 63, from the energy
@@ -143,12 +143,6 @@ def simulate(out: Path, workers: int) -> dict:
     return results
 
 
-def simulate_design(design, out: Path, workers: int) -> dict:
-    """Every run of one design in full, by (bench, corner)."""
-    jobs, keys = design_jobs(design, out, True)
-    return {key: entry(outcome) for key, outcome in zip(keys, bench_run.run_many(jobs, workers))}
-
-
 def explore(out: Path, workers: int) -> dict:
     """The chosen design without output loads, and its untrimmed offset spread."""
     design = TrimmedComparator.of(REDESIGN)
@@ -184,24 +178,6 @@ def per_cycle(results: dict, corner: str) -> str:
     if not entry["cycles"]:
         return "failed"
     return f"{entry['seconds'] / entry['cycles']:.2f}"
-
-
-def sizes_table(design) -> list[str]:
-    lines = ["| device | kind | W (um) | L (um) | fingers |", "|---|---|---|---|---|"]
-    for part, (kind, fet) in {"input pair (a side)": ("n", design.pair),
-                              **{k.replace("_", " "): v for k, v in design.core().items()}}.items():
-        lines.append(f"| {part} | {kind}fet | {fet.w} | {fet.l} | {fet.fingers} |")
-    lines.append(f"| trim unit, X node | nfet | {design.unit_w_x} | {design.unit_l} | 2^k a bit |")
-    lines.append(f"| trim unit, O node | nfet | {design.unit_w_o} | {design.unit_l} | 2^k a bit |")
-    return lines
-
-
-def attempt_figure(found: dict, label: str, bench: str, corner: str, figure: str,
-                   digits: int) -> str:
-    figures = found.get((label, bench, corner))
-    if not figures or figure not in figures:
-        return "failed"
-    return f"{figures[figure]:.{digits}f}"
 
 
 # Hand figure, simulated figure (bench, name), and what to print
@@ -477,18 +453,6 @@ def shown(value, digits: int, corner: str | None = None) -> str:
     return f"{value:.{digits}f}" + (f" ({corner})" if corner else "")
 
 
-def hand_of(design) -> dict:
-    """The hand figures an attempt's row prints."""
-    figures = hand.figures(design)
-    summary = hand.summary(design)
-    return {"energy_fj": figures["tt"]["energy_fj"],
-            "lsb_mv": max(f["lsb_mv"] for f in figures.values()),
-            "range_mv": min(f["range_mv"] for f in figures.values()),
-            "delay_ns": figures["ss_hot"]["decision_ns"],
-            "sigma_mv": summary["offset_mv"]["total"],
-            "drift_mv": summary["predicted_drift_mv"]}
-
-
 def attempt_row(k: int, text: str, mine: dict | None, results: dict) -> str:
     """What changed, the hand prediction and the schematic's figures of one attempt."""
     corners = list(hand.CORNERS)
@@ -499,7 +463,7 @@ def attempt_row(k: int, text: str, mine: dict | None, results: dict) -> str:
     least, weakest = figure_of(results, "trim_ends", "range_mv", min, corners)
     return (f"| {k} | {text} | {shown(mine.get('energy_fj'), 0)} "
             f"| {shown(simulated(results, 'energy', 'tt', 'per_decision_fj'), 0)} "
-            f"| {shown(mine.get('lsb_mv'), 2)} | {shown(lsb, 2, strongest)} "
+            f"| {shown(mine.get('lsb_strongest_mv'), 2)} | {shown(lsb, 2, strongest)} "
             f"| {shown(step_max, 2)} | {shown(step_min, 2)} | {shown(mine.get('range_mv'), 1)} "
             f"| {shown(least, 1, weakest)} | {shown(mine.get('delay_ns'), 2)} "
             f"| {shown(simulated(results, 'delay', 'ss_hot', 'decision_ns'), 2)} "
@@ -509,7 +473,7 @@ def attempt_row(k: int, text: str, mine: dict | None, results: dict) -> str:
 def hand_figures() -> dict:
     """Hand figures of the options and of every design the study simulates."""
     return {"options": options.table(),
-            "hand": {label: hand_of(design) for label, design in designs().items()}}
+            "hand": {label: options.option(design) for label, design in designs().items()}}
 
 
 def report(runs: dict, found: dict, run_name: str, commit: str, dirty: bool) -> str:
@@ -707,8 +671,9 @@ def main(argv=None) -> int:
     else:
         commit, dirty = git_state()
         runs = simulate(Path(args.out), args.workers)
-        found = {**explore(Path(args.out) / "explore", args.workers), **hand_figures()}
+        found = explore(Path(args.out) / "explore", args.workers)
         saved.write_bytes(pickle.dumps((runs, found, commit, dirty)))
+    found = {**found, **hand_figures()}
     Path(args.report).write_text(report(runs, found, f"run {commit}", commit, dirty))
     print(f"sizing: wrote {args.report}")
     failed = [(label, key) for label, results in runs.items()
