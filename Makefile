@@ -22,8 +22,11 @@ check-guard-ring: layouts
 check-fingers: layouts netlists
 	$(PYTHON) -m inirow_cells.checks.fingers $(BUILD)/gds $(BUILD)/spice
 
+# One pytest worker a core, each file on one worker so that its ngspice runs are made once
+WORKERS ?= $(shell nproc)
+
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(WORKERS) --dist loadfile tests
 
 test: layouts netlists benches check-guard-ring check-fingers pytest signoff
 

@@ -53,7 +53,7 @@ First round
      - high
      - the unit is an nfet, gate on the node, source and drain on the control line, body VSS
      - ``tests/test_primitives.py::test_moscap_schematic_counts_units_and_dummies``, ``signoff lvs`` on
-       moscap_array in run 9107b1c. ``tests/test_sizing.py::test_lsb_spread_leaves_the_range``
+       moscap_array in run 9107b1c. ``tests/test_lsb.py::test_lsb_spread_leaves_the_range``
        holds the spread of the extracted cell's LSB over the five corners.
    * - O2
      - magnitude bits split between X and O arrays break the carry (step 7 to 8 goes
@@ -103,7 +103,7 @@ First round
      - the doubled-LSB fault is caught only while 2 x LSB > 1.2 mV at some corner
      - high
      - B = 6, LSB at the strongest corner 0.72 to 1.1 mV, the 0.6 mV stretch row left unmet
-     - ``tests/test_sizing.py::test_doubled_lsb_is_caught_at_the_strongest_corner`` on the
+     - ``tests/test_lsb.py::test_doubled_lsb_is_caught_at_the_strongest_corner`` on the
        extracted cell at five corners. The extracted wiring halved the step of the first unit,
        and the unit was lengthened to 0.20 um to bring it back (``doc/layout.md``). The fault's
        catch is not built yet (step 4).
@@ -127,13 +127,17 @@ First round
    * - B1
      - trim_sweep and its fault take CI past 60 minutes
      - high
-     - seeded bisection, per-bench CPU budget. Each code is predicted from the last step that
-       flipped the same bits, scaled by how the bit-0 step has shrunk since. On the extracted
-       cell, a trend of the last steps missed the bracket at about half the codes, because the
-       bit weights are not exactly binary. In a scratch run of the sizing study (not kept), the
-       interpolation of OP - ON from two trials missed by up to 0.5 mV at loaded codes.
-     - ``tests/test_seeded.py::test_seeded_agrees_with_full`` at three codes a corner,
-       ``tests/test_benches.py::test_carry_seeds_from_the_same_carry``, and ``doc/budget.md``
+     - a search from a predicted step, per-bench CPU budget. A P-side code takes its mirror
+       image's step on the N side, an N-side code the last step that flipped the same bits.
+       The search steps away from the prediction by one, two, four resolutions until the
+       decision turns, and each cycle stops once it has decided. The sweep finds codes 0, 32
+       and 63 on the full bracket too and fails past 0.05 mV between the two. In a scratch run
+       of the sizing study (not kept), the interpolation of OP - ON from two trials missed by
+       up to 0.5 mV at loaded codes, so it is not used.
+     - the sweep's own check at three codes a corner on the extracted cell in every signoff
+       run, ``tests/test_benches.py::test_search_just_past_the_check_fails``,
+       ``tests/test_benches.py::test_carry_seeds_from_the_same_carry``,
+       ``tests/test_benches.py::test_mirror_predicts_the_p_side``, and ``doc/budget.md``
    * - B2
      - B and the unit cannot be chosen before corner data
      - medium
@@ -334,7 +338,7 @@ other five were mended in this change.
        whose lines move by 45 mV at most and whose replacement by ideal sources moved the steps
        by 0.04 mV at most. The benches now step at 100 ps, and the inverters keep their sizes.
      - ``signoff run --only drc,lvs,pex`` passed on all eight cells.
-       ``tests/test_seeded.py::test_bench_time_step_resolves_the_fastest_decision``, and
+       ``tests/test_time_step.py::test_bench_time_step_resolves_the_fastest_decision``, and
        trim_sweep on the schematic at ff_cold in sizing run a01c8f0 with step_min 0.750 mV
    * - N8
      - trim_sweep is 2.7 to 6 times its CPU budget, and CI ran 70 minutes on a slower machine

@@ -23,6 +23,8 @@ SETTINGS = {
     "load_ff": 20,
     "resolution": 0.02,
     "max_steps": 17,
+    "search_tries": 7,
+    "check_tolerance": 0.05,
     "overdrive": 1.0,
     "swing": 10.0,
     "cycles": 8,

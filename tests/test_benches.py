@@ -2,17 +2,19 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
 from inirow_cells.benches import run as br
 from inirow_cells.benches.render import ENV, render_bench
 from inirow_cells.conditions import SETTINGS, bracket_mv
 from inirow_cells.cells import CELLS
+from inirow_cells.netlist.render import environment
 
 DESIGN = CELLS["trimmed_comparator"]
 TOP = 2 ** DESIGN.bits - 1
@@ -65,9 +67,10 @@ def clock_deck(load: bool) -> str:
 
 
 def bench_job(folder, bench, params, **changes) -> br.Job:
+    # Only the energy bench's clock inverter uses the kit's devices
     steps = br.steps_bound(bench, DESIGN.bits, changes.get("first"), changes.get("last"))
     return br.Job(folder, render_bench(bench, DESIGN.bits, **changes), behavioural(**params), "tt",
-                  steps)
+                  steps, models=bench == "energy")
 
 
 PLAN = {
@@ -83,6 +86,7 @@ PLAN = {
     "sweep_past_limit": ("trim_sweep", dict(jump=0.22, jump_code=1), dict(first=-2, last=3)),
     "sweep_carry_up": ("trim_sweep", dict(w1=2.3), dict(first=0, last=12)),
     "sweep_carry_down": ("trim_sweep", dict(w1=2.3), dict(first=-12, last=0)),
+    "sweep_mirrored": ("trim_sweep", dict(w1=2.3), dict(first=-12, last=12)),
     # delay
     "delay_top_slow": ("delay", dict(delay_slope=0.004), {}),
     "delay_bottom_slow": ("delay", dict(delay_slope=-0.004), {}),
@@ -116,8 +120,26 @@ def output(outcome: br.Outcome) -> str:
 
 def echoed_thresholds(outcome: br.Outcome) -> dict[int, float]:
     """Thresholds in mV that trim_sweep echoes, by code."""
-    found = re.findall(r"^code (-?\d+) threshold (\S+)$", output(outcome), re.MULTILINE)
+    found = re.findall(r"^code (-?\d+) threshold (\S+) cycles \d+$", output(outcome),
+                       re.MULTILINE)
     return {int(code): 1000 * float(value) for code, value in found}
+
+
+def echoed_cycles(outcome: br.Outcome) -> dict[int, int]:
+    """Clock cycles that trim_sweep spent on each code."""
+    found = re.findall(r"^code (-?\d+) threshold \S+ cycles (\d+)$", output(outcome),
+                       re.MULTILINE)
+    return {int(code): int(cycles) for code, cycles in found}
+
+
+def carry(code: int) -> int:
+    """Bits that the step onto code flips, as the sweep counts them."""
+    magnitude = abs(code - 1)
+    count = 0
+    while magnitude and magnitude % 2 == (1 if code > 0 else 0):
+        magnitude //= 2
+        count += 1
+    return count
 
 
 def echoed_delays(outcome: br.Outcome) -> list[tuple[int, float]]:
@@ -191,17 +213,87 @@ def weighted(code: int, w1: float) -> float:
     return math.copysign(m - 2 * bit1 + w1 * bit1, code)
 
 
-@pytest.mark.parametrize("name", ["sweep_carry_up", "sweep_carry_down"])
-def test_carry_seeds_from_the_same_carry(runs, name):
-    # Bit 1 at 2.3 units makes the steps 1.0, 1.3 and 0.7 mV by carry. The sweep falls back
-    # only at the first step of each of the three carries it has not seen, where a trend alone
-    # would miss by 0.3 mV, far past the +/-0.04 mV seeded bracket, at most codes.
+@pytest.mark.parametrize("name, first, last", [("sweep_carry_up", 0, 12),
+                                               ("sweep_carry_down", -12, 0)])
+def test_carry_seeds_from_the_same_carry(runs, name, first, last):
+    # Bit 1 at 2.3 units makes the steps 1.0, 1.3 and 0.7 mV by carry. A code whose carry the
+    # sweep has seen is predicted within about two resolutions and costs at most five cycles.
+    # The first step of a carry is predicted from the trend, which misses by 0.3 mV or more,
+    # and its search takes eight cycles or more but needs no fallback.
     outcome = runs[name]
     assert outcome.error is None
-    assert re.search(r"^fallbacks to the full bracket 3$", output(outcome), re.MULTILINE)
+    assert re.search(r"^fallbacks to the full bracket 0$", output(outcome), re.MULTILINE)
     for code, value in echoed_thresholds(outcome).items():
         expected = 0.37 + weighted(code, 2.3) + OFF_GRID_MV
         assert value == pytest.approx(expected, abs=STEP_TOLERANCE), code
+
+    cycles = echoed_cycles(outcome)
+    seen = {carry(first + 1)}
+    unseen = []
+    for code in range(first + 2, last + 1):
+        if carry(code) in seen:
+            assert cycles[code] <= 5, code
+        else:
+            assert cycles[code] >= 8, code
+            unseen.append(code)
+        seen.add(carry(code))
+    assert len(unseen) == 3
+
+
+def test_mirror_predicts_the_p_side(runs):
+    # Each code on the P side takes its mirror image's step on the N side, so even the first
+    # step of a carry there costs at most five cycles
+    outcome = runs["sweep_mirrored"]
+    cycles = echoed_cycles(outcome)
+    assert sorted(cycles) == list(range(-12, 13))
+    assert all(cycles[code] <= 5 for code in range(1, 13)), cycles
+    assert max(cycles[code] for code in range(-10, 1)) >= 8
+
+
+def test_search_is_checked_at_code_zero(runs):
+    figures = runs["sweep_rising"].value()
+    text = output(runs["sweep_rising"])
+    assert re.search(r"^code 0 full bisection \S+$", text, re.MULTILINE)
+    assert len(re.findall(r"full bisection", text)) == 1
+    assert abs(figures["search_against_full_mv"]) <= RESOLUTION
+
+
+@pytest.fixture(scope="module")
+def biased(runs, tmp_path_factory):
+    """The rising sweep with its searched threshold at code 0 moved so that the check sees a
+    gap of 0.045 or 0.055 mV either way, on a patched copy of the templates."""
+    gap = runs["sweep_rising"].value()["search_against_full_mv"]
+    copy = tmp_path_factory.mktemp("biased")
+    shutil.copytree(ROOT / "inirow_cells" / "benches" / "templates",
+                    copy / "inirow_cells" / "benches" / "templates")
+    done = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(CASES / "search_bias.patch")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    env = environment(copy / "inirow_cells" / "benches" / "templates")
+    jobs, keys = [], []
+    for wanted in (0.045, 0.055, -0.045, -0.055):
+        bias = (gap - wanted) / 1000
+        deck = render_bench("trim_sweep", DESIGN.bits, env=env, first=-3, last=3,
+                            search_bias=f"{bias:.9f}")
+        steps = br.steps_bound("trim_sweep", DESIGN.bits, -3, 3)
+        jobs.append(br.Job(copy / f"gap_{wanted}", deck, behavioural(curve=0.03), "tt", steps,
+                           models=False))
+        keys.append(wanted)
+    return dict(zip(keys, br.run_many(jobs, workers=2)))
+
+
+@pytest.mark.parametrize("wanted", [0.045, -0.045])
+def test_search_just_inside_the_check_passes(biased, wanted):
+    figures = biased[wanted].value()
+    assert figures["search_against_full_mv"] == pytest.approx(wanted, abs=1e-4)
+
+
+@pytest.mark.parametrize("wanted", [0.055, -0.055])
+def test_search_just_past_the_check_fails(biased, wanted):
+    outcome = biased[wanted]
+    with pytest.raises(br.BenchError, match="differ by"):
+        outcome.value()
+    assert not re.search(r"^\w+ = ", output(outcome), re.MULTILINE)
 
 
 def test_negative_step(runs):
@@ -343,6 +435,22 @@ def test_run_folder_header(tmp_path):
                      "VDD vdd 0 {vdd}"]
     assert (tmp_path / "dut.spice").read_text() == "* cell\n"
     assert (tmp_path / ".spiceinit").is_file()
+
+
+def test_run_folder_header_without_models(tmp_path):
+    br.write_run(tmp_path, "* title\nVDD vdd 0 {vdd}\n", "* cell\n", "tt", models=False)
+    lines = (tmp_path / "deck.sp").read_text().splitlines()
+    assert lines == ["* title", ".include dut.spice", ".param vdd=1.8", ".temp 27",
+                     "VDD vdd 0 {vdd}"]
+
+
+def test_kit_device_without_models_fails(tmp_path):
+    deck = ("* one kit fet\nVDD vdd 0 {vdd}\n"
+            "X1 vdd vdd 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15\n"
+            ".control\nop\nprint i(vdd)\necho current = 1\n.endc\n.end\n")
+    outcome = br.run(br.Job(tmp_path, deck, "* cell\n", "tt", 1, models=False))
+    assert outcome.figures is None
+    assert outcome.error is not None
 
 
 def test_missing_pdk_root_fails(tmp_path, monkeypatch):

@@ -136,11 +136,14 @@ def test_hand_sum_within_a_quarter(sim_scale, within):
 # One metered run against the energy bench
 
 def test_metered_total_is_the_energy_bench_figure(tmp_path):
+    # Two decisions a run, because the meters' sum does not depend on how many are averaged
     netlist = render_cell(ea.DESIGN)
     metered, _ = ea.meter(netlist)
-    jobs = [br.Job(tmp_path / "metered", ea.deck("energy_anatomy", 0, meters=list(ea.PARTS)),
+    jobs = [br.Job(tmp_path / "metered",
+                   ea.deck("energy_anatomy", 0, meters=list(ea.PARTS), cycles=2),
                    metered, "tt", ea.steps_bound()),
-            br.Job(tmp_path / "plain", ea.deck("energy", 0), netlist, "tt", ea.steps_bound())]
+            br.Job(tmp_path / "plain", ea.deck("energy", 0, cycles=2), netlist, "tt",
+                   ea.steps_bound())]
     metered_run, plain_run = br.run_many(jobs, workers=2)
     parts = ea.simulated_rows(metered_run.value(), 0)
     assert sum(parts.values()) == pytest.approx(plain_run.value()["per_decision_fj"], rel=0.01)

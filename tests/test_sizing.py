@@ -181,33 +181,6 @@ def test_drift_bound_follows_the_swing(kit, monkeypatch):
     assert bound > 0
 
 
-# The extracted cell's LSB
-
-@pytest.fixture(scope="module")
-def lsb_runs(tmp_path_factory, extracted_comparator):
-    """The extracted cell's step from code 0 to 1 at every gate corner."""
-    folder = tmp_path_factory.mktemp("lsb")
-    deck = render_bench("trim_sweep", DESIGN.bits, first=0, last=1)
-    netlist = extracted_comparator
-    steps = bench_run.steps_bound("trim_sweep", DESIGN.bits, 0, 1)
-    jobs = [bench_run.Job(folder / name, deck, netlist, name, steps) for name in hand.CORNERS]
-    outcomes = bench_run.run_many(jobs, workers=2)
-    return {name: outcome.value()["lsb_mv"] for name, outcome in zip(hand.CORNERS, outcomes)}
-
-
-def test_doubled_lsb_is_caught_at_the_strongest_corner(lsb_runs):
-    # A doubled bit 0 breaks the 1.2 mV step row only while 2 x LSB >= 1.44 mV somewhere
-    strongest = max(lsb_runs.values())
-    assert hand.LSB_WINDOW[0] * 1e3 <= strongest <= hand.LSB_WINDOW[1] * 1e3
-    assert 2 * strongest >= 1.44
-
-
-def test_lsb_spread_leaves_the_range(lsb_runs):
-    # the weakest corner's 63 steps, at half the LSB for the loaded end, reach 25 mV
-    assert max(lsb_runs.values()) / min(lsb_runs.values()) < 1.5
-    assert 63 * min(lsb_runs.values()) * 0.5 >= 25
-
-
 # Hand figures against the schematic
 
 # Each hand figure that lies outside 0.7 to 1.3 of the simulated one, with the ratio of the
@@ -235,9 +208,13 @@ def schematic_runs(tmp_path_factory):
         jobs.append(bench_run.Job(folder / f"phases_{corner}", study.phases_deck(DESIGN, corner),
                                   netlist, corner, study.PHASE_CYCLES))
         keys.append(("phases", corner))
+    # The energy bench at the top code only, where the hand figure is taken, and over two
+    # decisions, one each way, since every pair of decisions draws the same energy
+    top = 2 ** DESIGN.bits - 1
     for bench, corner, changes in (("trim_sweep", "tt", {"first": 0, "last": 1}),
                                    ("trim_sweep", "fs_hot", {"first": 0, "last": 1}),
-                                   ("trim_ends", "tt", {}), ("energy", "tt", {}),
+                                   ("trim_ends", "tt", {}),
+                                   ("energy", "tt", {"codes": [top], "cycles": 2}),
                                    ("delay", "ss_hot", {})):
         steps = bench_run.steps_bound(bench, DESIGN.bits, changes.get("first"),
                                       changes.get("last"))

@@ -19,11 +19,14 @@ class RenderError(ValueError):
     pass
 
 
-def render_bench(name: str, bits: int, **changes) -> str:
+def render_bench(name: str, bits: int, env=ENV, **changes) -> str:
     top = 2 ** bits - 1
     values = dict(SETTINGS, bits=bits, top=top, first=-top, last=top, bracket=bracket_mv(bits))
     values.update(changes)
-    return ENV.get_template(f"{name}.sp.j2").render(**values)
+    # the sweep's searched codes that are measured again on the full bracket
+    values.setdefault("checked", [code for code in (0, (top + 1) // 2, top)
+                                  if values["first"] + 1 < code <= values["last"]])
+    return env.get_template(f"{name}.sp.j2").render(**values)
 
 
 def trim_bits(netlist: Path, cell: str = "trimmed_comparator") -> int:

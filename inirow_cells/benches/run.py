@@ -19,7 +19,7 @@ KIT = "sky130A/libs.tech/combined"
 FIGURE_LINE = re.compile(r"^(\w+) =(.*)$")
 ERROR_LINE = re.compile(r"\berror\b|\babort|\bfatal\b|singular matrix|timestep too small"
                         r"|no convergence|iteration limit", re.IGNORECASE)
-FAILURE_LINE = re.compile(r"no decision|does not hold|bracket edge|decisions toggled")
+FAILURE_LINE = re.compile(r"no decision|does not hold|bracket edge|decisions toggled|differ by")
 
 
 class BenchError(Exception):
@@ -37,6 +37,8 @@ class Job(NamedTuple):
     netlist: str
     corner: Corner | str
     steps: int
+    # A deck and netlist without kit devices may leave out the models, which take 5 s to load
+    models: bool = True
 
 
 @dataclass
@@ -65,16 +67,17 @@ def kit_root(pdk_root: str | None = None) -> Path:
     return Path(pdk_root)
 
 
-def header(corner: Corner, pdk_root: Path) -> str:
+def header(corner: Corner, pdk_root: Path, models: bool = True) -> str:
     # What signoff puts in front of a deck: models, cells, supply, temperature
-    return (f".lib {pdk_root / KIT / 'sky130.lib.spice'} {corner.process}\n"
+    library = f".lib {pdk_root / KIT / 'sky130.lib.spice'} {corner.process}\n" if models else ""
+    return (f"{library}"
             f".include dut.spice\n"
             f".param vdd={corner.vdd:g}\n"
             f".temp {corner.temp:g}\n")
 
 
 def write_run(folder: Path, deck_text: str, netlist_text: str, corner: Corner | str,
-              pdk_root: str | None = None) -> Path:
+              pdk_root: str | None = None, models: bool = True) -> Path:
     root = kit_root(pdk_root)
     if isinstance(corner, str):
         if corner not in CORNERS:
@@ -88,7 +91,7 @@ def write_run(folder: Path, deck_text: str, netlist_text: str, corner: Corner | 
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(root / KIT / "spinit", folder / ".spiceinit")
     (folder / "dut.spice").write_text(netlist_text)
-    (folder / "deck.sp").write_text(f"{title}\n{header(corner, root)}{rest}")
+    (folder / "deck.sp").write_text(f"{title}\n{header(corner, root, models)}{rest}")
     return folder
 
 
@@ -109,8 +112,10 @@ def steps_bound(name: str, bits: int, first: int | None = None, last: int | None
     if name == "trim_sweep":
         first = -top if first is None else first
         last = top if last is None else last
-        # Seeded search, then the full bracket when the seeded one does not hold
-        return full + (last - first) * (4 + max_steps + full)
+        # The search from the prediction and its halving, a metastable trial, then the full
+        # bracket when the search does not turn or the code is checked against it
+        searched = 1 + SETTINGS["search_tries"] + max_steps + 4 + 2 * full
+        return full + (last - first) * searched
     if name == "delay":
         return 3 * full + 6
     if name == "energy":
@@ -151,7 +156,7 @@ def finish(process: subprocess.Popen, folder: Path, steps_limit: int) -> dict[st
 def run(job: Job) -> Outcome:
     began = time.monotonic()
     try:
-        write_run(job.folder, job.deck, job.netlist, job.corner)
+        write_run(job.folder, job.deck, job.netlist, job.corner, models=job.models)
         figures = finish(start(job.folder), job.folder, job.steps)
         return Outcome(Path(job.folder), figures, None, time.monotonic() - began)
     except BenchError as error:

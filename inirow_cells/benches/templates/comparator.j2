@@ -68,7 +68,7 @@ let e_cycle = -(qdd + qclk) * vsupply / {{ cycles }}
 {%- endmacro %}
 
 
-{% macro start(names=(), tables=()) -%}
+{% macro start(names=(), tables=(), code_tables=()) -%}
 * One thread a run, because ngspice starts two OpenMP threads without it
 set num_threads=1
 option noinit
@@ -104,11 +104,17 @@ let voutn = 0
 let e_cycle = 0
 let fallbacks = 0
 let n = 0
+let side = 0
+let near = 0
+let found = 0
 {% for name in names -%}
 let {{ name }} = 0
 {% endfor %}
 {%- for name in tables -%}
 let {{ name }} = 0 * vector({{ bits }})
+{% endfor %}
+{%- for name in code_tables -%}
+let {{ name }} = 0 * vector({{ 2 ** bits }})
 {% endfor %}
 * supply from the header's vdd
 op
@@ -152,13 +158,14 @@ let steps = steps + 1
 {%- endmacro %}
 
 
-{% macro decide(step=t_step) -%}
+{% macro decide(step=t_step, timed=false) -%}
 * one clock cycle at vd: dec is 1 (OUTP), -1 (OUTN) or 0 (no decision)
 let level = vd / 2
 alter vinp dc = $&level
 let level = -vd / 2
 alter vinn dc = $&level
 destroy all
+{% if timed -%}
 tran {{ step }}p {{ t_stop }}n
 {{ read() }}
 * Close to the threshold the latch can take longer than the short window, so an undecided
@@ -168,6 +175,16 @@ if dec = 0
   tran {{ step }}p {{ t_long }}n
   {{ read() | indent(2) }}
 end
+{%- else -%}
+* The transient stops once either decision holds, and runs at most to just before the clock
+* falls, because the latch can take long close to the threshold.
+delete all
+stop when v(xdut.op) < $&low when v(xdut.on) > $&high when v(outp) > $&high when v(outn) < $&low
+stop when v(xdut.on) < $&low when v(xdut.op) > $&high when v(outn) > $&high when v(outp) < $&low
+tran {{ step }}p {{ t_long }}n
+delete all
+{{ read() }}
+{%- endif %}
 {%- endmacro %}
 
 
@@ -253,23 +270,57 @@ end
 
 
 {% macro seeded(label) -%}
-* {{ label }}: +/-2 resolutions about the prediction in guess, both ends confirmed, else the full bracket
-let ok = 0
-let lo = guess - {{ 2 * resolution / 1000 }}
-let hi = guess + {{ 2 * resolution / 1000 }}
-let vd = lo
+* {{ label }}: a decision at the prediction in guess, then trials away from it in steps of one,
+* two, four resolutions and on until the decision turns. The last two trials are the bracket,
+* decided at both ends, and it is halved down to one resolution. A search that does not turn
+* within {{ search_tries }} trials falls back to the full bracket.
+let found = 0
+let vd = guess
 {{ decide() }}
-let dlo = dec
-let vd = hi
-{{ decide() }}
-let dhi = dec
-if dlo = -1 & dhi = 1
-  let ok = 1
-  {{ bisect(resolution) | indent(2) }}
+if dec = 0
+  {{ metastable() | indent(2) }}
+  let th = mid
+  let found = 1
 end
-if ok = 0
+if found = 0
+  let side = dec
+  let near = guess
+  let away = {{ resolution / 1000 }}
+  let n = 0
+  while n < {{ search_tries }} & found = 0
+    let vd = near - side * away
+    {{ decide() | indent(4) }}
+    if dec = 0
+      {{ metastable() | indent(6) }}
+      let th = mid
+      let found = 1
+    else
+      if dec = side
+        let near = vd
+        let away = 2 * away
+      else
+        let lo = vd
+        let hi = near
+        if side = -1
+          let lo = near
+          let hi = vd
+        end
+        let found = 1
+      end
+    end
+    let n = n + 1
+  end
+  if found = 1 & dec <> 0
+    {{ bisect(resolution) | indent(4) }}
+  end
+end
+if found = 1 & abs(th) > {{ (bracket - resolution) / 1000 }}
+  let failed = 1
+  echo {{ label }}: threshold within one resolution of the bracket edge
+end
+if found = 0
   let fallbacks = fallbacks + 1
-  echo {{ label }}: seeded bracket did not hold, full bracket follows
+  echo {{ label }}: the search from the prediction did not turn, full bracket follows
   {{ full(label) | indent(2) }}
 end
 {%- endmacro %}

@@ -25,7 +25,7 @@ reset
 let code = {{ code }}
 {{ bench.set_code() }}
 let vd = th_{{ label }} + {{ sign * overdrive / 1000 }}
-{{ bench.decide(step=t_step_timing) }}
+{{ bench.decide(step=t_step_timing, timed=true) }}
 meas tran tclk when v(clk)=$&half rise=1
 meas tran tp when v(outp)=$&half {{ edges[0] }}=1
 meas tran tn when v(outn)=$&half {{ edges[1] }}=1

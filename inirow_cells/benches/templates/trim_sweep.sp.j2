@@ -4,24 +4,31 @@
 
 .control
 {{ bench.start(["prev", "step", "trend", "step_max", "step_min", "lsb", "top_step", "carry",
-               "rest", "first0", "ahead"], ["up", "down", "up0", "down0"]) }}
+               "rest", "first0", "ahead", "fast",
+               "check_gap", "before", "cycles"], ["up", "down", "up0", "down0"],
+               ["mirror", "mirrored"]) }}
 
 * first two codes on the full bracket
 let code = {{ first }}
 {{ bench.set_code() }}
 {{ bench.full("first code") }}
-echo code $&code threshold $&th
+let cycles = steps
+echo code $&code threshold $&th cycles $&cycles
 let prev = th
 let step_max = -1
 let step_min = 1
 let code = {{ first + 1 }}
 {{ bench.set_code() }}
+let before = steps
 {{ bench.full("second code") }}
+let cycles = steps - before
 
-* Every further code is seeded, to keep the sweep in its budget, by the last step that flipped the same bits, scaled
-* by how much the bit-0 step has shrunk since, or else by the trend of the step. The carry sets
-* the bits that flip. It is the count of trailing ones of the magnitude on the way up (positive
-* codes) and of its trailing zeros on the way down (negative codes).
+* Every further code is searched from a prediction, to keep the sweep in its budget. A code on
+* the P side takes the step of its mirror image on the N side, which flips the same bits of the
+* same magnitudes. Without one, it takes the last step that flipped the same bits, scaled by how
+* much the bit-0 step has shrunk since, or else the trend of the step. The carry sets the bits
+* that flip. It is the count of trailing ones of the magnitude on the way up (positive codes) and
+* of its trailing zeros on the way down (negative codes).
 while code <= {{ last }} & failed = 0
   let mag = abs(code - 1)
   let carry = 0
@@ -55,11 +62,32 @@ while code <= {{ last }} & failed = 0
         end
       end
     end
+    if code gt 0
+      if mirrored[code - 1] = 1
+        let ahead = mirror[code - 1]
+      end
+    end
     let guess = prev + ahead
+    let before = steps
     {{ bench.seeded("code") | indent(4) }}
+    let cycles = steps - before
+{% if checked %}
+
+    * The search is checked against the full bracket at a few codes every run
+    if {% for check in checked %}code = {{ check }}{{ " | " if not loop.last }}{% endfor %}
+
+      let fast = th
+      {{ bench.full("check at code") | indent(6) }}
+      echo code $&code full bisection $&th
+      if abs(th - fast) > abs(check_gap)
+        let check_gap = th - fast
+      end
+      let th = fast
+    end
+{% endif %}
   end
   let step = th - prev
-  echo code $&code threshold $&th
+  echo code $&code threshold $&th cycles $&cycles
   if code gt 0
     let up[carry] = step
     let up0[carry] = up[0]
@@ -72,6 +100,8 @@ while code <= {{ last }} & failed = 0
     if carry = 0
       let down0[carry] = step
     end
+    let mirror[-code] = step
+    let mirrored[-code] = 1
   end
 
   * trend of the step, averaged because each threshold is known to half a resolution
@@ -98,6 +128,12 @@ end
 
 echo bisection steps $&steps
 echo fallbacks to the full bracket $&fallbacks
+{% if checked %}
+if abs(check_gap) > {{ check_tolerance / 1000 }}
+  let failed = 1
+  echo search and full bisection differ by $&check_gap V at a checked code
+end
+{% endif %}
 if failed = 0
   let step_max = 1000 * step_max
   let step_min = 1000 * step_min
@@ -109,6 +145,10 @@ if failed = 0
 {% endif %}
   let top_step = 1000 * top_step
   echo last_step_mv = $&top_step
+{% if checked %}
+  let check_gap = 1000 * check_gap
+  echo search_against_full_mv = $&check_gap
+{% endif %}
 end
 .endc
 .end

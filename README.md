@@ -34,7 +34,7 @@ Magic, LVS with Magic and netgen, extraction, the specification's benches and th
 last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every
 failure is on `signoff/pending`.
 
-Besides it we need Python 3.11 with jinja2, numpy, scipy, klayout and pytest
+Besides it we need Python 3.11 with jinja2, numpy, scipy, klayout, pytest and pytest-xdist
 (`pyproject.toml`), ngspice, SKY130A under `$PDK_ROOT`, GNU make and patch.
 
 ## Cells
@@ -86,9 +86,11 @@ studies on top. The benches take what they need from the built netlist.
 | `tp[5:0]`, `tn[5:0]` | trim bits, high loads the P or the N side; code c > 0 on tp raises the threshold |
 
 The benches (`inirow_cells/benches/templates/`) find a threshold by bisection over one-cycle
-transients with a full bracket of +/-95.6 mV. trim_sweep seeds each code from the last step that
-flipped the same bits. `tests/cases/behavioural_comparator.spice` is a behavioural stand-in that
-the bench tests run the same decks on.
+transients with a full bracket of +/-95.6 mV, each cycle stopped once it has decided. trim_sweep
+searches each code outward from a predicted step until the decision turns, and checks the search
+against the full bracket at three codes on every run. `doc/benches.md` describes both.
+`tests/cases/behavioural_comparator.spice` is a behavioural stand-in that the bench tests run the
+same decks on.
 
 ## Documents
 

@@ -125,7 +125,7 @@ the rows signed off on it stood.
 
 The benches now step at 100 ps. A faster redesign would have met the same fault on the extracted
 cell, and at this step the schematic agrees with the 50 ps runs within 0.02 mV.
-`tests/test_seeded.py::test_bench_time_step_resolves_the_fastest_decision` holds the step from
+`tests/test_time_step.py::test_bench_time_step_resolves_the_fastest_decision` holds the step from
 code 0 to 1 at ff_cold against a step a fifth as long.
 
 The table holds `signoff sim` runs of trim_sweep on the schematic and on the extracted cell at

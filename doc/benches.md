@@ -1,0 +1,63 @@
+# Threshold benches
+
+The comparator's benches are ngspice decks rendered from `inirow_cells/benches/templates/`. Each
+finds the input threshold of `trimmed_comparator` at some trim codes, and signoff runs them on the
+extracted cell at the five gate corners. This note describes how a threshold is found, because the
+trim rows and the CI budget both rest on it.
+
+## One decision
+
+A decision is one clock cycle. The inputs are set with `alter` to plus and minus half the trial
+voltage about 0.9 V, the clock rises at 0.2 ns, and a transient runs with steps of at most 100 ps.
+The cycle has decided once OP and ON sit in opposite outer quarters of the supply and OUTP and
+OUTN agree with them. Two `stop when` breakpoints, one for each sense, end the transient as soon
+as that holds, and the decision is read from the last point. A cycle that has not decided by
+10 ns, just before the clock falls, reads as no decision.
+
+A cycle near the threshold decides later, because the latch starts from a smaller imbalance, but
+even a few microvolts from the threshold it decides within a few nanoseconds. Stopping on the
+decision saves most of the 10 ns window. The delay bench still runs its timed cycles to 7 ns,
+because it measures the outputs' crossings.
+
+## The full bracket
+
+A threshold without a prediction is found on the full bracket of +/-95.6 mV. The decisions at
+both ends are checked first, then the bracket is halved until it is at most 0.02 mV wide, and the
+threshold is its middle. Each trial sits a sixteenth of a resolution above the middle, so that a
+balanced circuit never gets a trial on its exact threshold. This takes 16 cycles. A threshold
+within one resolution of a bracket end, a bracket end that decides the wrong way, or a cycle with
+no decision that the rule below cannot place is a failed measure, and the bench prints no figures.
+
+A cycle with no decision puts the threshold at that trial. It is taken there once trials half a
+resolution either side decide each way, or one resolution either side, and fails otherwise.
+
+## The sweep's search
+
+trim_sweep finds the threshold at every code from -63 to 63. The first two codes are found on the
+full bracket. Every further code starts from a prediction, the last threshold plus a predicted
+step.
+
+| code | predicted step |
+|---|---|
+| P side (code above 0) | the step of its mirror image on the N side, from magnitude c to c - 1, which flips the same bits |
+| N side, carry seen before | the last step with the same carry, scaled by how much the bit-0 step has shrunk since |
+| N side, new carry | the running mean of the step |
+
+The carry is the count of bits that the step flips. The search decides at the prediction, then
+steps away from it in the direction that decision gives, by one resolution, then two, four and so
+on, until the decision turns. The last two trials bracket the threshold and have both decided, and
+the bracket is halved down to one resolution. A prediction within one resolution costs two cycles.
+A search that has not turned after seven trials, 2.54 mV from the prediction, falls back to the
+full bracket.
+
+So every threshold of the sweep comes from a bracket of at most 0.02 mV whose two ends have
+decided each way, as on the full bracket, and only the number of cycles depends on the prediction.
+
+## The check against the full bracket
+
+At codes 0, 32 and 63 the sweep also finds the threshold on the full bracket and compares the
+two. It prints the largest difference as `search_against_full_mv`, and a difference of more than
+0.05 mV is a failed measure. Both thresholds lie within half a resolution of the true one, so
+they differ by at most 0.02 mV unless the search is wrong. signoff runs this at every corner on
+the extracted cell, so the comparison is part of every sign-off run. The bench tests check that a
+gap of 0.045 mV passes and one of 0.055 mV fails, either way, on a patched copy of the templates.
