@@ -415,3 +415,89 @@ noise left out) found nothing. None of these faults reaches the design that CI s
        more clock energy.
      - ``tests/test_redesign_review.py::test_first_decision_after_a_late_supply``, a listed
        miss, with its deck in ``tests/cases/energy_review/``
+
+Review of the threshold search
+------------------------------
+
+The threshold search of this change (``doc/benches.md``) went to a fresh reviewer, who was given
+only the locked specification, that note and the bench templates, and who ran its cases on the
+behavioural comparator. It found no fault in the search's own logic. On every behavioural case
+it ran, the sweep's thresholds agree with the full bracket to within one resolution, including
+non-monotonic codes, a step past 1.2 mV at a major carry, thresholds at the bracket's edge and a
+comparator that never decides. Its faults lie in what guards the search and in how figures are
+read off the thresholds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - S1
+     - the check against the full bracket at codes 0, 32 and 63 cannot see a wrong search at
+       other codes, because the predictions there are good and the search never doubles.
+       With the search halving only down to four resolutions, 20 codes are off by up to
+       31.8 uV and the check passes. With the bracket's ends left unswapped on an upward
+       search, and a 0.5 mV jump at code 20, that code is off by 50.5 uV and the check passes.
+     - medium
+     - every searched code must end on a bracket of at most one resolution with its low end
+       below its high end, or the measure fails. The check at three codes stays, with the
+       0.05 mV that the budget issue states, and the per-code rule carries the weight.
+     - ``tests/test_benches.py::test_broken_search_fails``, with both bugs as patches in
+       ``tests/cases/``
+   * - S2
+     - step_max was the largest signed step, so a sweep of -1.5 mV steps read -1.485 mV and
+       passed the 1.2 mV trim_step row, which is the largest change between adjacent codes.
+       trim_monotonic still failed such a cell.
+     - medium
+     - step_max is now the largest change either way, and step_min the least in the code's
+       own direction. The signed-off cell's steps are all positive, so its figures are the same.
+     - ``tests/test_benches.py::test_largest_change_is_taken_either_way``
+   * - S3
+     - each threshold is known to half a resolution, so a step is known to one, and a step
+       within 0.02 mV of a limit can read on either side of it. With bit 1 at 2.99 units the
+       step from magnitude 3 to 4 rises by 10 uV, and step_min reads -0.005 mV, so a monotonic
+       cell fails trim_monotonic. The same holds at the 1.2 mV trim_step limit.
+     - medium
+     - none yet, as the 0.02 mV resolution is the plan's. The signed-off cell's least step
+       (0.32 mV) and largest (1.00 mV) lie 16 and 10 resolutions from their limits in CI run
+       674d336. The fix is to find both codes of such a step again at a sixteenth of the
+       resolution before taking the step.
+     - ``tests/test_benches.py::test_step_just_above_zero_reads_positive``, a listed miss
+   * - S4
+     - a cycle with no decision puts the threshold at that trial only when trials half a
+       resolution or one resolution either side decide each way. A comparator that hangs
+       within 15 uV either side of its threshold therefore gets no figure, and one whose band
+       is lopsided, 18 uV on one side and 1 uV on the other, is read 17.9 uV off.
+     - medium
+     - none yet. No bench of CI run 674d336 failed on this rule at any corner. The fix is to
+       find both edges of the band by bisection and take its middle, failing only a band wider
+       than a stated limit.
+     - ``tests/test_benches.py::test_dead_band_of_fifteen_microvolts_is_measured``, a listed
+       miss, on the behavioural comparator's dead band
+   * - S5
+     - the bisection stopped silently at its 17 steps with a bracket wider than asked. At a
+       resolution of 1 uV the full bracket ends 1.46 uV wide and the threshold 0.61 uV off.
+       At 6 bits and 0.02 mV it is not reached.
+     - low
+     - a bisection that runs out of steps before its width is a failed measure
+     - ``tests/test_benches.py::test_bisection_out_of_steps_fails``
+   * - S6
+     - the written design differed from the source on the carry (trailing bits, one less than
+       the bits flipped), the trend (the last step weighed as much as all before), the P side
+       without a mirror, the metastable bracket of up to two resolutions, and the search's
+       trials, which carry no sixteenth-resolution offset
+     - low
+     - ``doc/benches.md`` now says what the source does
+     - reading
+   * - S7
+     - ngspice prints "Too many iterations without convergence" at the first breakpoint of a
+       behavioural run, and a transient that a real convergence failure ends early read as no
+       decision. The message does not appear in the extracted cell's logs of CI run 674d336.
+     - low
+     - a cycle that ends before its window with no decision, or a timed cycle that ends
+       before its window at all, is a failed measure
+     - ``tests/test_benches.py::test_broken_search_fails``, with ``transient_ends_early.patch``

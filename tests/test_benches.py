@@ -84,6 +84,10 @@ PLAN = {
     "sweep_falling": ("trim_sweep", dict(curve=-0.03), dict(first=-3, last=3)),
     "sweep_negative": ("trim_sweep", dict(jump=-1.3, jump_code=1), dict(first=-2, last=3)),
     "sweep_past_limit": ("trim_sweep", dict(jump=0.22, jump_code=1), dict(first=-2, last=3)),
+    "sweep_negative_large": ("trim_sweep", dict(jump=-2.5, jump_code=1), dict(first=-2, last=3)),
+    "sweep_barely_rising": ("trim_sweep", dict(w1=2.99), {}),
+    "ends_fine": ("trim_ends", {}, dict(resolution=0.001)),
+    "ends_dead_band": ("trim_ends", dict(dp=15, dn=15), {}),
     "sweep_carry_up": ("trim_sweep", dict(w1=2.3), dict(first=0, last=12)),
     "sweep_carry_down": ("trim_sweep", dict(w1=2.3), dict(first=-12, last=0)),
     "sweep_mirrored": ("trim_sweep", dict(w1=2.3), dict(first=-12, last=12)),
@@ -258,18 +262,23 @@ def test_search_is_checked_at_code_zero(runs):
     assert abs(figures["search_against_full_mv"]) <= RESOLUTION
 
 
+def patched(folder: Path, patch: str):
+    """Templates of a copy with a deliberate test bug applied."""
+    shutil.copytree(ROOT / "inirow_cells" / "benches" / "templates",
+                    folder / "inirow_cells" / "benches" / "templates")
+    done = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(CASES / patch)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return environment(folder / "inirow_cells" / "benches" / "templates")
+
+
 @pytest.fixture(scope="module")
 def biased(runs, tmp_path_factory):
     """The rising sweep with its searched threshold at code 0 moved so that the check sees a
     gap of 0.045 or 0.055 mV either way, on a patched copy of the templates."""
     gap = runs["sweep_rising"].value()["search_against_full_mv"]
     copy = tmp_path_factory.mktemp("biased")
-    shutil.copytree(ROOT / "inirow_cells" / "benches" / "templates",
-                    copy / "inirow_cells" / "benches" / "templates")
-    done = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(CASES / "search_bias.patch")],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    env = environment(copy / "inirow_cells" / "benches" / "templates")
+    env = patched(copy, "search_bias.patch")
     jobs, keys = [], []
     for wanted in (0.045, 0.055, -0.045, -0.055):
         bias = (gap - wanted) / 1000
@@ -296,11 +305,76 @@ def test_search_just_past_the_check_fails(biased, wanted):
     assert not re.search(r"^\w+ = ", output(outcome), re.MULTILINE)
 
 
+# Deliberate test bugs in the search and the cycle, each on a copy
+
+BROKEN = {
+    "search_bracket_wide.patch": ("trim_sweep", dict(w1=2.3), dict(first=-12, last=12),
+                                  "the search left a bracket"),
+    "search_side_swapped.patch": ("trim_sweep", dict(w1=2.3), dict(first=-12, last=12),
+                                  "the search left a bracket"),
+    "transient_ends_early.patch": ("trim_ends", dict(decides=0), {},
+                                   "before a decision"),
+}
+
+
+@pytest.fixture(scope="module")
+def broken(tmp_path_factory):
+    out = tmp_path_factory.mktemp("broken")
+    jobs = []
+    for patch, (bench, params, changes, _) in BROKEN.items():
+        env = patched(out / f"copy_{patch}", patch)
+        steps = br.steps_bound(bench, DESIGN.bits, changes.get("first"), changes.get("last"))
+        jobs.append(br.Job(out / patch, render_bench(bench, DESIGN.bits, env=env, **changes),
+                           behavioural(**params), "tt", steps, models=False))
+    return dict(zip(BROKEN, br.run_many(jobs, workers=2)))
+
+
+@pytest.mark.parametrize("patch", list(BROKEN))
+def test_broken_search_fails(broken, patch):
+    outcome = broken[patch]
+    with pytest.raises(br.BenchError):
+        outcome.value()
+    assert any(BROKEN[patch][3] in line for line in outcome.error.failures), \
+        outcome.error.failures
+    assert not re.search(r"^\w+ = ", output(outcome), re.MULTILINE)
+
+
 def test_negative_step(runs):
     figures = runs["sweep_negative"].value()
     assert figures["step_min_mv"] == pytest.approx(-0.3, abs=STEP_TOLERANCE)
     assert figures["step_min_mv"] < 0
     assert figures["step_max_mv"] == pytest.approx(1.0, abs=STEP_TOLERANCE)
+
+
+def test_largest_change_is_taken_either_way(runs):
+    # -1.5 mV at code 1 beside 1.0 mV steps, and -0.3 mV beside them in the case above
+    figures = runs["sweep_negative_large"].value()
+    assert figures["step_max_mv"] == pytest.approx(1.5, abs=STEP_TOLERANCE)
+    assert figures["step_min_mv"] == pytest.approx(-1.5, abs=STEP_TOLERANCE)
+    assert runs["sweep_negative"].value()["step_max_mv"] == pytest.approx(1.0,
+                                                                          abs=STEP_TOLERANCE)
+
+
+def test_bisection_out_of_steps_fails(runs):
+    # 17 halvings of the full bracket leave 1.46 uV, past a resolution of 1 uV
+    outcome = runs["ends_fine"]
+    with pytest.raises(br.BenchError):
+        outcome.value()
+    assert any("ran out of steps" in line for line in outcome.error.failures)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a step within one resolution of 0 is read "
+                                       "with either sign (review S3)")
+def test_step_just_above_zero_reads_positive(runs):
+    # Bit 1 at 2.99 units makes the step from magnitude 3 to 4 rise by 10 uV
+    assert runs["sweep_barely_rising"].value()["step_min_mv"] >= 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a band of no decision wider than half a "
+                                       "resolution either side fails the measure (review S4)")
+def test_dead_band_of_fifteen_microvolts_is_measured(runs):
+    figures = runs["ends_dead_band"].value()
+    assert figures["top_mv"] == pytest.approx(threshold_mv(TOP), abs=RESOLUTION)
 
 
 def test_step_past_the_limit(runs):

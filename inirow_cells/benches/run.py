@@ -19,7 +19,8 @@ KIT = "sky130A/libs.tech/combined"
 FIGURE_LINE = re.compile(r"^(\w+) =(.*)$")
 ERROR_LINE = re.compile(r"\berror\b|\babort|\bfatal\b|singular matrix|timestep too small"
                         r"|no convergence|iteration limit", re.IGNORECASE)
-FAILURE_LINE = re.compile(r"no decision|does not hold|bracket edge|decisions toggled|differ by")
+FAILURE_LINE = re.compile(r"no decision|does not hold|bracket edge|decisions toggled|differ by"
+                          r"|before a decision|ran out of steps|left a bracket")
 
 
 class BenchError(Exception):

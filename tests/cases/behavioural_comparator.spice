@@ -1,7 +1,7 @@
 * Behavioural trimmed comparator for the bench tests, ideal elements only
 .subckt trimmed_comparator VDD VSS CLK INP INN OUTP OUTN tp[0] tp[1] tp[2] tp[3] tp[4] tp[5] tn[0] tn[1] tn[2] tn[3] tn[4] tn[5]
 + params: th0=0.37 lsb=1.0 curve=0 jump=0 jump_code=64 w1=2 gain=1 delay=1.0 delay_slope=0
-+ tau=0.1 decides=1 stop=1e6
++ tau=0.1 decides=1 stop=1e6 dp=0 dn=0
 
 * signed trim code, positive when tp is set; bit 1 weighs w1
 Bcode code VSS V = 1 * u(v(tp[0], VSS) - v(VDD, VSS) / 2) + w1 * u(v(tp[1], VSS) - v(VDD, VSS) / 2)
@@ -38,13 +38,18 @@ Bsplit split VSS V = -gain * v(over, VSS) * v(early, VSS)
 
 * regeneration from 1.2 crossing times on, time constant tau ns
 Bregen regen VSS V = 1 - exp(-max(v(age, VSS) - 1.2 * v(cross, VSS), 0) / tau)
+* No regeneration within a dead band dp uV above and dn uV below the threshold
 Bwin win VSS V = tanh(v(over, VSS) / 1e-9)
++ * (u(v(over, VSS) - 1e-6 * dp) + u(-v(over, VSS) - 1e-6 * dn))
 
 * O nodes, OP falls when INP wins
 Bop op VSS V = v(common, VSS) + v(split, VSS) / 2
 + + (v(VDD, VSS) * (1 - v(win, VSS)) / 2 - v(common, VSS) - v(split, VSS) / 2) * v(regen, VSS)
 Bon on VSS V = v(common, VSS) - v(split, VSS) / 2
 + + (v(VDD, VSS) * (1 + v(win, VSS)) / 2 - v(common, VSS) + v(split, VSS) / 2) * v(regen, VSS)
+
+* a tail node, which the benches give a starting value
+Rtail tail VSS 1g
 
 * SR latch of two NAND gates, input threshold at quarter supply
 * The low threshold keeps the losing O node's dip from reaching the latch.

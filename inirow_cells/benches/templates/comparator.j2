@@ -44,6 +44,10 @@ CLOADN outn 0 {{ load_ff }}f
 * the SR latch starts holding OUTN, or OUTP with hold=1
 .param hold=0
 .ic v(outp)={vdd * hold} v(outn)={vdd * (1 - hold)}
+
+* In reset only leakage holds the tail node, and without a starting value the operating point's
+* direct solve fails at ff_cold and falls back to gmin stepping in every cycle
+.nodeset v(xdut.tail)={vcm - 0.5}
 {%- endmacro %}
 
 
@@ -104,6 +108,7 @@ let voutn = 0
 let e_cycle = 0
 let fallbacks = 0
 let n = 0
+let tend = 0
 let side = 0
 let near = 0
 let found = 0
@@ -141,7 +146,7 @@ alter vtn{{ k }} dc = $&level
 {%- endmacro %}
 
 
-{% macro read() -%}
+{% macro read(until, stopped=false) -%}
 let last = length(time) - 1
 let vop = v(xdut.op)[last]
 let von = v(xdut.on)[last]
@@ -155,6 +160,18 @@ if von < low & vop > high & voutn > high & voutp < low
   let dec = -1
 end
 let steps = steps + 1
+
+* A transient that a convergence failure ended early would read as no decision
+let tend = time[last]
+{% if stopped -%}
+if dec = 0 & tend < {{ until * 0.999 }}e-9
+{%- else -%}
+if tend < {{ until * 0.999 }}e-9
+{%- endif %}
+
+  let failed = 1
+  echo transient ended at $&tend s before a decision
+end
 {%- endmacro %}
 
 
@@ -167,13 +184,13 @@ alter vinn dc = $&level
 destroy all
 {% if timed -%}
 tran {{ step }}p {{ t_stop }}n
-{{ read() }}
+{{ read(t_stop) }}
 * Close to the threshold the latch can take longer than the short window, so an undecided
 * cycle is run again up to just before the clock falls.
 if dec = 0
   destroy all
   tran {{ step }}p {{ t_long }}n
-  {{ read() | indent(2) }}
+  {{ read(t_long) | indent(2) }}
 end
 {%- else -%}
 * The transient stops once either decision holds, and runs at most to just before the clock
@@ -183,7 +200,7 @@ stop when v(xdut.op) < $&low when v(xdut.on) > $&high when v(outp) > $&high when
 stop when v(xdut.on) < $&low when v(xdut.op) > $&high when v(outn) > $&high when v(outp) < $&low
 tran {{ step }}p {{ t_long }}n
 delete all
-{{ read() }}
+{{ read(t_long, stopped=true) }}
 {%- endif %}
 {%- endmacro %}
 
@@ -239,6 +256,10 @@ while (hi - lo) > {{ width / 1000 }} * 1.0001 & n < {{ max_steps }}
   let n = n + 1
 end
 let th = (lo + hi) / 2
+if (hi - lo) > {{ width / 1000 }} * 1.0001
+  let failed = 1
+  echo bisection ran out of steps, bracket $&lo to $&hi V
+end
 {%- endmacro %}
 
 
@@ -313,6 +334,12 @@ if found = 0
   if found = 1 & dec <> 0
     {{ bisect(resolution) | indent(4) }}
   end
+end
+
+* Whatever the prediction, the result must be a bracket of one resolution, low end below the high
+if found = 1 & (lo > hi | (hi - lo) > {{ resolution / 1000 }} * 1.0001)
+  let failed = 1
+  echo {{ label }}: the search left a bracket from $&lo to $&hi V
 end
 if found = 1 & abs(th) > {{ (bracket - resolution) / 1000 }}
   let failed = 1

@@ -15,7 +15,7 @@ let code = {{ first }}
 let cycles = steps
 echo code $&code threshold $&th cycles $&cycles
 let prev = th
-let step_max = -1
+let step_max = 0
 let step_min = 1
 let code = {{ first + 1 }}
 {{ bench.set_code() }}
@@ -110,8 +110,9 @@ while code <= {{ last }} & failed = 0
   else
     let trend = 0.5 * trend + 0.5 * step
   end
-  if step > step_max
-    let step_max = step
+  * the largest change either way, and the least in the code's own direction
+  if abs(step) > step_max
+    let step_max = abs(step)
   end
   if step < step_min
     let step_min = step

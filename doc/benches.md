@@ -12,7 +12,12 @@ voltage about 0.9 V, the clock rises at 0.2 ns, and a transient runs with steps 
 The cycle has decided once OP and ON sit in opposite outer quarters of the supply and OUTP and
 OUTN agree with them. Two `stop when` breakpoints, one for each sense, end the transient as soon
 as that holds, and the decision is read from the last point. A cycle that has not decided by
-10 ns, just before the clock falls, reads as no decision.
+10 ns, just before the clock falls, reads as no decision. A cycle that ends earlier without a
+decision has been cut short by the simulator, and it fails the measure.
+
+In reset only leakage holds the tail node. A `.nodeset` gives it a starting value of 0.4 V, which
+the operating point's direct solve needs at ff_cold. Without it every cycle there fell back to
+gmin stepping and cost a third more.
 
 A cycle near the threshold decides later, because the latch starts from a smaller imbalance, but
 even a few microvolts from the threshold it decides within a few nanoseconds. Stopping on the
@@ -23,13 +28,15 @@ because it measures the outputs' crossings.
 
 A threshold without a prediction is found on the full bracket of +/-95.6 mV. The decisions at
 both ends are checked first, then the bracket is halved until it is at most 0.02 mV wide, and the
-threshold is its middle. Each trial sits a sixteenth of a resolution above the middle, so that a
-balanced circuit never gets a trial on its exact threshold. This takes 16 cycles. A threshold
-within one resolution of a bracket end, a bracket end that decides the wrong way, or a cycle with
-no decision that the rule below cannot place is a failed measure, and the bench prints no figures.
+threshold is its middle. Each halving tries a sixteenth of a resolution above the middle, so that
+a balanced circuit never gets a trial on its exact threshold. This takes 16 cycles. A threshold
+within one resolution of a bracket end, a bracket end that decides the wrong way, a bisection
+that runs out of its 17 steps, or a cycle with no decision that the rule below cannot place is a
+failed measure, and the bench prints no figures.
 
 A cycle with no decision puts the threshold at that trial. It is taken there once trials half a
-resolution either side decide each way, or one resolution either side, and fails otherwise.
+resolution either side decide each way, or else one resolution either side, which leaves it
+known to one resolution rather than half of one. Otherwise the measure fails.
 
 ## The sweep's search
 
@@ -39,19 +46,26 @@ step.
 
 | code | predicted step |
 |---|---|
-| P side (code above 0) | the step of its mirror image on the N side, from magnitude c to c - 1, which flips the same bits |
-| N side, carry seen before | the last step with the same carry, scaled by how much the bit-0 step has shrunk since |
-| N side, new carry | the running mean of the step |
+| P side (code above 0), mirror measured | the step of its mirror image on the N side, from magnitude c to c - 1, which flips the same bits |
+| carry seen before | the last step with the same carry, scaled by how much the bit-0 step has shrunk since |
+| new carry | the trend, which weighs the last step as much as all the steps before it |
 
-The carry is the count of bits that the step flips. The search decides at the prediction, then
-steps away from it in the direction that decision gives, by one resolution, then two, four and so
-on, until the decision turns. The last two trials bracket the threshold and have both decided, and
-the bracket is halved down to one resolution. A prediction within one resolution costs two cycles.
-A search that has not turned after seven trials, 2.54 mV from the prediction, falls back to the
-full bracket.
+The carry is the count of trailing ones of the magnitude on the way up, or trailing zeros on the
+way down, one less than the bits that the step flips. The step from code 0 to 1 has carry 0. A
+P-side code has its mirror whenever the sweep started at or below minus that code.
 
-So every threshold of the sweep comes from a bracket of at most 0.02 mV whose two ends have
-decided each way, as on the full bracket, and only the number of cycles depends on the prediction.
+The search decides at the prediction, then steps away from it in the direction that decision
+gives, by one resolution, then two, four and so on, until the decision turns. These trials sit on
+the prediction plus whole resolutions. The last two trials bracket the threshold and have both
+decided, and the bracket is halved down to one resolution. A prediction within one resolution
+costs two cycles. A search that has not turned after seven trials, 2.54 mV from the prediction,
+falls back to the full bracket.
+
+A searched code must end on a bracket of at most one resolution, its low end below its high end,
+or the measure fails. So every threshold of the sweep comes from such a bracket whose two ends
+have decided each way, as on the full bracket, and only the number of cycles depends on the
+prediction. The figures are step_max, the largest change between adjacent codes either way, and
+step_min, the least change in the code's own direction.
 
 ## The check against the full bracket
 
@@ -61,3 +75,10 @@ two. It prints the largest difference as `search_against_full_mv`, and a differe
 they differ by at most 0.02 mV unless the search is wrong. signoff runs this at every corner on
 the extracted cell, so the comparison is part of every sign-off run. The bench tests check that a
 gap of 0.045 mV passes and one of 0.055 mV fails, either way, on a patched copy of the templates.
+
+## Known limits
+
+A step within one resolution of 0 or of 1.2 mV can read on either side of its limit, because each
+threshold is known to half a resolution. A comparator that hangs undecided over more than half a
+resolution either side of its threshold gets no figure. Both stay as listed misses in the bench
+tests.
