@@ -329,6 +329,13 @@ def broken(tmp_path_factory):
     return dict(zip(BROKEN, br.run_many(jobs, workers=2)))
 
 
+def test_netlist_without_a_tail_net_runs(runs):
+    # An extracted fault can lose the tail net's name, and its starting value must not stop
+    # the bench
+    assert " tail " not in behavioural()
+    assert runs["sweep_rising"].value()["step_max_mv"] > 0
+
+
 @pytest.mark.parametrize("patch", list(BROKEN))
 def test_broken_search_fails(broken, patch):
     outcome = broken[patch]

@@ -48,9 +48,6 @@ Bop op VSS V = v(common, VSS) + v(split, VSS) / 2
 Bon on VSS V = v(common, VSS) - v(split, VSS) / 2
 + + (v(VDD, VSS) * (1 + v(win, VSS)) / 2 - v(common, VSS) + v(split, VSS) / 2) * v(regen, VSS)
 
-* a tail node, which the benches give a starting value
-Rtail tail VSS 1g
-
 * SR latch of two NAND gates, input threshold at quarter supply
 * The low threshold keeps the losing O node's dip from reaching the latch.
 Bsetp setp VSS V = v(VDD, VSS) * (1 - 1 / (1 + exp(-(v(op, VSS) - v(VDD, VSS) / 4) / (v(VDD, VSS) / 100)))

@@ -46,8 +46,9 @@ CLOADN outn 0 {{ load_ff }}f
 .ic v(outp)={vdd * hold} v(outn)={vdd * (1 - hold)}
 
 * In reset only leakage holds the tail node, and without a starting value the operating point's
-* direct solve fails at ff_cold and falls back to gmin stepping in every cycle
-.nodeset v(xdut.tail)={vcm - 0.5}
+* direct solve fails at ff_cold and falls back to gmin stepping in every cycle. The value is a
+* number, because ngspice ignores a nodeset on a missing net but fails on an expression there.
+.nodeset v(xdut.tail)={{ "%.2f" | format(vcm - 0.5) }}
 {%- endmacro %}
 
 
