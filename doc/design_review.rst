@@ -262,8 +262,8 @@ Review at the first landing
 Review at the third landing
 ---------------------------
 
-N1, N4 and N8 are answered in later steps of the order of work, and their rows say so. The
-other five were mended in this change.
+N1 and N4 are answered in later steps of the order of work, and their rows say so. N8 was
+answered by the CI budget change, and the other five were mended with the hand-model repair.
 
 .. list-table::
    :header-rows: 1
@@ -343,9 +343,10 @@ other five were mended in this change.
    * - N8
      - trim_sweep is 2.7 to 6 times its CPU budget, and CI ran 70 minutes on a slower machine
      - high
-     - not built yet: the CI budget issue (one transient a code, or fewer codes confirmed by
-       the seeded prediction)
-     - ``doc/budget.md`` records this change's CI run
+     - each cycle stops once it has decided, and trim_sweep searches outward from a predicted
+       step, about two cycles a code, checked against the full bracket at three codes a corner.
+       pytest runs one worker a core and leaves the comparator's sign-off benches to signoff.
+     - ``doc/budget.md`` records the CI run of this change and each bench's CPU seconds
 
 Review of the energy redesign
 -----------------------------
@@ -463,8 +464,8 @@ read off the thresholds.
        cell fails trim_monotonic. The same holds at the 1.2 mV trim_step limit.
      - medium
      - none yet, as the 0.02 mV resolution is the plan's. The signed-off cell's least step
-       (0.32 mV) and largest (1.00 mV) lie 16 and 10 resolutions from their limits in CI run
-       674d336. The fix is to find both codes of such a step again at a sixteenth of the
+       (0.33 mV) and largest (1.00 mV) lie 16 and 10 resolutions from their limits in CI run
+       910399f. The fix is to find both codes of such a step again at a sixteenth of the
        resolution before taking the step.
      - ``tests/test_benches.py::test_step_just_above_zero_reads_positive``, a listed miss
    * - S4
@@ -473,7 +474,7 @@ read off the thresholds.
        within 15 uV either side of its threshold therefore gets no figure, and one whose band
        is lopsided, 18 uV on one side and 1 uV on the other, is read 17.9 uV off.
      - medium
-     - none yet. No bench of CI run 674d336 failed on this rule at any corner. The fix is to
+     - none yet. No bench of CI runs 674d336 and 910399f failed on this rule at any corner. The fix is to
        find both edges of the band by bisection and take its middle, failing only a band wider
        than a stated limit.
      - ``tests/test_benches.py::test_dead_band_of_fifteen_microvolts_is_measured``, a listed
@@ -496,7 +497,8 @@ read off the thresholds.
    * - S7
      - ngspice prints "Too many iterations without convergence" at the first breakpoint of a
        behavioural run, and a transient that a real convergence failure ends early read as no
-       decision. The message does not appear in the extracted cell's logs of CI run 674d336.
+       decision. On the extracted cell it appears once, at ff_cold, in CI run 910399f, and
+       that sweep's figures equal those of CI run 674d336, where it does not appear.
      - low
      - a cycle that ends before its window with no decision, or a timed cycle that ends
        before its window at all, is a failed measure

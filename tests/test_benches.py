@@ -84,6 +84,7 @@ PLAN = {
     "sweep_falling": ("trim_sweep", dict(curve=-0.03), dict(first=-3, last=3)),
     "sweep_negative": ("trim_sweep", dict(jump=-1.3, jump_code=1), dict(first=-2, last=3)),
     "sweep_past_limit": ("trim_sweep", dict(jump=0.22, jump_code=1), dict(first=-2, last=3)),
+    "sweep_two_checks": ("trim_sweep", dict(curve=0.03), dict(first=-3, last=3, checked=[0, 2])),
     "sweep_negative_large": ("trim_sweep", dict(jump=-2.5, jump_code=1), dict(first=-2, last=3)),
     "sweep_barely_rising": ("trim_sweep", dict(w1=2.99), {}),
     "ends_fine": ("trim_ends", {}, dict(resolution=0.001)),
@@ -272,37 +273,58 @@ def patched(folder: Path, patch: str):
     return environment(folder / "inirow_cells" / "benches" / "templates")
 
 
+def gaps(outcome: br.Outcome) -> dict[int, float]:
+    """Full bisection minus search, in mV, at each checked code."""
+    text = output(outcome)
+    full = dict(re.findall(r"^code (-?\d+) full bisection (\S+)$", text, re.MULTILINE))
+    return {int(code): 1000 * (float(full[code]) - float(searched))
+            for code, searched in re.findall(r"^code (-?\d+) threshold (\S+) cycles \d+$", text,
+                                             re.MULTILINE) if code in full}
+
+
+# Gaps wanted at codes 0 and 2 in mV; one check at code 0 alone, then two in both orders
+WANTED = {"inside_up": (0.045, None), "past_up": (0.055, None),
+          "inside_down": (-0.045, None), "past_down": (-0.055, None),
+          "larger_first": (-0.045, 0.03), "larger_second": (0.03, -0.045)}
+
+
 @pytest.fixture(scope="module")
 def biased(runs, tmp_path_factory):
-    """The rising sweep with its searched threshold at code 0 moved so that the check sees a
-    gap of 0.045 or 0.055 mV either way, on a patched copy of the templates."""
-    gap = runs["sweep_rising"].value()["search_against_full_mv"]
+    """The rising sweep with its searched thresholds at the checked codes moved so that the
+    check sees the gaps wanted, on a patched copy of the templates."""
+    measured = {1: gaps(runs["sweep_rising"]), 2: gaps(runs["sweep_two_checks"])}
     copy = tmp_path_factory.mktemp("biased")
     env = patched(copy, "search_bias.patch")
-    jobs, keys = [], []
-    for wanted in (0.045, 0.055, -0.045, -0.055):
-        bias = (gap - wanted) / 1000
+    jobs = []
+    for name, (at_zero, at_two) in WANTED.items():
+        checked = [0] if at_two is None else [0, 2]
+        found = measured[len(checked)]
+        bias = [(found[0] - at_zero) / 1000, 0.0 if at_two is None else (found[2] - at_two) / 1000]
         deck = render_bench("trim_sweep", DESIGN.bits, env=env, first=-3, last=3,
-                            search_bias=f"{bias:.9f}")
+                            checked=checked, search_bias=[f"{b:.9f}" for b in bias])
         steps = br.steps_bound("trim_sweep", DESIGN.bits, -3, 3)
-        jobs.append(br.Job(copy / f"gap_{wanted}", deck, behavioural(curve=0.03), "tt", steps,
+        jobs.append(br.Job(copy / name, deck, behavioural(curve=0.03), "tt", steps,
                            models=False))
-        keys.append(wanted)
-    return dict(zip(keys, br.run_many(jobs, workers=2)))
+    return dict(zip(WANTED, br.run_many(jobs, workers=2)))
 
 
-@pytest.mark.parametrize("wanted", [0.045, -0.045])
-def test_search_just_inside_the_check_passes(biased, wanted):
-    figures = biased[wanted].value()
-    assert figures["search_against_full_mv"] == pytest.approx(wanted, abs=1e-4)
+@pytest.mark.parametrize("name", ["inside_up", "inside_down"])
+def test_search_just_inside_the_check_passes(biased, name):
+    figures = biased[name].value()
+    assert figures["search_against_full_mv"] == pytest.approx(WANTED[name][0], abs=1e-4)
 
 
-@pytest.mark.parametrize("wanted", [0.055, -0.055])
-def test_search_just_past_the_check_fails(biased, wanted):
-    outcome = biased[wanted]
+@pytest.mark.parametrize("name", ["past_up", "past_down"])
+def test_search_just_past_the_check_fails(biased, name):
+    outcome = biased[name]
     with pytest.raises(br.BenchError, match="differ by"):
         outcome.value()
     assert not re.search(r"^\w+ = ", output(outcome), re.MULTILINE)
+
+
+@pytest.mark.parametrize("name", ["larger_first", "larger_second"])
+def test_check_prints_the_larger_gap(biased, name):
+    assert biased[name].value()["search_against_full_mv"] == pytest.approx(-0.045, abs=1e-4)
 
 
 # Deliberate test bugs in the search and the cycle, each on a copy

@@ -16,8 +16,10 @@ as that holds, and the decision is read from the last point. A cycle that has no
 decision has been cut short by the simulator, and it fails the measure.
 
 In reset only leakage holds the tail node. A `.nodeset` gives it a starting value of 0.4 V, which
-the operating point's direct solve needs at ff_cold. Without it every cycle there fell back to
-gmin stepping and cost a third more.
+the operating point's direct solve needs at ff_cold. Without it, every one of the 408 operating
+points of the sweep at ff_cold in CI run 674d336 fell back to gmin stepping, and with it one did
+in CI run 910399f. A netlist that has lost the tail net's name, as a fault's extraction can, runs
+without the starting value.
 
 A cycle near the threshold decides later, because the latch starts from a smaller imbalance, but
 even a few microvolts from the threshold it decides within a few nanoseconds. Stopping on the

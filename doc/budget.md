@@ -5,55 +5,71 @@ cores.
 
 ## CI
 
-CI run 7216473 is `.ci/run` on a clean clone of commit 7216473 inside the project's folder, with
-an empty HOME and `taskset -c 0,1`, while a pytest run used one other core. It ended green in
-2,127 s with verdict SIGNOFF OPEN, the lock compared and passed.
+CI runs 674d336 and 910399f are `.ci/run` on a clean clone of their commit inside the project's
+folder, with an empty HOME and `taskset -c 0,1`. Both ended green with verdict SIGNOFF OPEN and
+the lock compared and passed. The machine was slower during the second, as the energy bench
+shows, which did not change between them and took 113 s in the first and 186 s in the second.
 
-| part | wall (s) | budget (CPU-s) |
-|---|---|---|
-| pytest, 327 tests and 5 expected failures | 784 | 600 for build, pytest, drc, lvs and pex |
-| signoff drc, lvs and pex, 8 cells | 11 | in the 600 |
-| signoff spec, the comparator's four benches on the extracted cell | 1,313 | see below |
-| faults, three | 26 | 1,900 |
-| **CI wall time** | **2,127** | 3,600 s |
+| part | run 674d336 (s) | run 910399f (s) | budget (CPU-s) |
+|---|---|---|---|
+| pytest, one worker a core | 334 | 386 | 600 for build, pytest, drc, lvs and pex |
+| signoff drc, lvs and pex, 8 cells | 16 | 20 | in the 600 |
+| signoff spec, the comparator's four benches on the extracted cell | 620 | 896 | see below |
+| faults, three | 30 | 38 | 1,900 |
+| **CI wall time** | **990** | **1,328** | 3,600 s |
 
-Building the layouts, schematics and benches and the two own checks take the rest. This change
-added the redesign's hand figures to the sizing study's tests (kit tables at nine corners and
-supplies), its block and hand-model tests, and the review's three failing cases, five short
-transients on its schematic. pytest runs its ngspice decks two at a time, so its 784 s is about
-1,570 CPU-s, still well over its 600 CPU-s line. CI run 9f4a02a, before this change, ran pytest
-in 785 s on a shared machine.
+Before this change CI run 7216473 took 2,127 s, with pytest at 784 s and spec at 1,313 s.
+pytest now runs on pytest-xdist, one file a worker. The seeded-against-full bisection on the
+schematic left pytest, because the sweep now checks itself on the extracted cell in every
+signoff run. The behavioural bench runs no longer load the kit's models, and the energy runs
+that pytest compares with the hand model and with the energy anatomy average two decisions
+instead of eight.
 
 ## Benches, on the extracted cell
 
-A clock cycle is one transient of a bisection, which steps at 100 ps since this change. A cycle
-with no decision by 7 ns runs again to 10 ns and counts twice. signoff runs two benches at a time
-on the two cores, so the seconds of a run are CPU-seconds. Figures from CI run 9f4a02a.
-The benches have not changed since, and CI run 7216473 spent 1,313 s in spec.
+A clock cycle is one transient of a bisection or a search, and it stops once the cycle has
+decided. An undecided cycle runs to 10 ns and counts once. signoff runs two benches at a time on the two cores, so the seconds of a run are
+CPU-seconds.
 
-| bench | runs | clock cycles a run | s a cycle | CPU-s | budget (CPU-s) |
+| bench | runs | clock cycles a run | run 674d336 (CPU-s) | run 910399f (CPU-s) | budget (CPU-s) |
 |---|---|---|---|---|---|
-| trim_sweep | 5 corners | 689 to 738 | 0.65 to 0.79 | 2,528 | 1,000 |
-| trim_ends | 5 corners | 32 | 0.63 to 0.78 | 109 | 100 |
-| delay | 1 (ss_hot) | 54 | 0.67 | 36 | 120 with energy |
-| energy | 1 (tt) | 48, and three transients of nine 20 ns cycles | - | 130 | in the 120 |
+| trim_sweep | 5 corners | 389 to 419 | 975 | 1,282 | 1,000 |
+| trim_ends | 5 corners | 32 | 73 | 118 | 100 |
+| delay | 1 (ss_hot) | 54 | 23 | 35 | 120 with energy |
+| energy | 1 (tt) | 48, and three transients of nine 20 ns cycles | 113 | 186 | in the 120 |
 
-The seconds a cycle include the 5 s that ngspice takes to load the kit's models. trim_ends is
-9 % over its line, and delay with energy, at 166 CPU-s, 38 % over theirs.
+The seconds include the 5 s that ngspice takes to load the kit's models. trim_sweep is inside its
+budget in run 674d336 and 28 % over it in run 910399f. Delay with energy is 13 % over in the
+first and 84 % in the second, because the energy transients at their 20 ps step are dear.
 
-trim_sweep is 2.5 times its budget, and it sets the CI wall time. At 100 ps a cycle takes about
-as long as it did at 200 ps, and fewer seeded brackets fall back to the full one (7 to 10 a
-corner), so the sweep took 2,528 CPU-s against 2,723 in CI run 789d555. The cycles close to the
-threshold remain dear, because the latch regenerates slowly there and such a cycle often runs to
-10 ns.
+The sweep's cycles, by code, in run 910399f:
+
+| corner | codes at 2 cycles | at 4 or 5 | at 6 to 10 | full bracket (16) | cycles |
+|---|---|---|---|---|---|
+| tt | 107 | 15 | 3 | 2 | 389 |
+| ss_hot | 103 | 19 | 3 | 2 | 402 |
+| ff_cold | 99 | 23 | 3 | 2 | 407 |
+| sf_cold | 98 | 24 | 3 | 2 | 419 |
+| fs_hot | 102 | 22 | 1 | 2 | 397 |
+
+Each count adds the 48 cycles of the three full-bracket checks. Two cycles is the least a code can
+take with both ends of its bracket decided, and four in five codes take it. No search fell back
+to the full bracket. Before this change the sweep ran 689 to 738 cycles a corner with 7 to 10
+fallbacks (signoff sim run ce9e5a9, which took 2,929 CPU-s for the five corners on this machine).
+
+The new figures equal the old within the bisection's resolution. Against signoff sim run
+ce9e5a9, every threshold of the sweep at every code and corner in run 910399f lies within
+0.018 mV, the trim rows' figures within 0.018 mV, trim_ends's figures are unchanged, and the
+delay moved by 0.09 ps. The check against the full bracket (`search_against_full_mv`) read
+-0.010 to 0.013 mV.
 
 ## Faults
 
 | fault | row it reruns | CPU-s |
 |---|---|---|
 | guard_ring_segment_deleted | own check, `make check-guard-ring` | not timed alone |
-| input_device_half_fingers | trim_range, trim_ends at five corners | in the 30 s of the three |
-| tail_gate_open | delay at ss_hot | in the 30 s of the three |
+| input_device_half_fingers | trim_range, trim_ends at five corners | in the 30 to 38 s of the three |
+| tail_gate_open | delay at ss_hot | in the 30 to 38 s of the three |
 
 Both comparator faults fail early, because no decision at the bracket's ends stops their
 benches after a few cycles.
