@@ -292,14 +292,15 @@ WANTED = {"inside_up": (0.045, None), "past_up": (0.055, None),
 def biased(runs, tmp_path_factory):
     """The rising sweep with its searched thresholds at the checked codes moved so that the
     check sees the gaps wanted, on a patched copy of the templates."""
-    measured = {1: gaps(runs["sweep_rising"]), 2: gaps(runs["sweep_two_checks"])}
+    # The check restores the searched threshold, so code 0's gap is the same with one check
+    measured = gaps(runs["sweep_two_checks"])
     copy = tmp_path_factory.mktemp("biased")
     env = patched(copy, "search_bias.patch")
     jobs = []
     for name, (at_zero, at_two) in WANTED.items():
         checked = [0] if at_two is None else [0, 2]
-        found = measured[len(checked)]
-        bias = [(found[0] - at_zero) / 1000, 0.0 if at_two is None else (found[2] - at_two) / 1000]
+        bias = [(measured[0] - at_zero) / 1000,
+                0.0 if at_two is None else (measured[2] - at_two) / 1000]
         deck = render_bench("trim_sweep", DESIGN.bits, env=env, first=-3, last=3,
                             checked=checked, search_bias=[f"{b:.9f}" for b in bias])
         steps = br.steps_bound("trim_sweep", DESIGN.bits, -3, 3)

@@ -283,10 +283,15 @@ if ok = 1
   let lo = -{{ bracket / 1000 }}
   let hi = {{ bracket / 1000 }}
   {{ bisect(resolution) | indent(2) }}
-  if (th + {{ bracket / 1000 }}) < {{ resolution / 1000 }} | ({{ bracket / 1000 }} - th) < {{ resolution / 1000 }}
-    let failed = 1
-    echo {{ label }}: threshold within one resolution of the bracket edge
-  end
+  {{ edge(label) | indent(2) }}
+end
+{%- endmacro %}
+
+
+{% macro edge(label) -%}
+if abs(th) > {{ (bracket - resolution) / 1000 }}
+  let failed = 1
+  echo {{ label }}: threshold within one resolution of the bracket edge
 end
 {%- endmacro %}
 
@@ -342,9 +347,8 @@ if found = 1 & (lo > hi | (hi - lo) > {{ resolution / 1000 }} * 1.0001)
   let failed = 1
   echo {{ label }}: the search left a bracket from $&lo to $&hi V
 end
-if found = 1 & abs(th) > {{ (bracket - resolution) / 1000 }}
-  let failed = 1
-  echo {{ label }}: threshold within one resolution of the bracket edge
+if found = 1
+  {{ edge(label) | indent(2) }}
 end
 if found = 0
   let fallbacks = fallbacks + 1

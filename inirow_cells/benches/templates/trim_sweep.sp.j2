@@ -4,9 +4,9 @@
 
 .control
 {{ bench.start(["prev", "step", "trend", "step_max", "step_min", "lsb", "top_step", "carry",
-               "rest", "first0", "ahead", "fast",
+               "rest", "ahead", "fast",
                "check_gap", "before", "cycles"], ["up", "down", "up0", "down0"],
-               ["mirror", "mirrored"]) }}
+               ["mirror"]) }}
 
 * first two codes on the full bracket
 let code = {{ first }}
@@ -62,10 +62,9 @@ while code <= {{ last }} & failed = 0
         end
       end
     end
-    if code gt 0
-      if mirrored[code - 1] = 1
-        let ahead = mirror[code - 1]
-      end
+    * The mirror of code c is the step onto -(c - 1), measured when the sweep started below it
+    if code gt 0 & code le {{ -first }}
+      let ahead = mirror[code - 1]
     end
     let guess = prev + ahead
     let before = steps
@@ -101,7 +100,6 @@ while code <= {{ last }} & failed = 0
       let down0[carry] = step
     end
     let mirror[-code] = step
-    let mirrored[-code] = 1
   end
 
   * trend of the step, averaged because each threshold is known to half a resolution
