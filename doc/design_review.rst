@@ -1,12 +1,12 @@
 Design review table
 ===================
 
-We keep one row a finding of the design reviews: the first round on the plan (O, L, B, G), the
-second review's cases (R2), the reviews at the first and third landings (M, N) and the review of
-the energy redesign (E). Each row says what fails, how badly, what we changed, and which test or
-run covers it now. A part that does not exist yet
-says "not built yet" with the step of the order of work (architecture, section 8) that builds
-it.
+We keep one row a finding of the design reviews. They are the first round on the plan (O, L, B,
+G), the second review's cases (R2), the reviews at the first, third and sixth landings (M, N, P),
+the review of the energy redesign (E), the review of the threshold search (S) and the review of
+the four-array change (Q). Each row says what fails, how badly, what we changed, and which test
+or run covers it now. A part that does not exist yet says "not built yet" with the step of the
+order of work (architecture, section 8) that builds it.
 
 Severity is **high** where a binding row or a fault's catch would be judged wrongly, or CI would
 overrun its budget. It is **medium** where a figure or a part is off but no row would pass
@@ -503,3 +503,102 @@ read off the thresholds.
      - a cycle that ends before its window with no decision, or a timed cycle that ends
        before its window at all, is a failed measure
      - ``tests/test_benches.py::test_broken_search_fails``, with ``transient_ends_early.patch``
+
+Review at the sixth landing
+---------------------------
+
+A second machine ran ``.ci/run`` on a clean clone of commit a3f7c92 and probed the energy
+redesign's schematic with its trim units on X only, O only and split. P1, P3 and P4 belong to
+step 3c of the order of work, the four arrays and their layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - P1
+     - the redesign has no trim units on XP and XN (``unit_w_x = 0``), so it is not the
+       comparator of the specification, which has arrays on both regeneration nodes and both
+       output nodes
+     - high
+     - not built yet, step 3c. The signed-off cell that CI lays out keeps all four arrays.
+     - not built yet
+   * - P2
+     - the bench runner wrote ngspice's stdout and stderr into one file. On the second machine
+       the two streams were cut into each other in the middle of a line (``MP = 27.000000 and
+       TNOM``), and two tests of ``tests/test_benches.py`` failed three runs in three.
+     - high
+     - stdout and stderr go to ``ngspice.out`` and ``ngspice.err``. Figures are read from
+       stdout only, error lines from both, and every figure that the deck echoes must be
+       printed, and no other. The device table runs ngspice the same way. A stand-in ngspice
+       in ``tests/cases/stand_in_ngspice/`` writes a figure in two halves around a flushed
+       warning, an error on stderr alone, a garbled, a cut and a stray figure line.
+     - ``tests/test_benches.py::test_figure_split_by_a_warning_is_read_whole`` and
+       ``::test_error_on_stderr_alone_fails_quoted``;
+       ``tests/test_kit_devices.py::test_error_on_stderr_fails``
+   * - P3
+     - the benches' 100 ps step misjudges thresholds on light nodes, by up to 0.96 mV with O
+       units and 14.5 mV with X units against a 20 ps step
+     - high
+     - not built yet, step 3c
+     - not built yet
+   * - P4
+     - no node has a wiring budget, and the signed-off cell's wiring is most of its energy gap
+       (25 to 27 fF on each swing node)
+     - medium
+     - not built yet, step 3c
+     - not built yet
+   * - P5
+     - the sizes lived in ``sizing/design.py``, so the blocks imported the sizing folder while
+       its hand model read the blocks' rows
+     - low
+     - the sizes are ``inirow_cells/sizes.py`` on the ground floor, and the whole sizing folder
+       stands above the blocks
+     - ``tests/test_house.py::test_blocks_and_cells_read_no_sizing_module``
+
+Review of the four-array change
+-------------------------------
+
+A reviewer worked failing cases by hand on the plan for the four arrays, before its work items
+were filed. Every row belongs to step 3c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - Q1
+     - with the LSB spreading 2.8 times over the grid, step and range cannot both be judged at
+       the gate corners alone
+     - high
+     - not built yet, step 3c. The sizes are to be chosen on the whole 45-point grid.
+     - not built yet
+   * - Q2
+     - a global time step short enough to converge would cost 2.5 times or more on every bench
+     - high
+     - not built yet, step 3c. The short step is to be kept to the evaluation interval.
+     - not built yet
+   * - Q3
+     - the time-step test cannot judge 0.02 mV with thresholds resolved to 0.02 mV
+     - medium
+     - not built yet, step 3c
+     - not built yet
+   * - Q4
+     - a schematic at 330 fJ lands near 450 fJ once wired, and a unit below 0.42 x 0.15 um
+       breaks diff/tap.2
+     - medium
+     - not built yet, step 3c. The schematic's aim is 280 fJ.
+     - not built yet
+   * - Q5
+     - the doubled-LSB fault's catch depends on which units of bit 0 the patch doubles
+     - medium
+     - not built yet, step 3c. The patch is to double every unit of bit 0.
+     - not built yet

@@ -5,7 +5,7 @@ from .primitives.cc_pair import CcPair
 from .primitives.guard_ring import GuardRing
 from .primitives.moscap_array import MoscapArray
 from .blocks.comparator import TrimmedComparator
-from .sizing.design import COMPARATOR
+from .sizes import COMPARATOR
 
 # Sign-off sizes, then the variants that pytest draws, so that each is signed off too
 CELLS = {

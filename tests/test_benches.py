@@ -516,6 +516,31 @@ def test_figure_beside_a_failure_fails():
                                      "bracket edge"]
 
 
+def test_figures_that_the_deck_echoes():
+    deck = render_bench("trim_ends", DESIGN.bits)
+    assert br.echoed_figures(deck) == {"top_mv", "bottom_mv", "range_mv"}
+    assert br.echoed_figures("* deck\n.control\necho bisection steps $&steps\n.endc\n") == set()
+
+
+@pytest.mark.parametrize("left_out", ["top_mv", "range_mv"])
+def test_figure_left_out_fails(left_out):
+    text = "\n".join(line for line in GOOD.splitlines() if not line.startswith(left_out))
+    with pytest.raises(br.BenchError, match=f"figure {left_out} is missing"):
+        br.parse(text, "", {"top_mv", "bottom_mv", "range_mv"})
+
+
+def test_error_on_the_error_stream_fails():
+    with pytest.raises(br.BenchError, match="printed 'Error: no such vector th_top'"):
+        br.parse(GOOD, "Warning: vdd: no DC value\nError: no such vector th_top\n")
+    assert br.parse(GOOD, "Warning: vdd: no DC value\n") == br.parse(GOOD)
+
+
+def test_figure_on_the_error_stream_is_not_read():
+    with pytest.raises(br.BenchError, match="figure range_mv is missing"):
+        br.parse(GOOD.replace("range_mv = 21.1984\n", ""), "range_mv = 21.1984\n",
+                 {"top_mv", "bottom_mv", "range_mv"})
+
+
 def test_measure_lines_are_no_figures():
     text = "tclk                =  2.250000e-10\n" + GOOD
     assert "tclk" not in br.parse(text)
@@ -584,9 +609,9 @@ def test_missing_ngspice_fails_in_run_many(tmp_path, monkeypatch):
 
 
 def fake_ngspice(folder: Path, code: str) -> subprocess.Popen:
-    with open(folder / "ngspice.out", "w") as out:
-        return subprocess.Popen([sys.executable, "-c", code], stdout=out,
-                                stderr=subprocess.STDOUT)
+    (folder / "deck.sp").write_text(render_bench("trim_ends", DESIGN.bits))
+    with open(folder / br.OUTPUT, "w") as out, open(folder / br.ERRORS, "w") as err:
+        return subprocess.Popen([sys.executable, "-c", code], stdout=out, stderr=err)
 
 
 def test_time_out_fails(tmp_path, monkeypatch):
@@ -599,6 +624,62 @@ def test_exit_status_fails(tmp_path):
     code = f"import sys; print({GOOD!r}); sys.exit(1)"
     with pytest.raises(br.BenchError, match="exit status 1"):
         br.finish(fake_ngspice(tmp_path, code), tmp_path, 1)
+
+
+def test_good_run_parses(tmp_path):
+    code = f"print({GOOD!r})"
+    assert br.finish(fake_ngspice(tmp_path, code), tmp_path, 1) == br.parse(GOOD)
+
+
+def test_missing_error_file_fails(tmp_path):
+    process = fake_ngspice(tmp_path, f"print({GOOD!r})")
+    process.wait()
+    (tmp_path / br.ERRORS).unlink()
+    with pytest.raises(br.BenchError, match="ngspice.err is missing"):
+        br.finish(process, tmp_path, 1)
+
+
+# A stand-in ngspice first on PATH, whose deck title says what it writes on which stream
+
+STAND_IN = CASES / "stand_in_ngspice"
+
+
+def stand_in_run(folder: Path, mode: str, monkeypatch) -> br.Outcome:
+    monkeypatch.setenv("PATH", f"{STAND_IN}{os.pathsep}{os.environ['PATH']}")
+    deck = render_bench("trim_ends", DESIGN.bits).split("\n", 1)[1]
+    return br.run(br.Job(folder, f"* stand-in ngspice: {mode}\n{deck}", "", "tt", 1,
+                         models=False))
+
+
+def test_figure_split_by_a_warning_is_read_whole(tmp_path, monkeypatch):
+    outcome = stand_in_run(tmp_path, "split figure", monkeypatch)
+    assert outcome.value() == {"top_mv": 41.7958, "bottom_mv": -21.1984, "range_mv": 21.1984}
+    assert (tmp_path / br.ERRORS).read_text().startswith("Warning: vdd")
+
+
+def test_error_on_stderr_alone_fails_quoted(tmp_path, monkeypatch):
+    outcome = stand_in_run(tmp_path, "error on stderr", monkeypatch)
+    with pytest.raises(br.BenchError, match="exit status 1: 'Error: no such vector th_top'"):
+        outcome.value()
+    assert (tmp_path / br.OUTPUT).read_text().startswith("Circuit")
+
+
+def test_error_on_stderr_fails_with_exit_status_zero(tmp_path, monkeypatch):
+    outcome = stand_in_run(tmp_path, "error on stderr, exit 0", monkeypatch)
+    with pytest.raises(br.BenchError, match="printed 'Error: no such vector th_top'"):
+        outcome.value()
+
+
+@pytest.mark.parametrize("mode, says", [
+    ("garbled figure", "garbled figure line 'range_mv = 21.19.84'"),
+    ("cut figure", "figure range_mv is missing, last line 'range_m'"),
+    ("extra figure", "line 'MP = 27.000000' is not a figure that the deck echoes"),
+    ("no such mode", "exit status 2: \"stand-in ngspice: no mode 'no such mode'\""),
+])
+def test_bad_figure_lines_fail_quoted(tmp_path, monkeypatch, mode, says):
+    outcome = stand_in_run(tmp_path, mode, monkeypatch)
+    with pytest.raises(br.BenchError, match=re.escape(says)):
+        outcome.value()
 
 
 def test_shared_run_folder_fails(tmp_path):

@@ -10,13 +10,12 @@ from conftest import ROOT
 # level or a lower one, never a higher one.
 LEVELS = {
     "inirow_cells": 0, "inirow_cells.tech": 0, "inirow_cells.conditions": 0,
-    "inirow_cells.sizing.design": 0,
+    "inirow_cells.sizes": 0,
     "inirow_cells.draw": 1, "inirow_cells.netlist": 1,
-    "inirow_cells.primitives": 2, "inirow_cells.sizing": 2, "inirow_cells.benches": 2,
+    "inirow_cells.primitives": 2, "inirow_cells.benches": 2,
     "inirow_cells.blocks": 3,
-    "inirow_cells.cells": 4,
     # the hand equations read the block's rows for the diffusion on each node
-    "inirow_cells.sizing.comparator": 4, "inirow_cells.sizing.options": 4,
+    "inirow_cells.cells": 4, "inirow_cells.sizing": 4,
     "inirow_cells.build": 5, "inirow_cells.checks": 5, "inirow_cells.views": 5,
     "inirow_cells.studies": 5, "inirow_cells.sizing.study": 5,
 }
@@ -107,7 +106,15 @@ def test_no_import_runs_up():
 
 
 def test_design_numbers_import_nothing_of_the_project():
-    assert graph()["inirow_cells.sizing.design"] == set()
+    assert graph()["inirow_cells.sizes"] == set()
+
+
+def test_blocks_and_cells_read_no_sizing_module():
+    below = ("inirow_cells.draw", "inirow_cells.netlist", "inirow_cells.primitives",
+             "inirow_cells.benches", "inirow_cells.blocks", "inirow_cells.cells")
+    for name, targets in graph().items():
+        if name.startswith(below):
+            assert not {t for t in targets if t.startswith("inirow_cells.sizing")}, name
 
 
 def test_benches_read_no_cells_or_blocks():

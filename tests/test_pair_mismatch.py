@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES
-from inirow_cells.sizing.design import Fet
+from inirow_cells.sizes import Fet
 from inirow_cells.cells import CELLS
 from inirow_cells.sizing.comparator import read_kit
 from inirow_cells.netlist.render import render_cell

@@ -6,7 +6,7 @@ import pytest
 from inirow_cells import DesignError
 from inirow_cells.blocks.comparator import TrimmedComparator
 from inirow_cells.sizing import comparator as hand
-from inirow_cells.sizing.design import COMPARATOR, REDESIGN, Fet
+from inirow_cells.sizes import COMPARATOR, REDESIGN, Fet
 
 
 def test_no_unit_on_the_x_nodes():

@@ -9,7 +9,7 @@ from inirow_cells.blocks.comparator import TrimmedComparator
 from inirow_cells.conditions import Corner
 from inirow_cells.netlist.render import render_cell
 from inirow_cells.sizing import comparator as hand
-from inirow_cells.sizing.design import REDESIGN
+from inirow_cells.sizes import REDESIGN
 
 DESIGN = TrimmedComparator.of(REDESIGN)
 CASES = ROOT / "tests" / "cases" / "energy_review"

@@ -7,7 +7,7 @@ import pytest
 
 from inirow_cells.benches import run as bench_run
 from inirow_cells.benches.render import render_bench
-from inirow_cells.sizing.design import Fet
+from inirow_cells.sizes import Fet
 from inirow_cells.cells import CELLS
 from inirow_cells.netlist.render import render_cell
 from inirow_cells.sizing import comparator as hand

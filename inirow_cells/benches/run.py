@@ -15,10 +15,12 @@ from typing import NamedTuple
 from ..conditions import CORNERS, SETTINGS, Corner
 
 KIT = "sky130A/libs.tech/combined"
+OUTPUT, ERRORS = "ngspice.out", "ngspice.err"
 
 FIGURE_LINE = re.compile(r"^(\w+) =(.*)$")
 ERROR_LINE = re.compile(r"\berror\b|\babort|\bfatal\b|singular matrix|timestep too small"
                         r"|no convergence|iteration limit", re.IGNORECASE)
+ECHOED_FIGURE = re.compile(r"^[ \t]*echo[ \t]+(\w+) = ", re.MULTILINE)
 FAILURE_LINE = re.compile(r"no decision|does not hold|bracket edge|decisions toggled|differ by"
                           r"|before a decision|ran out of steps|left a bracket")
 
@@ -125,15 +127,29 @@ def steps_bound(name: str, bits: int, first: int | None = None, last: int | None
 
 
 def start(folder: Path) -> subprocess.Popen:
+    """ngspice on folder/deck.sp, its stdout and stderr each to a file of its own."""
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
     folder = Path(folder)
     if not (folder / "deck.sp").is_file():
         raise BenchError(f"{folder / 'deck.sp'} is missing")
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.out", "w") as out:
+
+    # Two files, because one file shared by both streams gets their lines cut into each other
+    with open(folder / OUTPUT, "w") as out, open(folder / ERRORS, "w") as err:
         return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT)
+                                stdin=subprocess.DEVNULL, stdout=out, stderr=err)
+
+
+def streams(folder: Path) -> tuple[str, str]:
+    """What ngspice wrote to stdout and to stderr in a run folder."""
+    texts = []
+    for name in (OUTPUT, ERRORS):
+        path = Path(folder) / name
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+        texts.append(path.read_text(errors="replace"))
+    return texts[0], texts[1]
 
 
 def finish(process: subprocess.Popen, folder: Path, steps_limit: int) -> dict[str, float]:
@@ -145,11 +161,14 @@ def finish(process: subprocess.Popen, folder: Path, steps_limit: int) -> dict[st
         process.wait()
         raise BenchError(f"{folder}: ngspice ran past {seconds:.0f} s") from None
 
-    text = (Path(folder) / "ngspice.out").read_text(errors="replace")
+    out, err = streams(folder)
     if process.returncode != 0:
-        raise BenchError(f"{folder}: ngspice exit status {process.returncode}", failures(text))
+        said = first_error(out, err) or last_line(err) or last_line(out)
+        quoted = f": {said!r}" if said else ""
+        raise BenchError(f"{folder}: ngspice exit status {process.returncode}{quoted}",
+                         failures(out))
     try:
-        return parse(text)
+        return parse(out, err, echoed_figures((Path(folder) / "deck.sp").read_text()))
     except BenchError as error:
         raise BenchError(f"{folder}: {error}", error.failures) from None
 
@@ -176,18 +195,37 @@ def run_many(jobs: list[Job], workers: int = 2) -> list[Outcome]:
 
 # Output
 
+def echoed_figures(deck: str) -> set[str]:
+    """Names of the figures that a deck echoes, each as `echo NAME = value`."""
+    return set(ECHOED_FIGURE.findall(deck))
+
+
+def first_error(out: str, err: str = "") -> str | None:
+    for line in (out + "\n" + err).splitlines():
+        if ERROR_LINE.search(line):
+            return line.strip()
+    return None
+
+
+def last_line(text: str) -> str | None:
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return lines[-1] if lines else None
+
+
 def failures(text: str) -> list[str]:
     return [line.strip() for line in text.splitlines() if FAILURE_LINE.search(line)]
 
 
-def parse(text: str) -> dict[str, float]:
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    failed = failures(text)
-    if errors:
-        raise BenchError(f"ngspice printed {errors[0]!r}", failed)
+def parse(out: str, err: str = "", expected: set[str] | None = None) -> dict[str, float]:
+    """Figures from ngspice's stdout. Error lines are looked for on both streams. With expected,
+    every one of those figures must be printed and no other."""
+    failed = failures(out)
+    error = first_error(out, err)
+    if error is not None:
+        raise BenchError(f"ngspice printed {error!r}", failed)
 
     figures = {}
-    for line in text.splitlines():
+    for line in out.splitlines():
         match = FIGURE_LINE.match(line.rstrip())
         if not match:
             continue
@@ -200,6 +238,9 @@ def parse(text: str) -> dict[str, float]:
             raise BenchError(f"figure {name} is not a finite number: {value_text}", failed)
         if name in figures:
             raise BenchError(f"figure {name} printed twice", failed)
+        if expected is not None and name not in expected:
+            raise BenchError(f"line {line.strip()!r} is not a figure that the deck echoes",
+                             failed)
         figures[name] = value
 
     if failed and figures:
@@ -207,4 +248,7 @@ def parse(text: str) -> dict[str, float]:
     if not figures:
         reason = f", {failed[0]!r}" if failed else ""
         raise BenchError(f"no figures printed{reason}", failed)
+    missing = sorted(set(expected or ()) - set(figures))
+    if missing:
+        raise BenchError(f"figure {missing[0]} is missing, last line {last_line(out)!r}", failed)
     return figures

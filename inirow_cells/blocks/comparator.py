@@ -7,7 +7,7 @@ from .. import DesignError
 from ..draw.mos import Device, Island, MosRow, check_length
 from ..primitives.cc_pair import CcPair
 from ..primitives.moscap_array import MoscapArray, ctrl
-from ..sizing.design import ComparatorSizes, Fet
+from ..sizes import COMPARATOR, ComparatorSizes, Fet
 from ..tech import DEVICES
 from .comparator_layout import draw
 
@@ -191,7 +191,6 @@ class TrimmedComparator(ComparatorSizes):
 
 def main() -> int:
     """Print the cell's area and the area of each region."""
-    from ..sizing.design import COMPARATOR
     cv, _ = TrimmedComparator.of(COMPARATOR).draw()
     whole = cv.bbox()
     print(f"cell: {whole.w:.2f} x {whole.h:.2f} um = {whole.w * whole.h:.0f} um2")

@@ -13,8 +13,8 @@ from scipy.stats import norm
 
 from ..blocks.comparator import TrimmedComparator
 from ..conditions import CORNERS as GATE_CORNERS, SETTINGS, spec_row
+from ..sizes import COMPARATOR, Fet
 from . import kit_devices
-from .design import COMPARATOR, Fet
 
 BOLTZMANN = 1.380649e-23      # J/K
 EPSILON_OX = 3.9 * 8.854e-12  # F/m

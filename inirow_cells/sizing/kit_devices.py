@@ -5,7 +5,6 @@ import fcntl
 import hashlib
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -238,25 +237,28 @@ def simulate(folder: Path, deck: str, points: int, pdk_root: str | None = None) 
     shutil.copyfile(root / KIT / "spinit", folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
 
-    # One thread, bounded time
+    # One thread, bounded time, stdout and stderr in two files
     seconds = time_out(points)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.out", "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                   stdin=subprocess.DEVNULL, stdout=out,
-                                   stderr=subprocess.STDOUT)
-        try:
-            process.wait(timeout=seconds)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            process.wait()
-            raise KitTableError(f"{folder}: ngspice ran past {seconds:.0f} s") from None
+    try:
+        process = benches_run.start(folder)
+        process.wait(timeout=seconds)
+    except benches_run.BenchError as error:
+        raise KitTableError(str(error)) from None
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise KitTableError(f"{folder}: ngspice ran past {seconds:.0f} s") from None
 
-    # Exit status and printed errors
-    text = (folder / "ngspice.out").read_text(errors="replace")
+    # Exit status and printed errors, on both streams
+    try:
+        text, err = benches_run.streams(folder)
+    except benches_run.BenchError as error:
+        raise KitTableError(str(error)) from None
+    errors = [line.strip() for line in (text + "\n" + err).splitlines()
+              if ERROR_LINE.search(line)]
     if process.returncode != 0:
-        raise KitTableError(f"{folder}: ngspice exit status {process.returncode}")
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+        said = f": {errors[0]!r}" if errors else ""
+        raise KitTableError(f"{folder}: ngspice exit status {process.returncode}{said}")
     if errors:
         raise KitTableError(f"{folder}: ngspice printed {errors[0]!r}")
     return text

@@ -4,8 +4,8 @@ from __future__ import annotations
 import dataclasses
 import sys
 
+from ..sizes import COMPARATOR, REDESIGN, Fet
 from . import comparator as hand
-from .design import COMPARATOR, REDESIGN, Fet
 
 # Moves from the signed-off design, the redesign's own taken from its sizes
 WEAK_PAIR = {"pair": Fet(2.0, 0.5, 24), "tail": Fet(1.0, 0.15, 1)}

@@ -15,9 +15,9 @@ from ..conditions import SETTINGS, bracket_mv, spec_row
 from ..blocks.comparator import TrimmedComparator
 from ..netlist.render import render_cell
 from ..studies.pair_mismatch import git_state
+from ..sizes import COMPARATOR, REDESIGN, Fet
 from . import comparator as hand
 from . import options
-from .design import COMPARATOR, REDESIGN, Fet
 
 STEPS = re.compile(r"^bisection steps (\d+)", re.MULTILINE)
 FALLBACKS = re.compile(r"^fallbacks to the full bracket (\d+)", re.MULTILINE)

@@ -61,7 +61,7 @@ size we test is also clean in DRC and LVS.
 `trimmed_comparator` (`inirow_cells/blocks/comparator.py`, placed by `comparator_layout.py`) is a
 StrongARM latch with an nfet input pair, four 6-bit nfet MOS-capacitor trim arrays on XP, XN, OP
 and ON, an inverter on every trim line, and an SR latch on the outputs. Its sizes are numbers in
-`inirow_cells/sizing/design.py`. The block turns them into rows of fingers, and the layout and
+`inirow_cells/sizes.py`. The block turns them into rows of fingers, and the layout and
 the schematic are both made from those rows, so each schematic instance carries the diffusion
 drawn beside its gate. The hand equations are in `inirow_cells/sizing/comparator.py`, on device
 figures that `inirow_cells/sizing/kit_devices.py` takes from the kit's models at each corner.
@@ -72,10 +72,11 @@ A redesign for energy (`REDESIGN` in the same file) puts every trim unit on the 
 candidate on the schematic only, and CI lays out and signs off the signed-off sizes until the
 redesign holds every met row on its own extracted cell. `doc/sizing.md` compares the two.
 
-Imports run one way: the sizes and the bench conditions (`inirow_cells/conditions.py`) at the
-bottom, then drawing, primitives, blocks and the list of cells, with the builders, checks and
-studies on top. The benches take what they need from the built netlist.
-`tests/test_house.py` holds that order.
+Imports run one way. The sizes and the bench conditions (`inirow_cells/conditions.py`) are at
+the bottom, then drawing, primitives, blocks and the list of cells. The sizing folder (hand
+equations, options and the study) stands above the blocks, with the builders, checks and studies
+on top. The benches take what they need from the built netlist. `tests/test_house.py` holds
+that order.
 
 | port | what |
 |---|---|

@@ -78,6 +78,20 @@ they differ by at most 0.02 mV unless the search is wrong. signoff runs this at 
 the extracted cell, so the comparison is part of every sign-off run. The bench tests check that a
 gap of 0.045 mV passes and one of 0.055 mV fails, either way, on a patched copy of the templates.
 
+## Running a deck outside signoff
+
+The tests and studies run the same decks with `inirow_cells/benches/run.py`. ngspice's stdout
+goes to `ngspice.out` and its stderr to `ngspice.err` in the run folder. With one file for both,
+the two streams were cut into each other in the middle of a line on a second machine, and a
+warning spliced into a figure (`MP = 27.000000 and TNOM`) broke two bench tests there.
+
+Figures are read from stdout only, and error lines are looked for on both streams. The deck's own
+`echo NAME = value` lines say which figures it prints, so a run must print each of those and no
+other. A figure that is missing, cut or garbled fails with the line quoted, and so does a
+non-zero exit status, with the first error line or the last line ngspice wrote. The device table
+of the hand model runs ngspice the same way. A stand-in ngspice in
+`tests/cases/stand_in_ngspice/` writes each of these cases for the runner's tests.
+
 ## Known limits
 
 A step within one resolution of 0 or of 1.2 mV can read on either side of its limit, because each

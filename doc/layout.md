@@ -4,7 +4,7 @@
 
 `trimmed_comparator` is placed by `inirow_cells/blocks/comparator_layout.py` from the rows of
 fingers that its design object makes, and the schematic is written from the same rows, so a
-size lives in `inirow_cells/sizing/design.py` only. Each schematic instance carries the area and
+size lives in `inirow_cells/sizes.py` only. Each schematic instance carries the area and
 perimeter of the diffusion beside its gate as drawn, a strip shared by two gates split between
 them. The picture is made by `make picture` from the GDS.
 
