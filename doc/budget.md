@@ -5,21 +5,31 @@ cores.
 
 ## CI
 
-CI runs 674d336 and 910399f are `.ci/run` on a clean clone of their commit inside the project's
-folder, with an empty HOME and `taskset -c 0,1`. Both ended green with verdict SIGNOFF OPEN and
-the lock compared and passed. The machine was slower during the second, as the energy bench
-shows, which did not change between them and took 113 s in the first and 186 s in the second.
+CI runs 674d336, 910399f and 2760aac are `.ci/run` on a clean clone of their commit inside the
+project's folder, with an empty HOME and `taskset -c 0,1`. Each ended green with verdict SIGNOFF
+OPEN and the lock compared and passed. The machine was slower during the second, as the energy
+bench shows, which did not change between them and took 113 s in the first and 186 s in the
+second. It was slower again during run 2760aac (energy 256 s), whose change touched no deck,
+netlist or layout that signoff runs. The pytest time of run 2760aac is from a separate run of
+`make pytest` on a clean clone with `taskset -c 0,1` and nothing else running, because other
+cores were busy during that CI run's pytest (590 s there).
 
-| part | run 674d336 (s) | run 910399f (s) | budget (CPU-s) |
-|---|---|---|---|
-| pytest, one worker a core | 334 | 386 | 600 for build, pytest, drc, lvs and pex |
-| signoff drc, lvs and pex, 8 cells | 16 | 20 | in the 600 |
-| signoff spec, the comparator's four benches on the extracted cell | 620 | 896 | see below |
-| faults, three | 30 | 38 | 1,900 |
-| **CI wall time** | **990** | **1,328** | 3,600 s |
+| part | run 674d336 (s) | run 910399f (s) | run 2760aac (s) | budget (CPU-s) |
+|---|---|---|---|---|
+| pytest, one worker a core | 334 | 386 | 572 | 600 for build, pytest, drc, lvs and pex |
+| signoff drc, lvs and pex, 8 cells | 16 | 20 | 18 | in the 600 |
+| signoff spec, the comparator's four benches on the extracted cell | 620 | 896 | 1,298 | see below |
+| faults, three | 30 | 38 | 43 | 1,900 |
+| **CI wall time** | **990** | **1,328** | **1,940** | 3,600 s |
 
-Before this change CI run 7216473 took 2,127 s, with pytest at 784 s and spec at 1,313 s.
-pytest now runs on pytest-xdist, one file a worker. The seeded-against-full bisection on the
+The same `make pytest` on a clean clone of a3f7c92, the commit before, took 689 s right after it
+on the same host, so the two streams and the stand-in tests cost pytest nothing that this host's
+drift does not hide. The pytest column is wall time on two workers. In CPU time pytest took
+1,099 s at 2760aac and 1,310 s at a3f7c92 (user time), so pytest alone is past the 600 CPU-s
+line for build, pytest, drc, lvs and pex on this host.
+
+Before run 674d336, CI run 7216473 took 2,127 s, with pytest at 784 s and spec at 1,313 s.
+pytest runs on pytest-xdist, one file a worker. The seeded-against-full bisection on the
 schematic left pytest, because the sweep now checks itself on the extracted cell in every
 signoff run. The behavioural bench runs no longer load the kit's models, and the energy runs
 that pytest compares with the hand model and with the energy anatomy average two decisions
@@ -31,16 +41,18 @@ A clock cycle is one transient of a bisection or a search, and it stops once the
 decided. An undecided cycle runs to 10 ns and counts once. signoff runs two benches at a time on the two cores, so the seconds of a run are
 CPU-seconds.
 
-| bench | runs | clock cycles a run | run 674d336 (CPU-s) | run 910399f (CPU-s) | budget (CPU-s) |
-|---|---|---|---|---|---|
-| trim_sweep | 5 corners | 389 to 419 | 975 | 1,282 | 1,000 |
-| trim_ends | 5 corners | 32 | 73 | 118 | 100 |
-| delay | 1 (ss_hot) | 54 | 23 | 35 | 120 with energy |
-| energy | 1 (tt) | 48, and three transients of nine 20 ns cycles | 113 | 186 | in the 120 |
+| bench | runs | clock cycles a run | run 674d336 (CPU-s) | run 910399f (CPU-s) | run 2760aac (CPU-s) | budget (CPU-s) |
+|---|---|---|---|---|---|---|
+| trim_sweep | 5 corners | 389 to 419 | 975 | 1,282 | 1,924 | 1,000 |
+| trim_ends | 5 corners | 32 | 73 | 118 | 126 | 100 |
+| delay | 1 (ss_hot) | 54 | 23 | 35 | 52 | 120 with energy |
+| energy | 1 (tt) | 48, and three transients of nine 20 ns cycles | 113 | 186 | 256 | in the 120 |
 
 The seconds include the 5 s that ngspice takes to load the kit's models. trim_sweep is inside its
-budget in run 674d336 and 28 % over it in run 910399f. Delay with energy is 13 % over in the
-first and 84 % in the second, because the energy transients at their 20 ps step are dear.
+budget in run 674d336, 28 % over it in run 910399f and 92 % over in run 2760aac, with the same
+cycles a corner in all three, so the seconds a cycle follow the host. Delay with energy is 13 %
+over in the first, 84 % in the second and 157 % in the third, because the energy transients at
+their 20 ps step are dear.
 
 The sweep's cycles, by code, in run 910399f:
 
