@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +8,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def stand_in_ngspice(monkeypatch):
+    """The stand-in ngspice of tests/cases first on PATH; a deck's title picks what it writes."""
+    monkeypatch.setenv("PATH", f"{CASES / 'stand_in_ngspice'}{os.pathsep}{os.environ['PATH']}")
 
 
 @pytest.fixture(scope="session")

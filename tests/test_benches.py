@@ -641,31 +641,27 @@ def test_missing_error_file_fails(tmp_path):
 
 # A stand-in ngspice first on PATH, whose deck title says what it writes on which stream
 
-STAND_IN = CASES / "stand_in_ngspice"
-
-
-def stand_in_run(folder: Path, mode: str, monkeypatch) -> br.Outcome:
-    monkeypatch.setenv("PATH", f"{STAND_IN}{os.pathsep}{os.environ['PATH']}")
+def stand_in_run(folder: Path, mode: str) -> br.Outcome:
     deck = render_bench("trim_ends", DESIGN.bits).split("\n", 1)[1]
     return br.run(br.Job(folder, f"* stand-in ngspice: {mode}\n{deck}", "", "tt", 1,
                          models=False))
 
 
-def test_figure_split_by_a_warning_is_read_whole(tmp_path, monkeypatch):
-    outcome = stand_in_run(tmp_path, "split figure", monkeypatch)
+def test_figure_split_by_a_warning_is_read_whole(tmp_path, stand_in_ngspice):
+    outcome = stand_in_run(tmp_path, "split figure")
     assert outcome.value() == {"top_mv": 41.7958, "bottom_mv": -21.1984, "range_mv": 21.1984}
     assert (tmp_path / br.ERRORS).read_text().startswith("Warning: vdd")
 
 
-def test_error_on_stderr_alone_fails_quoted(tmp_path, monkeypatch):
-    outcome = stand_in_run(tmp_path, "error on stderr", monkeypatch)
+def test_error_on_stderr_alone_fails_quoted(tmp_path, stand_in_ngspice):
+    outcome = stand_in_run(tmp_path, "error on stderr")
     with pytest.raises(br.BenchError, match="exit status 1: 'Error: no such vector th_top'"):
         outcome.value()
     assert (tmp_path / br.OUTPUT).read_text().startswith("Circuit")
 
 
-def test_error_on_stderr_fails_with_exit_status_zero(tmp_path, monkeypatch):
-    outcome = stand_in_run(tmp_path, "error on stderr, exit 0", monkeypatch)
+def test_error_on_stderr_fails_with_exit_status_zero(tmp_path, stand_in_ngspice):
+    outcome = stand_in_run(tmp_path, "error on stderr, exit 0")
     with pytest.raises(br.BenchError, match="printed 'Error: no such vector th_top'"):
         outcome.value()
 
@@ -676,8 +672,8 @@ def test_error_on_stderr_fails_with_exit_status_zero(tmp_path, monkeypatch):
     ("extra figure", "line 'MP = 27.000000' is not a figure that the deck echoes"),
     ("no such mode", "exit status 2: \"stand-in ngspice: no mode 'no such mode'\""),
 ])
-def test_bad_figure_lines_fail_quoted(tmp_path, monkeypatch, mode, says):
-    outcome = stand_in_run(tmp_path, mode, monkeypatch)
+def test_bad_figure_lines_fail_quoted(tmp_path, stand_in_ngspice, mode, says):
+    outcome = stand_in_run(tmp_path, mode)
     with pytest.raises(br.BenchError, match=re.escape(says)):
         outcome.value()
 

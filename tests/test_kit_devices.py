@@ -1,12 +1,10 @@
 """Tests of the device table from the kit's models."""
-import os
 import re
 import shutil
 
 import numpy as np
 import pytest
 
-from conftest import CASES
 from inirow_cells.sizing import kit_devices as kd
 from inirow_cells.sizing.kit_devices import Corner, KitTableError, Size
 
@@ -182,13 +180,15 @@ def test_missing_pdk_root_fails(tmp_path, monkeypatch):
         kd.table(SIZES, TT, folder=tmp_path, pdk_root=str(tmp_path))
 
 
-STAND_IN = CASES / "stand_in_ngspice"
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(KitTableError, match="ngspice is not on PATH"):
+        kd.simulate(tmp_path / "run", "* one deck\n.end\n", points=1)
 
 
 @pytest.mark.parametrize("mode, says", [("error on stderr", "exit status 1: 'Error: no such"),
                                         ("error on stderr, exit 0", "printed 'Error: no such")])
-def test_error_on_stderr_fails(tmp_path, monkeypatch, mode, says):
-    monkeypatch.setenv("PATH", f"{STAND_IN}{os.pathsep}{os.environ['PATH']}")
+def test_error_on_stderr_fails(tmp_path, stand_in_ngspice, mode, says):
     with pytest.raises(KitTableError, match=says):
         kd.simulate(tmp_path, f"* stand-in ngspice: {mode}\n.end\n", points=1)
     assert (tmp_path / "ngspice.err").read_text().startswith("Error: no such vector")

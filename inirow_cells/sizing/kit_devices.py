@@ -227,8 +227,6 @@ def simulate(folder: Path, deck: str, points: int, pdk_root: str | None = None) 
     """Runs deck.sp in folder on one thread and returns ngspice's output; points is the
     count of instance operating points the deck solves, the basis of its time-out."""
     root = kit_root(pdk_root)
-    if shutil.which("ngspice") is None:
-        raise KitTableError("ngspice is not on PATH")
     if not deck.startswith("*"):
         raise KitTableError("the deck does not start with a title line")
 
