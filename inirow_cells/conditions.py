@@ -7,9 +7,12 @@ from pathlib import Path
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "comparator.limits.toml"
 
-# Clock and bisection settings, in ns, ps, mV and fF. A bisection cycle steps at most 100 ps:
-# at 200 ps the schematic at ff_cold, whose latch decides within 0.5 ns of the X nodes' fall,
-# took some decisions on the wrong side and read a negative trim step.
+# Clock and bisection settings, in ns, ps, mV and fF, and ngspice's error control. A bisection
+# cycle steps at most 100 ps: at 200 ps the schematic at ff_cold, whose latch decides within
+# 0.5 ns of the X nodes' fall, took some decisions on the wrong side and read a negative trim
+# step. The charge floor of the error control is set far below ngspice's default of 1e-14 C,
+# because a trim unit adds about 1 fC to a node and under that floor the error control let
+# thresholds on the extracted cell move by 0.07 mV at the 100 ps step.
 SETTINGS = {
     "vcm": 0.9,
     "t_rise": 0.2,
@@ -19,6 +22,8 @@ SETTINGS = {
     "t_long": 10.0,
     "t_step": 100,
     "t_step_timing": 100,
+    "charge_tolerance": 1e-18,
+    "relative_tolerance": 1e-3,
     "energy_step": 20,
     "load_ff": 20,
     "resolution": 0.02,

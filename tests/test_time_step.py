@@ -1,30 +1,43 @@
-"""The benches' time step against a fifth of it at the fastest decision."""
+"""The benches' time step against a fifth of it at one carry of the extracted cell."""
 import pytest
 
 from inirow_cells.benches import run as bench_run
-from inirow_cells.benches.render import render_bench
-from inirow_cells.cells import CELLS
-from inirow_cells.conditions import SETTINGS
-from inirow_cells.netlist.render import render_cell
+from inirow_cells.sizing import grid
 
-DESIGN = CELLS["trimmed_comparator"]
+CARRY = (31, 32)
+CORNER = "ff_cold"
+AGREE_MV = 0.02
 
 
 @pytest.fixture(scope="module")
-def steps(tmp_path_factory):
-    """The step from code 0 to 1 on the schematic at ff_cold, at the benches' time step and at
-    a fifth of it. ff_cold decides fastest, and the schematic has no wiring to slow it."""
+def thresholds(tmp_path_factory, extracted_comparator):
+    """Thresholds at both codes of the carry, resolved to 0.002 mV, with the benches' error
+    control and with its largest step and relative tolerance a fifth. ff_cold decides
+    fastest, so it is the cheapest corner where the step still matters."""
     folder = tmp_path_factory.mktemp("step")
-    netlist = render_cell(DESIGN)
-    bound = bench_run.steps_bound("trim_sweep", DESIGN.bits, 0, 1)
-    jobs = [bench_run.Job(folder / str(step), render_bench("trim_sweep", DESIGN.bits, first=0,
-                                                           last=1, t_step=step),
-                          netlist, "ff_cold", bound)
-            for step in (SETTINGS["t_step"], SETTINGS["t_step"] / 5)]
-    return [outcome.value()["lsb_mv"] for outcome in bench_run.run_many(jobs, workers=2)]
+    jobs = [bench_run.Job(folder / which,
+                          grid.codes_deck(6, CARRY, 0.9, resolution=grid.STEP_RESOLUTION,
+                                          **settings),
+                          extracted_comparator, CORNER, grid.steps_bound(2))
+            for which, settings in (("chosen", {}), ("fifth", grid.fifth({})))]
+    outcomes = bench_run.run_many(jobs, workers=2)
+    return [grid.thresholds(outcome.value(), CARRY) for outcome in outcomes]
 
 
-def test_bench_time_step_resolves_the_fastest_decision(steps):
-    coarse, fine = steps
-    assert coarse == pytest.approx(fine, abs=0.05)
-    assert coarse > 0
+def test_carry_thresholds_agree_with_a_fifth_of_the_step(thresholds):
+    chosen, fine = thresholds
+    for code in CARRY:
+        assert chosen[code] == pytest.approx(fine[code], abs=AGREE_MV)
+
+
+def test_carry_step_is_a_step_up(thresholds):
+    chosen, _ = thresholds
+    assert 0.3 < chosen[32] - chosen[31] < 1.2
+
+
+def test_fifth_divides_the_step_and_the_tolerance():
+    fine = grid.fifth({})
+    assert fine["t_step"] == pytest.approx(20)
+    assert fine["relative_tolerance"] == pytest.approx(2e-4)
+    fine = grid.fifth(grid.SIZING)
+    assert fine["relative_tolerance"] == pytest.approx(2e-5)

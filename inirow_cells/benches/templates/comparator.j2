@@ -77,6 +77,7 @@ let e_cycle = -(qdd + qclk) * vsupply / {{ cycles }}
 * One thread a run, because ngspice starts two OpenMP threads without it
 set num_threads=1
 option noinit
+option chgtol={{ charge_tolerance }} reltol={{ relative_tolerance }}
 
 * Every vector is made here, before any analysis, so that it outlives each run's plot
 let vsupply = 0
