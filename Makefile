@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD  := build
 
 .PHONY: all layouts netlists benches check-guard-ring check-fingers pytest test signoff pending \
-        pair-mismatch sizing picture energy-anatomy clean
+        pair-mismatch sizing sizing-o-only picture energy-anatomy clean
 
 all: layouts netlists benches signoff
 
@@ -40,9 +40,20 @@ pair-mismatch: layouts netlists
 	  --schematic $(BUILD)/spice/cc_pair.spice --extracted $(BUILD)/extracted/cc_pair.spice \
 	  --out $(BUILD)/studies/pair_mismatch --report doc/reports/pair_mismatch.md
 
-# Outside CI: the comparator's benches at the five corners beside the hand equations
-sizing: netlists benches
-	$(PYTHON) -m inirow_cells.sizing.study --out $(BUILD)/sizing --report doc/sizing.md --workers 2
+# Outside CI: the four-array candidates on the schematic over the grid, the time step against a
+# fifth of it on the schematic and the extracted cell, and the report
+sizing: layouts netlists
+	signoff extract signoff/comparator.toml trimmed_comparator --to $(BUILD)/extracted
+	$(PYTHON) -m inirow_cells.sizing.grid time-step --schematic $(BUILD)/spice/trimmed_comparator.spice \
+	  --extracted $(BUILD)/extracted/trimmed_comparator.spice --out $(BUILD)/sizing/time_step
+	$(PYTHON) -m inirow_cells.sizing.four_arrays all --out $(BUILD)/sizing/four_arrays
+	$(PYTHON) -m inirow_cells.sizing.four_arrays report --out $(BUILD)/sizing/four_arrays \
+	  --time-step $(BUILD)/sizing/time_step --report doc/sizing.md
+
+# Outside CI: the O-only redesign's benches at the five corners beside the hand equations
+sizing-o-only: netlists benches
+	$(PYTHON) -m inirow_cells.sizing.study --out $(BUILD)/sizing/o_only \
+	  --report doc/reports/o_only_redesign.md --workers 2
 
 # The comparator's layout for the documents, under their 300 KB limit
 picture: layouts

@@ -338,7 +338,9 @@ answered by the CI budget change, and the other five were mended with the hand-m
        whose lines move by 45 mV at most and whose replacement by ideal sources moved the steps
        by 0.04 mV at most. The benches now step at 100 ps, and the inverters keep their sizes.
      - ``signoff run --only drc,lvs,pex`` passed on all eight cells.
-       ``tests/test_time_step.py::test_bench_time_step_resolves_the_fastest_decision``, and
+       ``tests/test_time_step.py::test_carry_thresholds_agree_with_a_fifth_of_the_step``
+       (one carry of the extracted cell, which took over from the schematic's step from code 0
+       to 1), and
        trim_sweep on the schematic at ff_cold in sizing run a01c8f0 with step_min 0.750 mV
    * - N8
      - trim_sweep is 2.7 to 6 times its CPU budget, and CI ran 70 minutes on a slower machine

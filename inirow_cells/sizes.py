@@ -16,7 +16,8 @@ class Fet:
 class ComparatorSizes:
     """The input pair has `pair.fingers` fingers a side, a multiple of 4. A trim bit k has 2^k
     units of unit_w_x on its side's X node and 2^k units of unit_w_o on its O node, so X:O is one
-    ratio for every bit. unit_w_x = 0 puts every unit on the O nodes. driver_units is the
+    ratio for every bit. With low_bits_on_x = j above 0, bits below j have X units only and the
+    others O units only. unit_w_x = 0 puts every unit on the O nodes. driver_units is the
     number of trim units that one finger of each control-line inverter device serves."""
     tail: Fet
     pair: Fet
@@ -34,6 +35,7 @@ class ComparatorSizes:
     nor_n: Fet
     nor_p: Fet
     bits: int = 6
+    low_bits_on_x: int = 0
 
     def values(self) -> dict:
         """Field values by name, each Fet kept whole."""
@@ -53,12 +55,12 @@ COMPARATOR = ComparatorSizes(
     nor_n=Fet(1.0, 0.15, 1), nor_p=Fet(2.0, 0.15, 1))
 
 
-# Redesign for energy: every unit on the O nodes, a shorter pair at a lower Id/gm, the latch,
-# buffers and NOR gates at the sizes the delay row needs
-REDESIGN = replace(
+# The four-array redesign for energy, chosen on the schematic over the whole grid
+# (doc/sizing.md): every bit on both nodes of its side, X and O units of one size
+FOUR_ARRAYS = replace(
     COMPARATOR,
     tail=Fet(1.5, 0.15, 3), pair=Fet(2.0, 0.3, 8),
     latch_n=Fet(1.0, 0.15, 2), latch_p=Fet(1.0, 0.15, 2),
-    unit_w_x=0.0,
+    unit_l=0.15, unit_w_x=0.42, unit_w_o=0.42,
     buffer_n=Fet(0.42, 0.15, 1), buffer_p=Fet(0.84, 0.15, 1),
     nor_n=Fet(0.64, 0.15, 1), nor_p=Fet(1.28, 0.15, 1))

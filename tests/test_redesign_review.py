@@ -9,9 +9,9 @@ from inirow_cells.blocks.comparator import TrimmedComparator
 from inirow_cells.conditions import Corner
 from inirow_cells.netlist.render import render_cell
 from inirow_cells.sizing import comparator as hand
-from inirow_cells.sizes import REDESIGN
+from inirow_cells.sizing.options import O_ONLY_REDESIGN
 
-DESIGN = TrimmedComparator.of(REDESIGN)
+DESIGN = TrimmedComparator.of(O_ONLY_REDESIGN)
 CASES = ROOT / "tests" / "cases" / "energy_review"
 
 # Off the five gate corners, inside the supply and temperature range
@@ -40,8 +40,8 @@ def test_hand_sensitivity_change_matches_the_schematic(tmp_path):
     # The LSB's move from tt, 1.8 V, 27 C to 1.62 V, -40 C, by hand and by simulation
     simulated = lsb(tmp_path / "low_cold", TT_LOW_COLD) / lsb(tmp_path / "tt", TT) - 1
     kit = hand.read_kit()
-    by_hand = hand.trim_step(kit, REDESIGN, hand.Corner("tt", 1.62, -40)) \
-        / hand.trim_step(kit, REDESIGN, hand.Corner("tt", 1.8, 27)) - 1
+    by_hand = hand.trim_step(kit, O_ONLY_REDESIGN, hand.Corner("tt", 1.62, -40)) \
+        / hand.trim_step(kit, O_ONLY_REDESIGN, hand.Corner("tt", 1.8, 27)) - 1
     assert simulated < 0 and by_hand < 0
     assert 0.7 <= by_hand / simulated <= 1.3, (by_hand, simulated)
 

@@ -18,7 +18,7 @@ def thresholds(tmp_path_factory, extracted_comparator):
     jobs = [bench_run.Job(folder / which,
                           grid.codes_deck(6, CARRY, 0.9, resolution=grid.STEP_RESOLUTION,
                                           **settings),
-                          extracted_comparator, CORNER, grid.steps_bound(2))
+                          extracted_comparator, CORNER, grid.steps_bound(2, grid.FIFTH_COST))
             for which, settings in (("chosen", {}), ("fifth", grid.fifth({})))]
     outcomes = bench_run.run_many(jobs, workers=2)
     return [grid.thresholds(outcome.value(), CARRY) for outcome in outcomes]

@@ -101,8 +101,9 @@ def write_run(folder: Path, deck_text: str, netlist_text: str, corner: Corner | 
 # ngspice
 
 def time_out(steps: int) -> float:
-    # Loading the kit's models takes about 5 s, then each clock cycle about 0.5 s on one core
-    return 10 + 3 * steps
+    # Loading the kit's models takes about 5 s, then each clock cycle up to 1.5 s on one core
+    # with the error control's low charge floor, and twice that when two runs share a core
+    return 10 + 6 * steps
 
 
 def steps_bound(name: str, bits: int, first: int | None = None, last: int | None = None,

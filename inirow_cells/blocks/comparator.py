@@ -93,6 +93,11 @@ class TrimmedComparator(ComparatorSizes):
         self.input_pair().validate()
         if not self.unit_w_o:
             raise DesignError(f"{self.name}: unit_w_o = 0, but the O nodes must carry units")
+        split = self.low_bits_on_x
+        if isinstance(split, bool) or not isinstance(split, int) or not 0 <= split < self.bits:
+            raise DesignError(f"{self.name}: low_bits_on_x = {split!r} is not 0 to {self.bits - 1}")
+        if split and not self.unit_w_x:
+            raise DesignError(f"{self.name}: low_bits_on_x = {split} with no X units")
         for array in self.arrays().values():
             array.validate()
         if isinstance(self.driver_units, bool) or not isinstance(self.driver_units, int) \
@@ -152,9 +157,12 @@ class TrimmedComparator(ComparatorSizes):
                 for kind in "np"}
 
     def arrays(self) -> dict[str, MoscapArray]:
-        """The four trim arrays by node."""
+        """The four trim arrays by node, each with the bits it carries."""
         widths = {"x": self.unit_w_x, "o": self.unit_w_o}
-        return {node: MoscapArray(name=f"{self.name}_{node}", l=self.unit_l, bits=self.bits,
+        split = self.low_bits_on_x
+        spans = {"x": (0, split or self.bits), "o": (split, self.bits)}
+        return {node: MoscapArray(name=f"{self.name}_{node}", l=self.unit_l,
+                                  first=spans[node[0]][0], bits=spans[node[0]][1],
                                   w=widths[node[0]])
                 for node in ("xp", "op", "xn", "on") if widths[node[0]]}
 

@@ -47,26 +47,35 @@ class ArrayGeom:
 
 @dataclass(frozen=True)
 class MoscapArray:
-    """Unit width w and length l in um, and B bits of 1, 2, ... 2^(B-1) units."""
+    """Unit width w and length l in um, and bits first to B - 1 of 2^first ... 2^(B-1) units.
+    With first above 0 the centre place, bit 0's, is a dummy."""
     about = "binary-weighted nfet MOS-capacitor array, common-centroid, with dummies"
     name: str = "moscap_array"
     w: float = 0.42
     l: float = 0.30
     bits: int = 6
     node: str = "node"
+    first: int = 0
 
     @property
     def ports(self) -> tuple[str, ...]:
-        return (self.node,) + tuple(ctrl(k) for k in range(self.bits)) + ("VSS",)
+        return (self.node,) + tuple(ctrl(k) for k in range(self.first, self.bits)) + ("VSS",)
+
+    @property
+    def units(self) -> int:
+        return 2 ** self.bits - 2 ** self.first
 
     def validate(self) -> None:
         check_length(self.name, "w", self.w, DEVICES["n"]["w_min"])
         check_length(self.name, "l", self.l, DEVICES["n"]["l_min"])
         if isinstance(self.bits, bool) or not isinstance(self.bits, int) or not 1 <= self.bits <= 8:
             raise DesignError(f"{self.name}: bits = {self.bits!r} is not a whole number 1 to 8")
+        if isinstance(self.first, bool) or not isinstance(self.first, int) \
+                or not 0 <= self.first < self.bits:
+            raise DesignError(f"{self.name}: first = {self.first!r} is not a bit 0 to {self.bits - 1}")
 
     def grid(self) -> tuple[int, int]:
-        return grid(2 ** self.bits - 1)
+        return grid(self.units + (1 if self.first else 0))
 
     def pattern(self) -> list[list[int]]:
         """Bit of every place, rows from the bottom, DUMMY where the grid has room to spare.
@@ -75,7 +84,7 @@ class MoscapArray:
         and the places that bit leaves over with whole smaller bits that fit exactly, so that
         most rows hold one or two bits."""
         rows, cols = self.grid()
-        left = {k: 2 ** (k - 1) for k in range(1, self.bits)}
+        left = {k: 2 ** (k - 1) for k in range(max(1, self.first), self.bits)}
         halves = [cols] * (rows // 2) + [cols // 2]
         upper = []
         for slots in halves:
@@ -97,7 +106,7 @@ class MoscapArray:
         if left:
             raise DesignError(f"{self.name}: the grid has no room for every unit")
         centre = upper.pop()
-        middle = centre + [0] + centre[::-1]
+        middle = centre + [0 if self.first == 0 else DUMMY] + centre[::-1]
         lower = [r[::-1] for r in upper[::-1]]
         return upper + [middle] + lower
 

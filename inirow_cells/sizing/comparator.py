@@ -212,22 +212,39 @@ def has_units(d, node: str) -> bool:
     return bool(d.unit_w_x if node == "x" else d.unit_w_o)
 
 
-def unit_on(kit: Kit, d, corner: Corner, node: str) -> float:
+def units_on(d, node: str, code: int, low_bits: int | None = None) -> int:
+    """Trim units that a code turns on at one node of its side. With low_bits j, bits below j
+    carry X units only and bits j and up O units only; with None, the design's own split."""
+    code = abs(code)
+    if not has_units(d, node):
+        return 0
+    if low_bits is None:
+        low_bits = getattr(d, "low_bits_on_x", 0) or None
+    if low_bits is None:
+        return code
+    low = code % 2 ** low_bits
+    return low if node == "x" else code - low
+
+
+def unit_on(kit: Kit, d, corner: Corner, node: str, low_bits: int | None = None) -> float:
     """Added capacitance of one trim unit turned on, over the node's swing to the decision."""
-    return added(kit, d, corner, node, corner.vdd, swings(kit, d, corner)[f"{node}_decision"])
+    return added(kit, d, corner, node, corner.vdd,
+                 swings(kit, d, corner, low_bits)[f"{node}_decision"])
 
 
-def node_capacitance(kit: Kit, d, corner: Corner, node: str, low: float | None = None) -> float:
+def node_capacitance(kit: Kit, d, corner: Corner, node: str, low: float | None = None,
+                     low_bits: int | None = None) -> float:
     """X (input-pair drain) or O (latch output) node of one side at code 0, every trim unit
     off, averaged from the supply down to `low` (default the node's voltage at decision)."""
     high = corner.vdd
     if low is None:
-        low = swings(kit, d, corner)[f"{node}_decision"]
+        low = swings(kit, d, corner, low_bits)[f"{node}_decision"]
     net = "xp" if node == "x" else "op"
     table = devices(d, corner)
     units = 0.0
-    if has_units(d, node):
-        units = (2 ** d.bits - 1) * table.unit_capacitance(f"unit_{node}", corner.vdd, high, low)
+    count = units_on(d, node, 2 ** d.bits - 1, low_bits)
+    if count:
+        units = count * table.unit_capacitance(f"unit_{node}", corner.vdd, high, low)
     fixed = junction(d, corner, net, high, low) + overlap(kit, "p", d.reset)
     if node == "x":
         # pair drains face a steady gate, latch nfet sources a moving one
@@ -268,14 +285,14 @@ def pair_point(d, corner: Corner, drain: float | None = None) -> dict:
             "gm": side * table.gm("pair", vgs, vds, vs), "vth": table.vth("pair", vs)}
 
 
-def swings(kit: Kit, d, corner: Corner) -> dict:
+def swings(kit: Kit, d, corner: Corner, low_bits: int | None = None) -> dict:
     """Node voltages that close each phase: X where the latch nfets start to conduct, O where
     the latch pfets do, and X when the latch nfets carry the pair's current with O there."""
-    return _swings(d, corner)
+    return _swings(d, corner, low_bits)
 
 
 @lru_cache(maxsize=256)
-def _swings(d, corner: Corner) -> dict:
+def _swings(d, corner: Corner, low_bits: int | None = None) -> dict:
     table = devices(d, corner)
     vdd = corner.vdd
     kit = read_kit()
@@ -287,8 +304,8 @@ def _swings(d, corner: Corner) -> dict:
                  0.0, table.vsb[-1], "X where the latch nfets turn on")
 
     # While O and X fall together, the side current divides between them as their capacitances
-    c_x = node_capacitance(kit, d, corner, "x", x_on)
-    c_o = node_capacitance(kit, d, corner, "o", o_decision)
+    c_x = node_capacitance(kit, d, corner, "x", x_on, low_bits)
+    c_o = node_capacitance(kit, d, corner, "o", o_decision, low_bits)
     carried = pair_point(d, corner)["current"] * c_o / (c_o + c_x)
 
     def balance(x: float) -> float:
@@ -307,9 +324,9 @@ def _swings(d, corner: Corner) -> dict:
 
 # Trim
 
-def id_over_gm(d, corner: Corner) -> float:
+def id_over_gm(d, corner: Corner, low_bits: int | None = None) -> float:
     """Id/gm (V) of one pair side, with its drains halfway down their swing."""
-    x = swings(read_kit(), d, corner)
+    x = swings(read_kit(), d, corner, low_bits)
     point = pair_point(d, corner, round((corner.vdd + x["x_decision"]) / 2, 4))
     return point["current"] / point["gm"]
 
@@ -480,31 +497,35 @@ def tail_at_reset(kit, d, corner: Corner) -> float:
     return vs
 
 
-def energy_parts(kit, d, corner, code: int = 0, wiring: dict | None = None) -> dict:
+def energy_parts(kit, d, corner, code: int = 0, wiring: dict | None = None,
+                 low_bits: int | None = None) -> dict:
     """Energy (J) a decision by part while the outputs toggle every cycle. Both X nodes fall to
     ground, one O node does and the other dips to its decision value, which the latch pfets
     restore, one set line and one output rise, and the bench's driver charges CLK. A channel
     that is full at the end of evaluation and empty after reset hands its charge to the reset
     supply in every decision: the input pair's, whose gates sit at the common mode while X and
     the tail fall, and the winning latch nfets', whose gate stays at the supply. `wiring` adds
-    extracted capacitance (F) by net."""
+    extracted capacitance (F) by net. `low_bits` places the units as units_on does."""
     vdd = corner.vdd
     wiring = wiring or {}
-    s = swings(kit, d, corner)
+    s = swings(kit, d, corner, low_bits)
     table = devices(d, corner)
-    units = {"p": max(code, 0), "n": max(-code, 0)}
+    codes = {"p": max(code, 0), "n": max(-code, 0)}
+
+    def units(net: str) -> int:
+        return units_on(d, net[0], codes[net[1]], low_bits)
 
     def wired(*nets: str) -> float:
         return sum(wiring.get(net, 0.0) for net in nets) / len(nets)
 
     def full(net: str) -> float:
         node = net[0]
-        return (node_capacitance(kit, d, corner, node, 0.0) + wired(net)
-                + units[net[1]] * added(kit, d, corner, node, vdd, 0.0))
+        return (node_capacitance(kit, d, corner, node, 0.0, low_bits) + wired(net)
+                + units(net) * added(kit, d, corner, node, vdd, 0.0))
 
     def dipping(net: str) -> float:
-        return (node_capacitance(kit, d, corner, "o") + wired(net)
-                + units[net[1]] * added(kit, d, corner, "o", vdd, s["o_decision"]))
+        return (node_capacitance(kit, d, corner, "o", low_bits=low_bits) + wired(net)
+                + units(net) * added(kit, d, corner, "o", vdd, s["o_decision"]))
 
     # The tail is shared, half of it a side
     tail_reset = tail_at_reset(kit, d, corner)

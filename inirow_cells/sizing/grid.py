@@ -67,6 +67,12 @@ def probes() -> list[Corner]:
     return gate + box + crossings
 
 
+def extremes() -> list[Corner]:
+    """Where the hand equations put the largest and the least LSB of a four-array design, off
+    the probes: hot at the high supply and cold at the low one."""
+    return [point("sf", 1.98, 125), point("ff", 1.98, 125), point("fs", 1.62, -40)]
+
+
 def fifth(settings: dict) -> dict:
     """The same error control with its largest step and its relative tolerance both a fifth."""
     values = dict(SETTINGS, **settings)
@@ -97,9 +103,16 @@ def codes_deck(bits: int, codes, step_guess: float = 0.9, first_guess: float | N
                                                   first_guess=first_guess, **values)
 
 
-def steps_bound(count: int) -> int:
+def steps_bound(count: int, cost: float = 1.0) -> int:
+    """Most clock cycles of a codes run, times the cost of a cycle against the benches' own,
+    which sets the run's time-out."""
     full = 2 + SETTINGS["max_steps"]
-    return full + (count - 1) * (1 + SETTINGS["search_tries"] + SETTINGS["max_steps"] + 4 + full)
+    cycles = full + (count - 1) * (1 + SETTINGS["search_tries"] + SETTINGS["max_steps"] + 4 + full)
+    return round(cycles * cost)
+
+
+# A cycle at a fifth of the step and the tolerance costs up to four times the benches' own
+FIFTH_COST = 4
 
 
 def thresholds(figures: dict[str, float], codes) -> dict[int, float]:
@@ -223,8 +236,9 @@ def time_step_jobs(netlist: str, label: str, corners, out: Path, settings: dict,
             for pair in STEP_PAIRS:
                 deck = codes_deck(6, pair, step_guess, resolution=STEP_RESOLUTION, **chosen)
                 folder = Path(out) / label / which / corner / f"{pair[0]}_{pair[1]}"
+                cost = 1 if which == "default_floor" else FIFTH_COST
                 jobs.append(((label, which, corner, pair),
-                             bench_run.Job(folder, deck, netlist, corner, steps_bound(2))))
+                             bench_run.Job(folder, deck, netlist, corner, steps_bound(2, cost))))
     return jobs
 
 

@@ -4,16 +4,26 @@ from __future__ import annotations
 import dataclasses
 import sys
 
-from ..sizes import COMPARATOR, REDESIGN, Fet
+from ..sizes import COMPARATOR, Fet
 from . import comparator as hand
+
+# The O-only redesign for energy: every unit on the O nodes, a shorter pair at a lower Id/gm,
+# the latch, buffers and NOR gates at the sizes the delay row needs
+O_ONLY_REDESIGN = dataclasses.replace(
+    COMPARATOR,
+    tail=Fet(1.5, 0.15, 3), pair=Fet(2.0, 0.3, 8),
+    latch_n=Fet(1.0, 0.15, 2), latch_p=Fet(1.0, 0.15, 2),
+    unit_w_x=0.0,
+    buffer_n=Fet(0.42, 0.15, 1), buffer_p=Fet(0.84, 0.15, 1),
+    nor_n=Fet(0.64, 0.15, 1), nor_p=Fet(1.28, 0.15, 1))
 
 # Moves from the signed-off design, the redesign's own taken from its sizes
 WEAK_PAIR = {"pair": Fet(2.0, 0.5, 24), "tail": Fet(1.0, 0.15, 1)}
-SHORT_PAIR = {"pair": REDESIGN.pair, "tail": REDESIGN.tail}
+SHORT_PAIR = {"pair": O_ONLY_REDESIGN.pair, "tail": O_ONLY_REDESIGN.tail}
 SMALL_UNIT = {"unit_l": 0.15}
 O_ONLY = {"unit_w_x": 0.0}
 O_HEAVY = {"unit_w_o": 0.84}
-LIGHT = {part: getattr(REDESIGN, part)
+LIGHT = {part: getattr(O_ONLY_REDESIGN, part)
          for part in ("latch_n", "latch_p", "buffer_n", "buffer_p", "nor_n", "nor_p")}
 
 # (label, the sizes a move starts from, the move)
@@ -28,8 +38,8 @@ MOVES = [
     ("weak pair, smallest unit, less fixed", COMPARATOR, {**WEAK_PAIR, **SMALL_UNIT, **LIGHT}),
     ("weak pair, X:O 0:1, less fixed", COMPARATOR, {**WEAK_PAIR, **O_ONLY, **LIGHT}),
     ("X:O 0:1, less fixed", COMPARATOR, {**O_ONLY, **LIGHT}),
-    ("shorter pair, X:O 0:1, less fixed, unit L 0.20 (the redesign)", REDESIGN, {}),
-    ("shorter pair, X:O 0:1, less fixed, smallest unit", REDESIGN, SMALL_UNIT),
+    ("shorter pair, X:O 0:1, less fixed, unit L 0.20 (the redesign)", O_ONLY_REDESIGN, {}),
+    ("shorter pair, X:O 0:1, less fixed, smallest unit", O_ONLY_REDESIGN, SMALL_UNIT),
 ]
 
 

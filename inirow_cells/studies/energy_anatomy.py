@@ -189,7 +189,7 @@ def deck(bench: str, code: int, **changes) -> str:
 
 def steps_bound() -> int:
     # A cycle of the energy transient at its 20 ps step took up to 6 s on the extracted cell,
-    # so it counts as four of time_out's 3 s cycles, about twice over
+    # so it counts as four of time_out's cycles
     return 2 + SETTINGS["max_steps"] + 4 * (SETTINGS["cycles"] + 1)
 
 

@@ -1,0 +1,112 @@
+"""Tables of the four-array sizing runs for doc/sizing.md."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from . import grid
+
+
+class ReportError(ValueError):
+    pass
+
+
+def read_json(path: Path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ReportError(f"{path}: {error}") from None
+
+
+def runs_by_key(rows: list[dict]) -> dict[tuple, dict]:
+    return {tuple(row["key"]): row for row in rows}
+
+
+def code_figures(row: dict | None) -> dict | None:
+    """Sweep figures of one codes run, None when it failed or did not run."""
+    if row is None or "figures" not in row:
+        return None
+    th = grid.thresholds(row["figures"], grid.CARRIES)
+    return grid.sweep_figures(th)
+
+
+def grid_figures(runs: dict[tuple, dict]) -> dict[str, dict | None]:
+    """Figures at every grid point that an attempt's runs reached, by point name."""
+    out = {}
+    for p in grid.grid():
+        key = ("codes", p.name)
+        if key in runs:
+            out[p.name] = code_figures(runs[key])
+    return out
+
+
+def number(value, digits: int = 3) -> str:
+    return "failed" if value is None else f"{value:.{digits}f}"
+
+
+def grid_rows(figures: dict[str, dict | None]) -> list[str]:
+    """One row a point: LSB, the carries, the largest and least step and the range."""
+    carries = (2, 4, 8, 16, 32)
+    lines = ["| point | LSB (mV) | " + " | ".join(f"{c - 1} to {c}" for c in carries)
+             + " | largest step | least step | range (mV) |",
+             "|---" * (6 + len(carries)) + "|"]
+    for name, f in figures.items():
+        if f is None:
+            lines.append(f"| {name} | failed |" + " |" * (len(carries) + 3))
+            continue
+        lines.append(f"| {name} | {f['lsb']:.3f} | "
+                     + " | ".join(number(f["carries"].get(c)) for c in carries)
+                     + f" | {f['largest']:.3f} | {f['least']:.3f} | {f['range']:.1f} |")
+    return lines
+
+
+def summary_row(label: str, figures: dict[str, dict | None]) -> str:
+    """Largest step and least range over the points run, with where, and the gate's verdict."""
+    gate = grid.goes_forward(figures)
+    lsb = {n: f["lsb"] for n, f in figures.items() if f}
+    strongest = max(lsb, key=lsb.get) if lsb else None
+    weakest = min(lsb, key=lsb.get) if lsb else None
+    verdict = "yes" if gate["forward"] else "no"
+    if len(figures) < len(grid.grid()):
+        verdict += f" ({len(figures)} of {len(grid.grid())} points run)"
+    return (f"| {label} | {number(gate['largest'])} ({gate['largest_at']}) "
+            f"| {number(lsb.get(strongest))} ({strongest}) | {number(lsb.get(weakest))} ({weakest}) "
+            f"| {number(gate['range'], 1)} ({gate['range_at']}) | {verdict} |")
+
+
+def time_step_rows(rows: list[dict], against: str = "fifth") -> tuple[list[str], float | None]:
+    """Thresholds at the chosen settings and at a fifth (or another variant), by netlist, corner
+    and code, and the largest difference. A failed run fails the comparison."""
+    chosen, fine = {}, {}
+    for row in rows:
+        key = (row["netlist"], row["corner"], tuple(row["pair"]))
+        if row["which"] == "chosen":
+            chosen[key] = row.get("thresholds")
+        elif row["which"] == against:
+            fine[key] = row.get("thresholds")
+    lines = ["| netlist | corner | code | threshold (mV) | a fifth of the step (mV) | difference (mV) |",
+             "|---|---|---|---|---|---|"]
+    worst = 0.0
+    for key in sorted(chosen, key=lambda k: (k[0], k[1], k[2][0])):
+        netlist, corner, pair = key
+        a, b = chosen[key], fine.get(key)
+        for code in pair:
+            if a is None or b is None:
+                lines.append(f"| {netlist} | {corner} | {code} | failed | failed | failed |")
+                worst = None
+                continue
+            difference = a[str(code)] - b[str(code)]
+            if worst is not None:
+                worst = max(worst, abs(difference))
+            lines.append(f"| {netlist} | {corner} | {code} | {a[str(code)]:.4f} "
+                         f"| {b[str(code)]:.4f} | {difference:+.4f} |")
+    return lines, worst
+
+
+def seconds_a_cycle(rows: list[dict], netlist: str, which: str) -> float | None:
+    """CPU seconds a clock cycle of the comparison's runs, less the 5 s of the kit's models."""
+    picked = [row for row in rows if row["netlist"] == netlist and row["which"] == which
+              and row.get("cycles")]
+    if not picked:
+        return None
+    return sum(row["seconds"] - 5 for row in picked) / sum(row["cycles"] for row in picked)

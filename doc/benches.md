@@ -15,6 +15,21 @@ as that holds, and the decision is read from the last point. A cycle that has no
 10 ns, just before the clock falls, reads as no decision. A cycle that ends earlier without a
 decision has been cut short by the simulator, and it fails the measure.
 
+A threshold is a small difference that regeneration grows, and ngspice's error control does not
+watch it. Its charge floor (`chgtol`) is 10 fC by default, while a trim unit adds about 1 fC to
+a node, so below that floor the error control lets the step grow to the 100 ps cap while the
+thresholds still move. Every bench therefore sets `chgtol=1e-18` and keeps the default relative
+tolerance of 1e-3. The short steps then fall where the nodes' charge moves, from the clock edge
+to the decision, and the step stays at 100 ps elsewhere. We tried breakpoints every 20 ps in the
+evaluation interval first. ngspice cuts the first step after each breakpoint to a tenth and
+restarts the integration at first order there, so they cost about as much as a global step of a
+few picoseconds, and the thresholds they gave still moved with the breakpoints' spacing.
+`doc/sizing.md` records the thresholds at these settings beside a fifth of the step and of the
+tolerance, and beside ngspice's default floor, on the schematic and the extracted cell.
+`tests/test_time_step.py` repeats one carry of it. The sizing runs on the light schematics of the
+four-array candidates use a relative tolerance of 1e-4, which `doc/sizing.md` shows converged on
+them in the same way.
+
 In reset only leakage holds the tail node. A `.nodeset` gives it a starting value of 0.4 V, which
 the operating point's direct solve needs at ff_cold. Without it, every one of the 408 operating
 points of the sweep at ff_cold in CI run 674d336 fell back to gmin stepping, and with it one did
