@@ -527,8 +527,12 @@ step 3c of the order of work, the four arrays and their layout.
        comparator of the specification, which has arrays on both regeneration nodes and both
        output nodes
      - high
-     - not built yet, step 3c. The signed-off cell that CI lays out keeps all four arrays.
-     - not built yet
+     - four arrays again on the schematic. ``FOUR_ARRAYS`` puts 2^k units of bit k on its side's
+       X node and 2^k on its O node, and an array may carry some bits only
+       (``low_bits_on_x``). No four-array attempt holds the step and the range over the whole
+       grid, so the sizes stay a candidate and the signed-off cell keeps its arrays in CI.
+     - ``tests/test_four_arrays.py::test_chosen_design_has_units_on_all_four_nodes``, and the
+       grid runs of the attempts (``doc/sizing.md``)
    * - P2
      - the bench runner wrote ngspice's stdout and stderr into one file. On the second machine
        the two streams were cut into each other in the middle of a line (``MP = 27.000000 and
@@ -546,8 +550,14 @@ step 3c of the order of work, the four arrays and their layout.
      - the benches' 100 ps step misjudges thresholds on light nodes, by up to 0.96 mV with O
        units and 14.5 mV with X units against a 20 ps step
      - high
-     - not built yet, step 3c
-     - not built yet
+     - every bench lowers ngspice's charge floor from 1e-14 to 1e-18 C, so that the error
+       control sees the units' charge, and keeps 100 ps as the largest step. On the extracted
+       cell the thresholds then agree with a fifth of the step and the tolerance within
+       0.02 mV. The signed-off cell's schematic still moves by more at ss_hot's top codes,
+       which is a listed miss, and the sizing runs use a relative tolerance of 1e-4 on their
+       light schematics.
+     - ``tests/test_time_step.py::test_carry_thresholds_agree_with_a_fifth_of_the_step``, and
+       the recorded comparison in ``doc/sizing.md``
    * - P4
      - no node has a wiring budget, and the signed-off cell's wiring is most of its energy gap
        (25 to 27 fF on each swing node)
@@ -581,26 +591,126 @@ were filed. Every row belongs to step 3c.
      - with the LSB spreading 2.8 times over the grid, step and range cannot both be judged at
        the gate corners alone
      - high
-     - not built yet, step 3c. The sizes are to be chosen on the whole 45-point grid.
-     - not built yet
+     - the gate runs on the grid before energy is compared: largest step at most 1.14 mV and
+       range at least 26.3 mV at every point run. No attempt passes it.
+     - ``tests/test_grid.py::test_candidate_gate_just_past_each_limit``, and the grid tables
+       of ``doc/sizing.md``
    * - Q2
      - a global time step short enough to converge would cost 2.5 times or more on every bench
      - high
-     - not built yet, step 3c. The short step is to be kept to the evaluation interval.
-     - not built yet
+     - the charge floor puts the short steps where the nodes' charge moves, from the clock
+       edge to the decision, and leaves 100 ps elsewhere. Breakpoints every 20 ps cost about
+       as much as a global step of a few picoseconds, because ngspice cuts the step after each
+       one to a tenth.
+     - ``doc/budget.md``, the CI run that lands the floor
    * - Q3
      - the time-step test cannot judge 0.02 mV with thresholds resolved to 0.02 mV
      - medium
-     - not built yet, step 3c
-     - not built yet
+     - both thresholds of each comparison are resolved to 0.002 mV, and the fifth divides the
+       largest step and the relative tolerance. CI holds one carry of the extracted cell, and
+       the full set is a recorded run.
+     - ``tests/test_time_step.py::test_fifth_divides_the_step_and_the_tolerance``, and the
+       recorded comparison in ``doc/sizing.md``
    * - Q4
      - a schematic at 330 fJ lands near 450 fJ once wired, and a unit below 0.42 x 0.15 um
        breaks diff/tap.2
      - medium
-     - not built yet, step 3c. The schematic's aim is 280 fJ.
-     - not built yet
+     - three attempts, none near 280 fJ. The X arrays' off units and the parts that no array
+       changes take more than 280 fJ by hand before any node's own capacitance, so the aim is
+       out of reach with four arrays of the smallest unit that can be drawn.
+     - the energy table of ``doc/sizing.md``
    * - Q5
      - the doubled-LSB fault's catch depends on which units of bit 0 the patch doubles
      - medium
-     - not built yet, step 3c. The patch is to double every unit of bit 0.
-     - not built yet
+     - the sizing runs' patch doubles every unit of bit 0, on X and on O, and its step is
+       simulated at ff_cold. The fault in CI lands with the offset and drift issue.
+     - ``tests/test_four_arrays.py::test_doubled_lsb_doubles_every_bit0_unit``, and the
+       doubled-LSB line of ``doc/sizing.md``
+
+Review of the four arrays on the schematic
+------------------------------------------
+
+A fresh reviewer had the specification and the design only: the four-array candidate
+``FOUR_ARRAYS``, both trim arrangements, the benches' error control and the sizing runs. It
+worked each fault at its worst point on the schematic with the sizing runs' error control,
+and read the grid runs of attempt 1. Each open fault has a strict expected failure in
+``tests/test_four_array_review.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - F1
+     - the candidate's LSB is 1.498 mV at sf, 1.98 V, 125 C, past the 1.2 mV row, and
+       1.178 mV at tt, 1.8 V, 125 C, past the 1.14 mV gate
+     - high
+     - none on these sizes. The LSB peaks hot at the high supply, off the gate corners, and
+       the hand equations put it there too (1.377 mV).
+     - ``tests/test_four_array_review.py::test_candidate_step_holds_at_slow_n_fast_p_hot_and_high_supply``
+   * - F2
+     - no node weight mends F1, because the LSB spreads too far for both limits: 1.498 mV
+       against a least range of 28.1 mV at fs, 1.62 V, -40 C, a ratio of 0.053 where 1.14 over
+       26.3 allows 0.043
+     - high
+     - none within the levers of this issue. The X units' share of the step moves with the
+       X swing over the O swing, which the O-only redesign does not see, so weight on O
+       narrows the spread. Attempt 2 tries it and steps further, because its O units are
+       four times larger.
+     - ``tests/test_four_array_review.py::test_candidate_spread_leaves_room_for_both_limits``
+   * - F3
+     - the candidate spends 570 fJ at tt and the top code on the schematic, before any
+       wiring, against the 400 fJ row and the 280 fJ aim
+     - high
+     - three attempts recorded in ``doc/sizing.md``, with the parts that set the floor. The
+       energy row stays open.
+     - ``tests/test_four_array_review.py::test_candidate_energy_holds_at_tt``
+   * - F4
+     - the benches' error control moves the candidate's thresholds at codes 62 and 63 at
+       ff_cold by 0.027 to 0.032 mV against a fifth of the step and the tolerance
+     - medium
+     - the sizing runs use a relative tolerance of 1e-4, which agrees with a fifth there. The
+       benches keep 1e-3, because they run on the extracted cell, where it converges, and
+       1e-4 would multiply the CPU of every cycle in CI (``doc/sizing.md`` gives the seconds
+       a cycle of each).
+     - ``tests/test_four_array_review.py::test_bench_error_control_converged_on_the_candidate``
+   * - F5
+     - with bit 0 alone on X one X unit steps 1.433 mV at tt, 1.98 V, 125 C and 1.769 mV at
+       sf, 1.98 V, 125 C
+     - medium
+     - none that can be drawn: the unit is the smallest the rules allow, so the X nodes
+       would have to be heavier. The fixed ratio is the candidate.
+     - ``tests/test_four_array_review.py::test_low_bit_arrangement_step_holds``
+   * - F6
+     - with bits 0 and 1 on X the carry from 3 to 4 steps 1.11 mV down at tt, 1.98 V, 125 C,
+       where one X unit is worth about 1.75 O units against the bound of 4/3
+     - medium
+     - the arrangement is dropped at these sizes
+     - ``tests/test_four_array_review.py::test_two_low_bits_arrangement_is_monotonic``
+   * - F7
+     - the hand equations of the low-bits arrangement miss the schematic: the X unit's step
+       1.95 mV by hand against 1.43 mV, and the carry from 1 to 2 -0.57 mV by hand against
+       +0.19 mV, at tt, 1.98 V, 125 C
+     - medium
+     - not mended yet. The X unit's added charge and r are to be corrected before the carry
+       bound chooses j. The fixed-ratio equations stay within 1.04 to 1.22 times the
+       schematic's LSB at the points checked.
+     - ``tests/test_four_array_review.py::test_hand_low_bit_step_and_carry_match_the_schematic``
+   * - F8
+     - the grid's gate passed a candidate whose grid had points missing, because it judged
+       only the points given
+     - medium
+     - the gate judges the whole grid, and a point not run or failed stops the candidate
+     - ``tests/test_four_array_review.py::test_gate_stops_a_candidate_with_points_not_run``
+       and ``tests/test_grid.py::test_a_step_down_or_a_failed_point_stops_the_candidate``
+
+The reviewer found sound the doubled-LSB catch (2.03 mV at fs_hot, the strongest gate corner),
+the fixed ratio's monotonic steps (least 0.523 mV, every carry positive at 16 points), the range
+row as sized (28.1 mV at the weakest point found), the delay (1.42 ns at ss_hot), the
+schematic's symmetry at code 0, and the sizing runs' error control at ff_cold. It did not look
+at offset, drift, noise, calibration or the threshold model, the extracted cell, the bottom
+code, or the grid points that had not finished.

@@ -63,21 +63,24 @@ def figures(step=1.0, rng=30.0, least=0.5):
 @pytest.mark.parametrize("step, rng, forward", [
     (1.14, 26.3, True), (1.141, 30.0, False), (1.0, 26.29, False)])
 def test_candidate_gate_just_past_each_limit(step, rng, forward):
-    result = grid.goes_forward({"a": figures(), "b": figures(step, rng)})
+    result = grid.goes_forward({"a": figures(), "b": figures(step, rng)}, ["a", "b"])
     assert result["forward"] is forward
 
 
 @pytest.mark.parametrize("first, second", [(1.1, 0.9), (0.9, 1.1)])
 def test_worst_point_picked_in_both_orders(first, second):
-    result = grid.goes_forward({"a": figures(first, 30 + first), "b": figures(second, 30 + second)})
+    result = grid.goes_forward({"a": figures(first, 30 + first),
+                                "b": figures(second, 30 + second)}, ["a", "b"])
     assert result["largest_at"] == ("a" if first > second else "b")
     assert result["range_at"] == ("a" if first < second else "b")
 
 
 def test_a_step_down_or_a_failed_point_stops_the_candidate():
-    assert not grid.goes_forward({"a": figures(least=-0.01)})["forward"]
-    result = grid.goes_forward({"a": figures(), "b": None})
+    assert not grid.goes_forward({"a": figures(least=-0.01)}, ["a"])["forward"]
+    result = grid.goes_forward({"a": figures(), "b": None}, ["a", "b"])
     assert not result["forward"] and result["missing"] == ["b"]
+    result = grid.goes_forward({"a": figures()}, ["a", "c"])
+    assert not result["forward"] and result["missing"] == ["c"]
     with pytest.raises(grid.GridError):
         grid.goes_forward({})
 

@@ -18,6 +18,7 @@ LEVELS = {
     "inirow_cells.cells": 4, "inirow_cells.sizing": 4,
     "inirow_cells.build": 5, "inirow_cells.checks": 5, "inirow_cells.views": 5,
     "inirow_cells.studies": 5, "inirow_cells.sizing.study": 5,
+    "inirow_cells.sizing.four_arrays": 5,
 }
 
 

@@ -13,15 +13,19 @@ AGREE_MV = 0.02
 def thresholds(tmp_path_factory, extracted_comparator):
     """Thresholds at both codes of the carry, resolved to 0.002 mV, with the benches' error
     control and with its largest step and relative tolerance a fifth. ff_cold decides
-    fastest, so it is the cheapest corner where the step still matters."""
+    fastest, so it is the cheapest corner where the step still matters. The fine run searches
+    from the first run's thresholds, because its cycles cost four times as much."""
     folder = tmp_path_factory.mktemp("step")
-    jobs = [bench_run.Job(folder / which,
-                          grid.codes_deck(6, CARRY, 0.9, resolution=grid.STEP_RESOLUTION,
-                                          **settings),
-                          extracted_comparator, CORNER, grid.steps_bound(2, grid.FIFTH_COST))
-            for which, settings in (("chosen", {}), ("fifth", grid.fifth({})))]
-    outcomes = bench_run.run_many(jobs, workers=2)
-    return [grid.thresholds(outcome.value(), CARRY) for outcome in outcomes]
+    deck = grid.codes_deck(6, CARRY, 0.9, resolution=grid.STEP_RESOLUTION)
+    chosen = bench_run.run(bench_run.Job(folder / "chosen", deck, extracted_comparator, CORNER,
+                                         grid.steps_bound(2)))
+    chosen = grid.thresholds(chosen.value(), CARRY)
+    step = chosen[CARRY[1]] - chosen[CARRY[0]]
+    deck = grid.codes_deck(6, CARRY, step, first_guess=chosen[CARRY[0]],
+                           resolution=grid.STEP_RESOLUTION, **grid.fifth({}))
+    fine = bench_run.run(bench_run.Job(folder / "fifth", deck, extracted_comparator, CORNER,
+                                       grid.steps_bound(2, grid.FIFTH_COST)))
+    return chosen, grid.thresholds(fine.value(), CARRY)
 
 
 def test_carry_thresholds_agree_with_a_fifth_of_the_step(thresholds):

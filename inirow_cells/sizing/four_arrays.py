@@ -11,8 +11,10 @@ from ..benches import run as bench_run
 from ..benches.render import render_bench
 from ..blocks.comparator import TrimmedComparator, control_line
 from ..netlist.render import render_cell
-from ..sizes import Fet
-from . import grid
+from ..studies.pair_mismatch import git_state
+from ..sizes import COMPARATOR, FOUR_ARRAYS, Fet
+from . import arrangements, grid, report
+from . import comparator as hand
 from .options import O_ONLY_REDESIGN
 
 LEAN = {"latch_n": Fet(0.7, 0.15, 2), "latch_p": Fet(0.5, 0.15, 2),
@@ -31,7 +33,8 @@ ATTEMPTS = [
 ]
 
 # Pairs of codes for the time-step comparison on a candidate's own schematic
-OWN_STEP_PAIRS = ((3, 4), (31, 32), (59, 60), (62, 63))
+OWN_STEP_PAIRS = ((31, 32), (62, 63))
+DOUBLED_LSB_CORNERS = ("ff_cold", "fs_hot")
 
 
 def doubled_lsb(netlist: str) -> str:
@@ -50,9 +53,9 @@ def doubled_lsb(netlist: str) -> str:
 
 def jobs_of(index: int, sizes, out: Path, chosen: bool,
             points: list | None = None) -> list[tuple[tuple, bench_run.Job]]:
-    """Every run of one attempt: the carry codes at the 45 grid points, energy at tt and delay
-    at ss_hot, and for the chosen design the whole sweep at the probes, the doubled-LSB step
-    and the time step on its own schematic."""
+    """Every run of one attempt: the carry codes at the points (default the whole grid), energy
+    at tt and delay at ss_hot, and for the chosen design the doubled-LSB step and the time step
+    on its own schematic."""
     design = TrimmedComparator.of(sizes)
     netlist = render_cell(design)
     folder = Path(out) / f"attempt_{index}"
@@ -72,16 +75,13 @@ def jobs_of(index: int, sizes, out: Path, chosen: bool,
     if not chosen:
         return jobs
 
-    sweep = render_bench("trim_sweep", design.bits, **settings)
-    for p in grid.probes():
-        jobs.append((("trim_sweep", p.name),
-                     bench_run.Job(folder / "trim_sweep" / p.name, sweep, netlist, p,
-                                   grid.FIFTH_COST * bench_run.steps_bound("trim_sweep",
-                                                                           design.bits))))
+    # ff_cold decides fastest, fs_hot has the largest LSB of the gate corners
     doubled = grid.codes_deck(design.bits, (0, 1), **settings)
-    jobs.append((("doubled_lsb", "ff_cold"),
-                 bench_run.Job(folder / "doubled_lsb" / "ff_cold", doubled, doubled_lsb(netlist),
-                               "ff_cold", grid.steps_bound(2, grid.FIFTH_COST))))
+    for corner in DOUBLED_LSB_CORNERS:
+        jobs.append((("doubled_lsb", corner),
+                     bench_run.Job(folder / "doubled_lsb" / corner, doubled,
+                                   doubled_lsb(netlist), corner,
+                                   grid.steps_bound(2, grid.FIFTH_COST))))
     for which, chosen_settings in (("chosen", settings), ("fifth", grid.fifth(settings))):
         for corner in ("ff_cold", "ss_hot"):
             for pair in OWN_STEP_PAIRS:
@@ -105,14 +105,380 @@ def record(key: tuple, outcome) -> dict:
     return row
 
 
+def hand_figures(out: Path, workers: int) -> Path:
+    """The hand equations of every attempt over the grid, each in both arrangements, kept as
+    JSON for the report."""
+    results = {}
+    points = [(p.process, p.vdd, p.temp) for p in grid.probes() + grid.extremes()]
+    for index, (_, sizes) in enumerate(ATTEMPTS, start=1):
+        # The chosen design over the whole grid in three arrangements, the others at the
+        # points that their runs reach
+        if sizes == FOUR_ARRAYS:
+            results[f"attempt {index}"] = arrangements.evaluate(
+                sizes, arrangements=(arrangements.FIXED, 1, 2), workers=workers)
+        else:
+            results[f"attempt {index}"] = arrangements.evaluate(
+                sizes, grid=points, arrangements=(arrangements.FIXED,), workers=workers)
+    path = Path(out) / "hand.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(results, indent=1))
+    return path
+
+
+SIZE_ROWS = [("input pair (a side)", "pair", "nfet"), ("tail", "tail", "nfet"),
+             ("latch n", "latch_n", "nfet"), ("latch p", "latch_p", "pfet"),
+             ("reset", "reset", "pfet"), ("buffer n", "buffer_n", "nfet"),
+             ("buffer p", "buffer_p", "pfet"), ("nor n", "nor_n", "nfet"), ("nor p", "nor_p", "pfet")]
+
+
+def sizes_table(chosen, signed) -> list[str]:
+    lines = ["| device | kind | W (um) | L (um) | fingers | signed-off W | L | fingers |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, field, kind in SIZE_ROWS:
+        a, b = getattr(chosen, field), getattr(signed, field)
+        lines.append(f"| {name} | {kind} | {a.w:g} | {a.l:g} | {a.fingers} | {b.w:g} | {b.l:g} "
+                     f"| {b.fingers} |")
+    for node, width in (("X", "unit_w_x"), ("O", "unit_w_o")):
+        lines.append(f"| trim unit, {node} node | nfet | {getattr(chosen, width):g} "
+                     f"| {chosen.unit_l:g} | 2^k a bit | {getattr(signed, width):g} "
+                     f"| {signed.unit_l:g} | 2^k a bit |")
+    return lines
+
+
+def kept(jobs: list[tuple[tuple, bench_run.Job]]) -> dict[tuple, dict]:
+    """Rows of every job whose run folder holds a finished run of the deck and netlist that
+    the code renders now; a run of an older deck counts as not run."""
+    rows = {}
+    for key, job in jobs:
+        outcome = grid.reused(job)
+        if outcome is not None:
+            rows[key] = record(key, outcome)
+        elif (Path(job.folder) / bench_run.ERRORS).is_file():
+            rows[key] = {"key": list(key), "seconds": 0.0, "error": failed_run(job)}
+    return rows
+
+
+STOPPED = "did not finish"
+
+
+def failed_run(job: bench_run.Job) -> str:
+    """What a run folder without figures says: the deck's own failure line, an error line, or
+    that ngspice stopped before the deck's last line, as a time-out or a stopped run leaves it."""
+    out, err = bench_run.streams(job.folder)
+    said = bench_run.failures(out)[:1] or [bench_run.first_error(out, err)]
+    if said[0] is None and "bisection steps" not in out:
+        return STOPPED
+    return f"{job.folder}: {said[0] or bench_run.last_line(out)!r}"
+
+
+def load(out: Path, time_step: Path) -> dict:
+    points = grid.probes() + grid.extremes()
+    runs = {}
+    for index, (_, sizes) in enumerate(ATTEMPTS, start=1):
+        runs[index] = kept(jobs_of(index, sizes, Path(out), sizes == FOUR_ARRAYS, grid.grid()))
+    step_rows = []
+    schematic = render_cell(TrimmedComparator.of(COMPARATOR))
+    for label, netlist in (("schematic", schematic), ("extracted", None)):
+        if netlist is None:
+            path = Path(time_step).parent.parent / "extracted" / "trimmed_comparator.spice"
+            netlist = path.read_text() if path.is_file() else ""
+        for key, job in grid.time_step_jobs(netlist, label, ("ff_cold", "ss_hot"),
+                                            Path(time_step), {}, 0.9):
+            outcome = grid.reused(job)
+            row = {"netlist": label, "which": key[1], "corner": key[2], "pair": list(key[3])}
+            if outcome is None:
+                row["thresholds"] = None
+                row["error"] = "not run" if not (Path(job.folder) / bench_run.ERRORS).is_file() \
+                    else failed_run(job)
+            else:
+                row.update(thresholds={str(c): v for c, v in
+                                       grid.thresholds(outcome.figures, key[3]).items()},
+                           seconds=outcome.seconds, cycles=grid.cycles(job.folder))
+            step_rows.append(row)
+    return {"runs": runs, "points": points, "time_step": step_rows,
+            "hand": report.read_json(Path(out) / "hand.json")}
+
+
+def chosen_index() -> int:
+    for index, (_, sizes) in enumerate(ATTEMPTS, start=1):
+        if sizes == FOUR_ARRAYS:
+            return index
+    raise report.ReportError("FOUR_ARRAYS is none of the attempts")
+
+
+def worst_of(rows: list[dict], netlist: str, against: str = "fifth") -> float | None:
+    _, worst = report.time_step_rows([r for r in rows if r["netlist"] == netlist], against)
+    return worst
+
+
+def markdown(data: dict, commit: str) -> str:
+    runs, rows = data["runs"], data["time_step"]
+    chosen = chosen_index()
+    attempts_figures = {i: report.grid_figures(runs[i]) for i in runs}
+    own = report.own_time_step(runs[chosen])
+    limit_step, limit_range = grid.STEP_LIMIT, grid.RANGE_LIMIT
+    forward = {i: grid.goes_forward(f)["forward"] if f else False
+               for i, f in attempts_figures.items()}
+    cycle = {(n, w): report.seconds_a_cycle(rows, n, w)
+             for n in ("schematic", "extracted") for w in ("chosen", "fifth", "default_floor")}
+
+    def number(value, digits=3):
+        return "not run" if value is None else f"{value:.{digits}f}"
+
+    lines = [
+        "# Sizing of the trimmed comparator",
+        "",
+        "Generated by `python3 -m inirow_cells.sizing.four_arrays report` (`make sizing`) from "
+        "the hand equations in `inirow_cells/sizing/` and the runs under `build/sizing/`. The "
+        f"report was made at commit {commit}. It takes a run only where the folder holds the "
+        "deck and the netlist that this code renders, so every figure below belongs to these "
+        "sources. Edits are lost on the next run.",
+        "",
+        "## The four-array design",
+        "",
+        "The specification's comparator has binary-weighted trim arrays on both regeneration "
+        "nodes and both output nodes. `FOUR_ARRAYS` in `inirow_cells/sizes.py` is attempt "
+        f"{chosen} below. Every bit k has 2^k units on its side's X node and 2^k on its O node, "
+        "the fixed-ratio arrangement, and the rest of the cell is the O-only redesign's "
+        "(`doc/reports/o_only_redesign.md`). It stays a candidate on the schematic. CI lays out "
+        "and signs off the signed-off sizes.",
+        "",
+    ] + sizes_table(FOUR_ARRAYS, COMPARATOR) + [""]
+    ratios = []
+    for i, figures in attempts_figures.items():
+        gate = grid.goes_forward(figures) if figures else None
+        if gate and gate["largest"]:
+            ratios.append(f"{gate['range'] / gate['largest']:.1f} for attempt {i}")
+    fixed = data["hand"][f"attempt {chosen}"]["arrangements"][arrangements.label(arrangements.FIXED)]
+    verdict = ("No attempt holds the gate at the points run." if not any(forward.values())
+               else "An attempt holds the gate.")
+    lines += [
+        f"{verdict} The gate is a largest step of at most {limit_step} mV and a range of at "
+        f"least {limit_range} mV at every point, 5 % inside the rows. Every attempt steps too "
+        "far at sf, 1.98 V, 125 C, and heavier nodes would not mend it, because they scale "
+        "the step and the range nearly alike. The least range over the largest step must be at least "
+        f"{limit_range / limit_step:.1f}, and it is " + ", ".join(ratios) + ". The spread "
+        "comes from the X units: by hand one X unit's step over one O unit's, r, moves from "
+        f"{fixed['r_least']:.2f} to {fixed['r_greatest']:.2f} over the grid, because it "
+        "follows the X swing over the O swing at the decision. The figures are below.",
+        "",
+    ]
+
+    # Time step
+    lines += [
+        "## The time step",
+        "",
+        "Each threshold is resolved to 0.002 mV at the benches' error control (largest step "
+        "100 ps, charge floor 1e-18 C, relative tolerance 1e-3) and again with the step and the "
+        "tolerance both a fifth, on the cell that CI signs off, its schematic and its extracted "
+        "netlist, at ff_cold and ss_hot. The default floor column is ngspice's own charge floor "
+        "of 1e-14 C at the same step.",
+        "",
+    ]
+    table, _ = report.time_step_rows(rows)
+    floor = {(r["netlist"], r["corner"], tuple(r["pair"])): r.get("thresholds")
+             for r in rows if r["which"] == "default_floor"}
+    chosen_rows = {(r["netlist"], r["corner"], tuple(r["pair"])): r.get("thresholds")
+                   for r in rows if r["which"] == "chosen"}
+    header = table[:2]
+    header[0] = header[0] + " default floor (mV) |"
+    header[1] = header[1] + "---|"
+    body = []
+    for line in table[2:]:
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        netlist, corner, code = cells[0], cells[1], int(cells[2])
+        value = None
+        for key, found in floor.items():
+            if key[0] == netlist and key[1] == corner and code in key[2] and found:
+                value = found[str(code)] - chosen_rows[key][str(code)] \
+                    if chosen_rows.get(key) else None
+        body.append(line + f" {'not run' if value is None else f'{value:+.4f}'} |")
+    lines += header + body + [""]
+    worst_schematic, worst_extracted = worst_of(rows, "schematic"), worst_of(rows, "extracted")
+    lines += [
+        f"The last two columns are the difference from a fifth and from the default floor. On "
+        f"the extracted cell the largest difference from a fifth is "
+        f"{number(worst_extracted, 4)} mV, and on its schematic {number(worst_schematic, 4)} mV "
+        "against the 0.02 mV that the step must hold. So the benches' control is converged "
+        "on the netlist that signoff judges but not on the schematic, whose top codes move "
+        "by up to that much. That is a listed miss, and the sizing runs on schematics use "
+        "the control below. A "
+        f"clock cycle cost {number(cycle[('extracted', 'chosen')], 2)} CPU-s on the extracted "
+        f"cell at the benches' control and {number(cycle[('extracted', 'fifth')], 2)} at a "
+        "fifth, less the 5 s of the models. These runs shared the machine with others at "
+        "different times, so `doc/budget.md` gives the benches' cost from a CI run.",
+        "",
+    ]
+    own_table, own_worst = report.time_step_rows(own)
+    lines += [
+        "The sizing runs use a relative tolerance of 1e-4. "
+        f"On attempt {chosen}'s schematic it agrees with a fifth of the step and tolerance within "
+        f"{number(own_worst, 4)} mV:",
+        "",
+    ] + own_table + [""]
+
+    # Arrangements by equation
+    lines += ["## Arrangements by equation", "",
+              "The hand equations give each attempt's per-unit steps s_x and s_o and their "
+              "ratio r over the 45 points, in both arrangements that the specification allows: "
+              "one X:O ratio for every bit, or bits below j on X and the rest on O. The carry "
+              "from 2^j - 1 to 2^j is s_o (2^j - (2^j - 1) r), which stays a step up while r "
+              "is below 2^j / (2^j - 1). Beside each fixed-ratio figure is the simulated one "
+              "over the points that ran.", ""]
+    simulated = {(f"attempt {i}", arrangements.label(arrangements.FIXED)):
+                 dict(report.simulated_over(attempts_figures[i]),
+                      energy_fj=figure(runs[i], ("energy", "tt"), "per_decision_fj"))
+                 for i in runs}
+    hand_all = data["hand"]
+    text = arrangements.markdown(hand_all, simulated)
+    lines += text.split("\n\n")[0].splitlines() + [""]
+
+    # Grid
+    lines += ["## The grid", "",
+              "Thresholds at codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32 and 63 give the LSB, "
+              "every carry and the range. The schematic is symmetric, so the bottom code's "
+              "threshold is the top code's negative and the range is the top code's threshold. "
+              "The largest step is over the adjacent codes run, so it is the LSB or a carry. "
+              f"Attempt {chosen} ran at the twelve probe points (the five gate corners, the "
+              "four corners of the supply and temperature box at tt, and the three crossings) "
+              "and at the three points where the hand equations put its extremes, the other "
+              "attempts at tt and those extremes. The other grid points were not run, because "
+              "one point costs 65 to 110 clock cycles at the sizing runs' error control, and "
+              "no attempt holds the gate at the points that did run. The whole sweep over "
+              "every code was not run at the probes either, for the same cost.", "",
+              "| attempt | largest step (mV) | LSB strongest | LSB weakest | least range (mV) "
+              "| goes forward |", "|---|---|---|---|---|---|"]
+    for i, figures in attempts_figures.items():
+        lines.append(report.summary_row(f"{i}", figures) if figures else
+                     f"| {i} | not run | not run | not run | not run | no |")
+    lines.append("")
+    for i, (change, _) in enumerate(ATTEMPTS, start=1):
+        lines += [f"Attempt {i}: {change}.", ""]
+        lines += report.grid_rows(attempts_figures[i]) + [""]
+
+    # Doubled LSB
+    lines += ["## The doubled-LSB fault", "",
+              f"The fault's patch doubles every unit of bit 0 on X and O. On attempt {chosen}'s "
+              "schematic the step from code 0 to 1 against the 1.2 mV that the trim-step row "
+              "allows, at the gate corner that decides fastest and at the one with the "
+              "largest LSB:", "",
+              "| corner | step with the patch (mV) | LSB without it (mV) |", "|---|---|---|"]
+    gate_points = {"ff_cold": grid.point("ff", 1.98, -40), "fs_hot": grid.point("fs", 1.98, 125)}
+    for corner in DOUBLED_LSB_CORNERS:
+        row = runs[chosen].get(("doubled_lsb", corner))
+        th = grid.thresholds(row["figures"], (0, 1)) if row and "figures" in row else None
+        plain = attempts_figures[chosen].get(gate_points[corner].name)
+        lines.append(f"| {corner} | {number(None if th is None else th[1] - th[0])} "
+                     f"| {number(None if not plain else plain['lsb'])} |")
+    lines += [""]
+
+    # Energy and delay
+    lines += ["## Energy and delay", "",
+              "| attempt | change | energy at tt, worst code (fJ) | by hand | delay at ss_hot (ns) |",
+              "|---|---|---|---|---|"]
+    for i, (change, _) in enumerate(ATTEMPTS, start=1):
+        energy = figure(runs[i], ("energy", "tt"), "per_decision_fj")
+        delay = figure(runs[i], ("delay", "ss_hot"), "decision_ns")
+        hand_energy = hand_all[f"attempt {i}"]["arrangements"][
+            arrangements.label(arrangements.FIXED)]["energy_fj"]
+        lines.append(f"| {i} | {change} | {number(energy, 1)} | {hand_energy:.0f} "
+                     f"| {number(delay, 2)} |")
+    lines += [""]
+    lines += energy_floor() + [""]
+
+    # Failures
+    def real(row):
+        return row.get("error") not in (None, "not run", STOPPED)
+
+    failed = report.failures({f"attempt {i}": {k: r for k, r in rr.items() if real(r)}
+                              for i, rr in runs.items()}, [r for r in rows if real(r)])
+    stopped = [f"{i} {' '.join(k)}" for i, rr in runs.items() for k, r in rr.items()
+               if r.get("error") == STOPPED]
+    stopped += [f"time step {r['netlist']} {r['which']} {r['corner']} {r['pair']}"
+                for r in rows if r.get("error") == STOPPED]
+    lines += ["## Failures", ""] + (failed or ["No run that finished reported a failure."]) + [""]
+    if stopped:
+        lines += ["These runs did not finish and count as not run: " + ", ".join(stopped)
+                  + ". The runner's time-out stopped the default-floor runs of the time-step "
+                  "comparison, which was set for the benches' own cost of a cycle while the "
+                  "machine was shared, and the others were stopped when the runs were cut to "
+                  "the points above.", ""]
+    return "\n".join(lines)
+
+
+def figure(runs: dict, key: tuple, name: str) -> float | None:
+    return report.figure(runs, key, name)
+
+
+def energy_floor() -> list[str]:
+    """What sets the chosen design's energy, by hand at tt and the top code."""
+    kit = hand.read_kit()
+    tt = hand.Corner("tt", 1.8, 27)
+    parts = {k: v * 1e15 for k, v in hand.energy_parts(kit, FOUR_ARRAYS, tt, 63).items()}
+    bare = dataclasses.replace(FOUR_ARRAYS, unit_w_x=0.0)
+    off_x = (hand.node_capacitance(kit, FOUR_ARRAYS, tt, "x", 0.0)
+             - hand.node_capacitance(kit, bare, tt, "x", 0.0)) * 1e15
+    fixed = parts["load"] + parts["clock"] + parts["output"] + parts["latch"]
+    x_cost = 2 * off_x * 1e-15 * tt.vdd ** 2 * 1e15
+    return [
+        f"By hand, attempt {chosen_index()} spends {parts['total']:.0f} fJ at tt and the top "
+        f"code. {parts['xp'] + parts['xn']:.0f} fJ go to the two X nodes, which fall to ground "
+        f"in every decision, and {parts['op'] + parts['on']:.0f} fJ to the O nodes. The 20 fF "
+        f"loads, the clock, the output stage and the latch take {fixed:.0f} fJ whatever the "
+        "arrays do. Each X node carries 63 units, and with every unit off they alone hold "
+        f"{off_x:.1f} fF, so charging both X nodes costs {x_cost:.0f} fJ before the nodes' "
+        "own capacitance or any unit turned on. Together with the fixed parts that is "
+        f"{fixed + x_cost:.0f} fJ, above the 280 fJ that leaves room for the wiring, and the "
+        "unit is already the smallest that can be drawn (0.42 x 0.15 um). The low-bits "
+        "arrangement would take most of the X array off, but with bit 0 alone on X one X "
+        "unit steps 1.43 mV at tt, 1.98 V, 125 C, and with bits 0 and 1 on X the carry from 3 "
+        "to 4 steps down there (rows F5 and F6 of `doc/design_review.rst`). Attempt 3 trims "
+        "the fixed parts and attempt 2 weights the array towards O, and neither comes near "
+        "280 fJ.",
+    ]
+
+
 def main(argv=None) -> int:
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv[:1] == ["report"]:
+        report_parser = argparse.ArgumentParser(prog="python3 -m inirow_cells.sizing.four_arrays report")
+        report_parser.add_argument("--out", default="build/sizing/four_arrays")
+        report_parser.add_argument("--time-step", default="build/sizing/time_step")
+        report_parser.add_argument("--report", default="doc/sizing.md")
+        report_args = report_parser.parse_args(argv[1:])
+        commit, dirty = git_state()
+        text = markdown(load(Path(report_args.out), Path(report_args.time_step)),
+                        commit + (" with uncommitted changes" if dirty else ""))
+        Path(report_args.report).write_text(text)
+        print(report_args.report)
+        return 0
+    if argv[:1] == ["all"]:
+        # The chosen design at the probes and the hand's extremes with every run, the other
+        # attempts at tt and the extremes, then the hand equations
+        out = argv[1:]
+        chosen = chosen_index()
+        status = main([str(chosen), "--chosen", "--points", "probes", *out])
+        for index in range(1, len(ATTEMPTS) + 1):
+            if index != chosen:
+                status = status or main([str(index), "--points", "ends", "--only", "codes",
+                                         "energy", *out])
+        return status or main(["hand", *out])
+    if argv[:1] == ["hand"]:
+        hand_parser = argparse.ArgumentParser(prog="python3 -m inirow_cells.sizing.four_arrays hand")
+        hand_parser.add_argument("--out", default="build/sizing/four_arrays")
+        hand_parser.add_argument("--workers", type=int, default=2)
+        hand_args = hand_parser.parse_args(argv[1:])
+        print(hand_figures(Path(hand_args.out), hand_args.workers))
+        return 0
     parser = argparse.ArgumentParser(prog="python3 -m inirow_cells.sizing.four_arrays")
     parser.add_argument("attempt", type=int, help="attempt number, from 1")
     parser.add_argument("--chosen", action="store_true")
-    parser.add_argument("--only", choices=("codes", "energy", "delay", "trim_sweep",
-                                           "doubled_lsb", "time_step"), nargs="*")
-    parser.add_argument("--points", choices=("grid", "probes"), default="grid",
-                        help="the 45 grid points, or the probes and the hand's extremes")
+    parser.add_argument("--only", choices=("codes", "energy", "delay", "doubled_lsb",
+                                           "time_step"), nargs="*")
+    parser.add_argument("--points", choices=("grid", "probes", "ends"), default="grid",
+                        help="the 45 grid points, the probes and the hand's extremes, or tt "
+                             "and the hand's extremes")
     parser.add_argument("--out", default="build/sizing/four_arrays")
     parser.add_argument("--workers", type=int, default=8)
     args = parser.parse_args(argv)
@@ -120,7 +486,8 @@ def main(argv=None) -> int:
         print(f"error: attempt {args.attempt} is not 1 to {len(ATTEMPTS)}", file=sys.stderr)
         return 1
     _, sizes = ATTEMPTS[args.attempt - 1]
-    points = grid.probes() + grid.extremes() if args.points == "probes" else grid.grid()
+    points = {"grid": grid.grid(), "probes": grid.probes() + grid.extremes(),
+              "ends": [grid.point("tt", 1.8, 27)] + grid.extremes()}[args.points]
     jobs = jobs_of(args.attempt, sizes, Path(args.out), args.chosen, points)
     if args.only:
         jobs = [(key, job) for key, job in jobs if key[0] in args.only]

@@ -182,12 +182,14 @@ def run_kept(jobs: list[bench_run.Job], workers: int) -> list[bench_run.Outcome]
     return [old if old is not None else next(fresh) for old in kept]
 
 
-def goes_forward(figures: dict[str, dict]) -> dict:
-    """Whether a candidate holds the largest step and the range at every point, with the point
-    of the largest step and of the least range. A point without figures fails the candidate."""
+def goes_forward(figures: dict[str, dict], points: list[str] | None = None) -> dict:
+    """Whether a candidate holds the largest step and the range at every point (default the
+    whole grid), with the point of the largest step and of the least range. A point without
+    figures, failed or not run, fails the candidate."""
     if not figures:
         raise GridError("no grid points")
-    missing = sorted(name for name, f in figures.items() if f is None)
+    points = [p.name for p in grid()] if points is None else list(points)
+    missing = sorted(name for name in set(points) | set(figures) if figures.get(name) is None)
     steps = {name: abs(f["largest"]) for name, f in figures.items() if f is not None}
     ranges = {name: f["range"] for name, f in figures.items() if f is not None}
     worst = max(steps, key=steps.get) if steps else None

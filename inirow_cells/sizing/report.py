@@ -110,3 +110,52 @@ def seconds_a_cycle(rows: list[dict], netlist: str, which: str) -> float | None:
     if not picked:
         return None
     return sum(row["seconds"] - 5 for row in picked) / sum(row["cycles"] for row in picked)
+
+
+def simulated_over(figures: dict[str, dict | None]) -> dict:
+    """The simulated counterparts of the hand table's fixed-ratio columns, over the points run."""
+    done = {n: f for n, f in figures.items() if f}
+    if not done:
+        return {}
+    lsb = {n: f["lsb"] for n, f in done.items()}
+    largest = {n: abs(f["largest"]) for n, f in done.items()}
+    span = {n: f["range"] for n, f in done.items()}
+    return {"lsb_strongest_mv": max(lsb.values()), "lsb_weakest_mv": min(lsb.values()),
+            "largest_step_mv": max(largest.values()), "range_least_mv": min(span.values())}
+
+
+def figure(runs: dict[tuple, dict], key: tuple, name: str) -> float | None:
+    row = runs.get(key)
+    if row is None or "figures" not in row:
+        return None
+    return row["figures"].get(name)
+
+
+def own_time_step(runs: dict[tuple, dict]) -> list[dict]:
+    """A chosen design's time-step runs as rows of the shape time_step_rows reads."""
+    rows = []
+    for key, row in runs.items():
+        if key[0] != "time_step":
+            continue
+        _, which, corner, pair = key
+        codes = [int(c) for c in pair.split("_")]
+        thresholds = None
+        if "figures" in row:
+            thresholds = {str(c): v for c, v in grid.thresholds(row["figures"], codes).items()}
+        rows.append({"netlist": "candidate schematic", "which": which, "corner": corner,
+                     "pair": codes, "thresholds": thresholds, "seconds": row["seconds"],
+                     "cycles": row.get("cycles")})
+    return rows
+
+
+def failures(runs_by_attempt: dict[str, dict[tuple, dict]], time_step: list[dict]) -> list[str]:
+    out = []
+    for label, runs in runs_by_attempt.items():
+        for key, row in runs.items():
+            if "error" in row:
+                out.append(f"- {label}, {' '.join(key)}: {row['error']}")
+    for row in time_step:
+        if row.get("error"):
+            out.append(f"- time step, {row['netlist']} {row['which']} {row['corner']} "
+                       f"{row['pair']}: {row['error']}")
+    return out

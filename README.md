@@ -19,7 +19,7 @@ Other targets are `layouts`, `netlists`, `benches`, `check-guard-ring`, `check-f
 | command | does |
 |---|---|
 | `make pair-mismatch` | cc_pair's offset over 100 seeded mismatch samples on the schematic and on the extracted netlist, in `doc/reports/pair_mismatch.md` |
-| `make sizing` | the four-array candidates on the schematic at the 45 points of the grid, the time step against a fifth of it on the schematic and the extracted cell, and the hand equations of both trim arrangements, in `doc/sizing.md` |
+| `make sizing` | the four-array candidates on the schematic at the probe points and the hand equations' extremes of the grid, the time step against a fifth of it on the schematic and the extracted cell, and the hand equations of both trim arrangements, in `doc/sizing.md` |
 | `make sizing-o-only` | the O-only redesign's benches at the five gate corners beside the hand equations, in `doc/reports/o_only_redesign.md` |
 | `make layout-offset` | the extracted wiring capacitance of XP, XN, OP and ON, and the offset that the layout adds, in `doc/reports/layout_offset.md` |
 | `make energy-anatomy` | the comparator's energy a decision at tt by supply and by part, at codes 0 and 63 on the schematic and the extracted cell, beside C V^2 by hand, in `doc/reports/energy_anatomy.md` |
@@ -69,10 +69,12 @@ figures that `inirow_cells/sizing/kit_devices.py` takes from the kit's models at
 The layout, its floorplan and the sizes revised on the extracted cell are described in
 `doc/layout.md`, with a picture that `make picture` draws from the GDS.
 
-A redesign for energy (`FOUR_ARRAYS` in the same file) keeps units on all four nodes, with bit 0
-on the X nodes and bits 1 to 5 on the O nodes (`low_bits_on_x`). It is a candidate on the
-schematic only, and CI lays out and signs off the signed-off sizes until the redesign holds every
-met row on its own extracted cell. `doc/sizing.md` gives its figures over the whole grid.
+A redesign for energy (`FOUR_ARRAYS` in the same file) keeps units on all four nodes, 2^k units
+of bit k on its side's X node and 2^k on its O node, with the O-only redesign's smaller pair,
+latch and output stage. It is a candidate on the schematic only: it does not hold the trim step
+over the whole grid, and CI lays out and signs off the signed-off sizes. An array may also carry
+only some bits (`low_bits_on_x` puts the low bits on X and the rest on O). `doc/sizing.md`
+gives the candidates' figures over the grid.
 
 Imports run one way. The sizes and the bench conditions (`inirow_cells/conditions.py`) are at
 the bottom, then drawing, primitives, blocks and the list of cells. The sizing folder (hand

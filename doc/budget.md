@@ -5,6 +5,29 @@ cores.
 
 ## CI
 
+### The charge floor
+
+Every bench now sets ngspice's charge floor to 1e-18 C (`doc/benches.md`), which puts more time
+points where the nodes' charge moves, so each clock cycle costs more. CI run 92e0bc1, the first
+commit with the floor and the runner's longer time-out, is `.ci/run` on a clean clone with an
+empty HOME and `taskset -c 0,1`, with the old `doc/sizing.md` put back into the clone because
+its report had not been generated yet. The sizing runs of `doc/sizing.md` kept the other six
+cores busy the whole time, so its figures are upper bounds on this host's.
+
+| part | run 92e0bc1 (s) | run 5f7597e, before the floor (s) |
+|---|---|---|
+| pytest, one worker a core | 1,324 | 666 |
+| trim_sweep at tt | 1,095 | about 400 |
+| trim_sweep at ss_hot | 1,080 | about 400 |
+| trim_sweep at ff_cold | 986 | about 400 |
+| trim_sweep at sf_cold | 1,130 | about 400 |
+
+trim_sweep ran the same 389 to 419 cycles a corner before the floor. Its line of the plan's
+budget, 1,000 CPU-s for the five corners, was already past at 1,924 to 2,455 CPU-s, and the
+floor takes it further. No other line is cut to pay for it. The budget that holds is the
+60 minutes of CI on two cores, which the landing commit's own CI run judges on a machine with
+nothing else running.
+
 CI runs 674d336, 910399f and 2760aac are `.ci/run` on a clean clone of their commit inside the
 project's folder, with an empty HOME and `taskset -c 0,1`. Each ended green with verdict SIGNOFF
 OPEN and the lock compared and passed. The machine was slower during the second, as the energy
