@@ -9,11 +9,9 @@ import sys
 from ..sizes import COMPARATOR
 from . import comparator as hand
 from . import kit_devices
+from .grid import grid as grid_points, point_name as name_of
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-SUPPLIES = (1.62, 1.8, 1.98)
-TEMPERATURES = (-40, 27, 125)
-GRID = tuple((p, v, t) for p in PROCESSES for v in SUPPLIES for t in TEMPERATURES)
+GRID = tuple((p.process, p.vdd, p.temp) for p in grid_points())
 ENERGY_POINT = ("tt", 1.8, 27)
 
 # None: every bit on both nodes; j: bits below j on X only, the rest on O only
@@ -27,8 +25,7 @@ class ArrangementError(ValueError):
 
 
 def point_name(point: tuple) -> str:
-    process, vdd, temp = point
-    return f"{process}_{vdd:g}V_{temp:g}C"
+    return name_of(*point)
 
 
 def label(low_bits: int | None) -> str:

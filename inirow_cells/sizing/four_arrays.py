@@ -9,6 +9,7 @@ from pathlib import Path
 
 from ..benches import run as bench_run
 from ..benches.render import render_bench
+from ..conditions import CORNERS
 from ..blocks.comparator import TrimmedComparator, control_line
 from ..netlist.render import render_cell
 from ..studies.pair_mismatch import git_state
@@ -327,7 +328,7 @@ def markdown(data: dict, commit: str) -> str:
               "over the points that ran.", ""]
     simulated = {(f"attempt {i}", arrangements.label(arrangements.FIXED)):
                  dict(report.simulated_over(attempts_figures[i]),
-                      energy_fj=figure(runs[i], ("energy", "tt"), "per_decision_fj"))
+                      energy_fj=report.figure(runs[i], ("energy", "tt"), "per_decision_fj"))
                  for i in runs}
     hand_all = data["hand"]
     text = arrangements.markdown(hand_all, simulated)
@@ -363,11 +364,11 @@ def markdown(data: dict, commit: str) -> str:
               "allows, at the gate corner that decides fastest and at the one with the "
               "largest LSB:", "",
               "| corner | step with the patch (mV) | LSB without it (mV) |", "|---|---|---|"]
-    gate_points = {"ff_cold": grid.point("ff", 1.98, -40), "fs_hot": grid.point("fs", 1.98, 125)}
     for corner in DOUBLED_LSB_CORNERS:
         row = runs[chosen].get(("doubled_lsb", corner))
         th = grid.thresholds(row["figures"], (0, 1)) if row and "figures" in row else None
-        plain = attempts_figures[chosen].get(gate_points[corner].name)
+        gate = CORNERS[corner]
+        plain = attempts_figures[chosen].get(grid.point_name(gate.process, gate.vdd, gate.temp))
         lines.append(f"| {corner} | {number(None if th is None else th[1] - th[0])} "
                      f"| {number(None if not plain else plain['lsb'])} |")
     lines += [""]
@@ -377,8 +378,8 @@ def markdown(data: dict, commit: str) -> str:
               "| attempt | change | energy at tt, worst code (fJ) | by hand | delay at ss_hot (ns) |",
               "|---|---|---|---|---|"]
     for i, (change, _) in enumerate(ATTEMPTS, start=1):
-        energy = figure(runs[i], ("energy", "tt"), "per_decision_fj")
-        delay = figure(runs[i], ("delay", "ss_hot"), "decision_ns")
+        energy = report.figure(runs[i], ("energy", "tt"), "per_decision_fj")
+        delay = report.figure(runs[i], ("delay", "ss_hot"), "decision_ns")
         hand_energy = hand_all[f"attempt {i}"]["arrangements"][
             arrangements.label(arrangements.FIXED)]["energy_fj"]
         lines.append(f"| {i} | {change} | {number(energy, 1)} | {hand_energy:.0f} "
@@ -404,10 +405,6 @@ def markdown(data: dict, commit: str) -> str:
                   "machine was shared, and the others were stopped when the runs were cut to "
                   "the points above.", ""]
     return "\n".join(lines)
-
-
-def figure(runs: dict, key: tuple, name: str) -> float | None:
-    return report.figure(runs, key, name)
 
 
 def energy_floor() -> list[str]:

@@ -200,23 +200,6 @@ def goes_forward(figures: dict[str, dict], points: list[str] | None = None) -> d
             "largest": steps.get(worst), "range_at": least, "range": ranges.get(least)}
 
 
-def run_codes(netlist: str, points, out: Path, codes=CARRIES, settings: dict | None = None,
-              bits: int = 6, step_guess: float = 0.9, workers: int = 8) -> dict[str, dict]:
-    """Thresholds by code at each point, one run folder a point. A point whose run failed
-    carries its error."""
-    deck = codes_deck(bits, codes, step_guess, **(settings or {}))
-    jobs = [bench_run.Job(Path(out) / p.name, deck, netlist, p, steps_bound(len(codes)))
-            for p in points]
-    results = {}
-    for p, outcome in zip(points, run_kept(jobs, workers)):
-        if outcome.error is not None:
-            results[p.name] = {"error": str(outcome.error), "seconds": outcome.seconds}
-            continue
-        results[p.name] = {"thresholds": thresholds(outcome.figures, codes),
-                           "seconds": outcome.seconds, "cycles": cycles(outcome.folder)}
-    return results
-
-
 def cycles(folder: Path) -> int | None:
     text = (Path(folder) / bench_run.OUTPUT).read_text(errors="replace")
     for line in text.splitlines():

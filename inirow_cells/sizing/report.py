@@ -18,10 +18,6 @@ def read_json(path: Path):
         raise ReportError(f"{path}: {error}") from None
 
 
-def runs_by_key(rows: list[dict]) -> dict[tuple, dict]:
-    return {tuple(row["key"]): row for row in rows}
-
-
 def code_figures(row: dict | None) -> dict | None:
     """Sweep figures of one codes run, None when it failed or did not run."""
     if row is None or "figures" not in row:
