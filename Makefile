@@ -41,14 +41,16 @@ pair-mismatch: layouts netlists
 	  --out $(BUILD)/studies/pair_mismatch --report doc/reports/pair_mismatch.md
 
 # Outside CI: the four-array candidates on the schematic over the grid, the time step against a
-# fifth of it on the schematic and the extracted cell, and the report
+# fifth of it on the schematic and the extracted cell, and the report. The report lists failed
+# runs, so it is written before a failure's status is passed on.
 sizing: layouts netlists
 	signoff extract signoff/comparator.toml trimmed_comparator --to $(BUILD)/extracted
 	$(PYTHON) -m inirow_cells.sizing.grid time-step --schematic $(BUILD)/spice/trimmed_comparator.spice \
 	  --extracted $(BUILD)/extracted/trimmed_comparator.spice --out $(BUILD)/sizing/time_step
-	$(PYTHON) -m inirow_cells.sizing.four_arrays all --out $(BUILD)/sizing/four_arrays
+	$(PYTHON) -m inirow_cells.sizing.four_arrays all --out $(BUILD)/sizing/four_arrays; \
+	status=$$?; \
 	$(PYTHON) -m inirow_cells.sizing.four_arrays report --out $(BUILD)/sizing/four_arrays \
-	  --time-step $(BUILD)/sizing/time_step --report doc/sizing.md
+	  --time-step $(BUILD)/sizing/time_step --report doc/sizing.md && exit $$status
 
 # Outside CI: the O-only redesign's benches at the five corners beside the hand equations
 sizing-o-only: netlists benches

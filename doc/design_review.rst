@@ -383,7 +383,8 @@ noise left out) found nothing. None of these faults reaches the design that CI s
        spread over supply and temperature must narrow, for example with part of each bit
        back on the X nodes, whose swing follows the supply rather than the pfets' threshold.
      - ``tests/test_redesign_review.py::test_step_holds_at_slow_n_fast_p_hot_and_high_supply``,
-       a listed miss
+       a listed miss. Re-measured at all 45 points at the sizing runs' step in the sizing
+       report (the O-only redesign section): 1.409 mV there and a spread of 2.32 times.
    * - E2
      - at the gate corners the step row and the window pass with little margin. At ff_cold
        the step from code 0 to 1 is 1.078 mV against the window's 1.1 mV, and the hand LSB
@@ -392,7 +393,8 @@ noise left out) found nothing. None of these faults reaches the design that CI s
      - none on the schematic. The wiring of a layout lowers the LSB (the signed-off design
        went from 1.54 to about 1.0 mV at tt), so the unit is set again on the redesign's
        extracted cell.
-     - sizing run 4d729c8, the five-corner table of the redesign
+     - sizing run 4d729c8, the five-corner table of the redesign. Re-measured at the sizing
+       runs' step in the sizing report: 0.992 mV at ff_cold.
    * - E3
      - the trim step moves more over the drift box than the hand model says. From tt, 1.8 V,
        27 C to 1.62 V, -40 C the LSB falls by 25 %, against 12 % by hand, so the hand drift
@@ -404,7 +406,8 @@ noise left out) found nothing. None of these faults reaches the design that CI s
      - none yet. The drift bench decides the row. The hand sensitivity is a listed miss, and
        the same change as for E1 narrows it.
      - ``tests/test_redesign_review.py::test_hand_sensitivity_change_matches_the_schematic``,
-       a listed miss
+       a listed miss. Re-measured at the sizing runs' step in the sizing report: the LSB falls
+       by 20 %, against 12 % by hand.
    * - E4
      - a supply that settles just before the first evaluation leaves the trim-loaded O node
        low, because one 0.42 um reset pfet charges it with its 63 units. With the supply

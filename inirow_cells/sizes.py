@@ -42,7 +42,7 @@ class ComparatorSizes:
         return {f.name: getattr(self, f.name) for f in fields(ComparatorSizes)}
 
 
-# Chosen on the schematic (doc/sizing.md), revised on the extracted cell (doc/layout.md)
+# Chosen on the schematic, revised on the extracted cell (doc/layout.md)
 COMPARATOR = ComparatorSizes(
     tail=Fet(1.5, 0.15, 4),
     pair=Fet(2.0, 0.5, 8),
@@ -55,8 +55,8 @@ COMPARATOR = ComparatorSizes(
     nor_n=Fet(1.0, 0.15, 1), nor_p=Fet(2.0, 0.15, 1))
 
 
-# The four-array redesign for energy, chosen on the schematic over the whole grid
-# (doc/sizing.md): every bit on both nodes of its side, X and O units of one size
+# Four-array candidate on the schematic, attempt 1 of doc/sizing.md. It holds no gate over
+# the grid and is kept as the candidate that the review's cases judge.
 FOUR_ARRAYS = replace(
     COMPARATOR,
     tail=Fet(1.5, 0.15, 3), pair=Fet(2.0, 0.3, 8),

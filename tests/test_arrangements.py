@@ -105,6 +105,7 @@ def test_table_marks_what_was_not_run(result):
     (COMPARATOR, [TT], [0], "low bits j = 0"),
     (dataclasses.replace(COMPARATOR, unit_w_x=-0.42), [TT], [None], "unit_w_x = -0.42"),
     (dataclasses.replace(COMPARATOR, unit_w_x=0.0), [TT], [1], "need X units"),
+    (dataclasses.replace(COMPARATOR, low_bits_on_x=2), [TT], [None], "low_bits_on_x = 2"),
     (COMPARATOR, [], [None], "grid is empty"),
     (COMPARATOR, [("xx", 1.8, 27)], [None], "process 'xx'"),
 ])

@@ -70,3 +70,45 @@ def test_seconds_a_cycle_by_hand():
             {"netlist": "n", "which": "fifth", "seconds": 99.0, "cycles": 1}]
     assert report.seconds_a_cycle(data, "n", "chosen") == pytest.approx((20 + 40) / 40)
     assert report.seconds_a_cycle(data, "m", "chosen") is None
+
+
+# Spread against the gate's allowance
+
+def sweep(lsb, span, largest=None):
+    return {"lsb": lsb, "range": span, "largest": lsb if largest is None else largest}
+
+
+def test_spread_by_hand():
+    # 30 mV over 0.6 mV is 50, over 26.3 / 1.14 about 2.167; 1.2 over 0.6 is 2
+    found = report.spread({"weak": sweep(0.6, 30.0), "strong": sweep(1.1, 60.0, 1.2)})
+    assert found["spread"] == pytest.approx(2.0)
+    assert found["allowed"] == pytest.approx(50 / (26.3 / 1.14))
+    assert (found["largest_at"], found["least_at"]) == ("strong", "weak")
+
+
+@pytest.mark.parametrize("span, holds", [(1.2 * 26.3 / 1.14 + 0.01, True),
+                                          (1.2 * 26.3 / 1.14 - 0.01, False)])
+def test_spread_holds_exactly_when_the_ratio_does(span, holds):
+    found = report.spread({"weak": sweep(0.6, span), "strong": sweep(1.2, 70.0)})
+    assert (found["spread"] <= found["allowed"]) is holds
+
+
+def test_spread_picks_in_either_order():
+    weak, strong = sweep(0.6, 30.0), sweep(1.2, 60.0)
+    for figures in ({"weak": weak, "strong": strong}, {"strong": strong, "weak": weak}):
+        found = report.spread(figures)
+        assert (found["largest_at"], found["least_at"]) == ("strong", "weak")
+
+
+@pytest.mark.parametrize("figures", [{}, {"a": None}, {"a": sweep(0.0, 30.0)}])
+def test_spread_without_a_step_fails(figures):
+    with pytest.raises(report.ReportError):
+        report.spread(figures)
+
+
+def test_lsb_table_tells_failed_from_not_run():
+    lines = report.lsb_table({"tt_1.8V_27C": 1.0, "tt_1.62V_-40C": None})
+    tt = next(line for line in lines if line.startswith("| tt |"))
+    cells = [c.strip() for c in tt.strip("|").split("|")]
+    assert cells[1] == "failed" and cells[5] == "1.000" and cells[2] == "not run"
+    assert len(lines) == 2 + 5

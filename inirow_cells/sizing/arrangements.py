@@ -51,6 +51,12 @@ def check_design(d, arrangements) -> None:
     # Arrangements
     if not arrangements:
         raise ArrangementError("no arrangement given")
+
+    # The hand equations read a design's own split where no arrangement is given, so a split
+    # design can't stand for the fixed ratio
+    split = getattr(d, "low_bits_on_x", 0)
+    if split and FIXED in arrangements:
+        raise ArrangementError(f"the fixed ratio asked of a design with low_bits_on_x = {split}")
     for low_bits in arrangements:
         if low_bits is FIXED:
             continue

@@ -14,7 +14,7 @@ from ..blocks.comparator import TrimmedComparator, control_line
 from ..netlist.render import render_cell
 from ..studies.pair_mismatch import git_state
 from ..sizes import COMPARATOR, FOUR_ARRAYS, Fet
-from . import arrangements, grid, report
+from . import arrangements, grid, report, search
 from . import comparator as hand
 from .options import O_ONLY_REDESIGN
 
@@ -31,6 +31,21 @@ ATTEMPTS = [
     ("attempt 1 with tail 2 x 1.5/0.15, latch n 2 x 0.7, latch p 2 x 0.5, NOR 0.42/0.84",
      dataclasses.replace(O_ONLY_REDESIGN, unit_w_x=0.42, unit_w_o=0.42, unit_l=0.15,
                          tail=Fet(1.5, 0.15, 2), **LEAN)),
+    ("attempt 1 with pair 20 x 2/0.3 and O units 2.1/0.15, five times the X unit",
+     dataclasses.replace(O_ONLY_REDESIGN, unit_w_x=0.42, unit_w_o=2.1, unit_l=0.15,
+                         pair=Fet(2.0, 0.3, 20))),
+    ("attempt 1 with tail 2 x 1.5/0.15, pair 16 x 2/0.3 and O units 2.1/0.15",
+     dataclasses.replace(O_ONLY_REDESIGN, unit_w_x=0.42, unit_w_o=2.1, unit_l=0.15,
+                         tail=Fet(1.5, 0.15, 2), pair=Fet(2.0, 0.3, 16))),
+    ("attempt 5 with O units 1.68/0.15",
+     dataclasses.replace(O_ONLY_REDESIGN, unit_w_x=0.42, unit_w_o=1.68, unit_l=0.15,
+                         tail=Fet(1.5, 0.15, 2), pair=Fet(2.0, 0.3, 16))),
+    ("attempt 5 with O units 2.52/0.15",
+     dataclasses.replace(O_ONLY_REDESIGN, unit_w_x=0.42, unit_w_o=2.52, unit_l=0.15,
+                         tail=Fet(1.5, 0.15, 2), pair=Fet(2.0, 0.3, 16))),
+    ("attempt 5 with pair 12 x 2/0.3",
+     dataclasses.replace(O_ONLY_REDESIGN, unit_w_x=0.42, unit_w_o=2.1, unit_l=0.15,
+                         tail=Fet(1.5, 0.15, 2), pair=Fet(2.0, 0.3, 12))),
 ]
 
 # Pairs of codes for the time-step comparison on a candidate's own schematic
@@ -95,6 +110,17 @@ def jobs_of(index: int, sizes, out: Path, chosen: bool,
     return jobs
 
 
+def redesign_jobs(out: Path) -> list[tuple[tuple, bench_run.Job]]:
+    """The O-only redesign's LSB at every grid point, for rows E1 to E3 at the sizing runs'
+    step."""
+    design = TrimmedComparator.of(O_ONLY_REDESIGN)
+    netlist = render_cell(design)
+    deck = grid.codes_deck(design.bits, (0, 1), first_guess=0.0, **grid.SIZING)
+    return [(("lsb", p.name), bench_run.Job(Path(out) / "redesign" / p.name, deck, netlist, p,
+                                             grid.steps_bound(2, grid.FIFTH_COST)))
+            for p in grid.grid()]
+
+
 def record(key: tuple, outcome) -> dict:
     row = {"key": list(key), "seconds": round(outcome.seconds, 1)}
     if (Path(outcome.folder) / bench_run.OUTPUT).is_file():
@@ -107,8 +133,9 @@ def record(key: tuple, outcome) -> dict:
 
 
 def hand_figures(out: Path, workers: int) -> Path:
-    """The hand equations of every attempt over the grid, each in both arrangements, kept as
-    JSON for the report."""
+    """The hand equations of every attempt, kept as JSON for the report. The chosen design is
+    evaluated over the grid in the fixed ratio and with one or two low bits on X, the others
+    in the fixed ratio at the points that their runs reach."""
     results = {}
     points = [(p.process, p.vdd, p.temp) for p in grid.probes() + grid.extremes()]
     for index, (_, sizes) in enumerate(ATTEMPTS, start=1):
@@ -173,7 +200,6 @@ def failed_run(job: bench_run.Job) -> str:
 
 
 def load(out: Path, time_step: Path) -> dict:
-    points = grid.probes() + grid.extremes()
     runs = {}
     for index, (_, sizes) in enumerate(ATTEMPTS, start=1):
         runs[index] = kept(jobs_of(index, sizes, Path(out), sizes == FOUR_ARRAYS, grid.grid()))
@@ -196,8 +222,142 @@ def load(out: Path, time_step: Path) -> dict:
                                        grid.thresholds(outcome.figures, key[3]).items()},
                            seconds=outcome.seconds, cycles=grid.cycles(job.folder))
             step_rows.append(row)
-    return {"runs": runs, "points": points, "time_step": step_rows,
-            "hand": report.read_json(Path(out) / "hand.json")}
+    return {"runs": runs, "time_step": step_rows,
+            "hand": report.read_json(Path(out) / "hand.json"),
+            "search": report.read_json(Path(out) / "search.json"),
+            "redesign": kept(redesign_jobs(Path(out)))}
+
+
+def search_section(rows: list[dict], attempts_figures: dict[int, dict]) -> list[str]:
+    """The hand search's best candidates, with how many hold the gate and the delay row, and
+    the simulated ratio of every attempt that is one of them."""
+    shown = 12
+    chosen = search.best(rows)
+    both = [row for row in rows if row["gate"] and row["in_time"]]
+    gate = [row for row in rows if row["gate"]]
+    need = grid.RANGE_LIMIT / grid.STEP_LIMIT
+    text = (f"`python3 -m inirow_cells.sizing.search` varies attempt 1's tail, O unit, input "
+            f"pair and latch n over {len(rows)} fixed-ratio candidates and judges each over "
+            f"the 45 points by hand. The gate needs the least range over the largest step to "
+            f"be at least {need:.1f}. {len(gate)} candidates hold the gate by hand and "
+            f"{len(both)} hold it with a hand decision time within the "
+            f"{search.DELAY_LIMIT:g} ns of the delay row at ss_hot and the top code.")
+    if chosen is not None:
+        text += (f" The best in time is {chosen['name']}, at {chosen['ratio']:.1f} and "
+                 f"{chosen['decision_ns']:.2f} ns.")
+    by_name = {row["name"]: row for row in rows}
+    sizes_of = dict(search.candidates())
+    matched = []
+    for name, sizes in sizes_of.items():
+        for i, (_, attempt) in enumerate(ATTEMPTS, start=1):
+            figures = attempts_figures.get(i, {})
+            if attempt == sizes and name in by_name and any(figures.values()):
+                found = grid.goes_forward(figures)
+                matched.append((i, sizes.pair, by_name[name]["ratio"],
+                                found["range"] / found["largest"]))
+    matched.sort(key=lambda m: m[0])
+    table = []
+    if matched:
+        text += (" The attempts that are candidates of the search show how far the hand "
+                 "equations overrate these designs. Scaled by the least of those errors with "
+                 "the same input pair, the best candidate in time with that pair reaches the "
+                 "ratio in the last column.")
+        table = ["| input pair | attempts: by hand, simulated | best in time, by hand "
+                 "| scaled |", "|---|---|---|---|"]
+        for pair in sorted({m[1] for m in matched}, key=lambda p: p.fingers):
+            same = [m for m in matched if m[1] == pair]
+            least_error = max(r / h for _, _, h, r in same)
+            timely = [row for row in rows
+                      if sizes_of[row["name"]].pair == pair and row["in_time"]]
+            top = max(timely, key=lambda row: row["ratio"]) if timely else None
+            attempts_text = ", ".join(f"{i} ({h:.1f}, {r:.1f})" for i, _, h, r in same)
+            table.append(f"| {pair.fingers} x {pair.w:g}/{pair.l:g} | {attempts_text} | "
+                         + ("none |  |" if top is None else
+                            f"{top['ratio']:.1f} | {top['ratio'] * least_error:.1f} |"))
+        table.append("")
+    ordered = sorted(rows, key=lambda row: -row["ratio"])
+    return (["## The search by hand", "", text, ""] + table
+            + [f"The {shown} best by hand ratio, of {len(rows)}:", ""]
+            + search.markdown(ordered[:shown]) + [""])
+
+
+def id_over_gm_spread(hand_all: dict, index: int) -> float:
+    """The input pair's hand Id/gm at the attempt's strongest point over its weakest."""
+    fixed = hand_all[f"attempt {index}"]["arrangements"][arrangements.label(arrangements.FIXED)]
+    by_point = {p["point"]: p["id_over_gm_mv"] for p in fixed["points"]}
+    return by_point[fixed["strongest"]] / by_point[fixed["weakest"]]
+
+
+def gate_section(attempts_figures: dict[int, dict]) -> list[str]:
+    """Each attempt's spread of the LSB against what the gate allows."""
+    need = grid.RANGE_LIMIT / grid.STEP_LIMIT
+    lines = ["## What the gate asks of the spread", "",
+             "The range is the sum of 63 steps, so the gate is a bound on how far the step may "
+             "spread over the grid. Take the point of least range. Its range over its own LSB "
+             f"is about 63 less the steps' fall towards the top code, and over {need:.1f} it is "
+             "the most that the largest step may exceed that LSB. A candidate holds the gate "
+             "exactly when its spread is within that allowance.", "",
+             "| attempt | least range over largest step | largest step over the LSB at "
+             "least range | allowed | points |", "|---|---|---|---|---|"]
+    for i, figures in attempts_figures.items():
+        if not any(figures.values()):
+            lines.append(f"| {i} | not run | not run | not run | |")
+            continue
+        found = report.spread(figures)
+        gate = grid.goes_forward(figures)
+        lines.append(f"| {i} | {gate['range'] / gate['largest']:.1f} | {found['spread']:.2f} "
+                     f"| {found['allowed']:.2f} | {found['largest_at']}, {found['least_at']} |")
+    return lines + [""]
+
+
+def redesign_lsb(runs: dict[tuple, dict]) -> dict[str, float | None]:
+    """The O-only redesign's LSB (mV) by point, None where the run failed."""
+    lsb = {}
+    for p in grid.grid():
+        row = runs.get(("lsb", p.name))
+        if row and "figures" in row:
+            th = grid.thresholds(row["figures"], (0, 1))
+            lsb[p.name] = th[1] - th[0]
+        elif row:
+            lsb[p.name] = None
+    return lsb
+
+
+def redesign_section(runs: dict[tuple, dict]) -> list[str]:
+    """The O-only redesign's LSB over the grid at the sizing runs' step, with rows E1 to E3."""
+    lsb = redesign_lsb(runs)
+    lines = ["## The O-only redesign at the sizing runs' step", "",
+             "Rows E1 to E3 of `doc/design_review.rst` were measured on the O-only redesign "
+             "with the benches' 100 ps step. Its LSB, the step from code 0 to 1, is run here "
+             "at the grid points with the sizing runs' error control.", ""] \
+        + report.lsb_table(lsb) + [""]
+    lsb = {name: value for name, value in lsb.items() if value is not None}
+    if len(lsb) < 2:
+        return lines
+    strongest, weakest = max(lsb, key=lsb.get), min(lsb, key=lsb.get)
+    kit = hand.read_kit()
+
+    def by_hand(process, vdd, temp):
+        return hand.trim_step(kit, O_ONLY_REDESIGN, hand.Corner(process, vdd, temp)) * 1e3
+
+    def at(process, vdd, temp):
+        return lsb.get(grid.point_name(process, vdd, temp))
+
+    def number(value, digits=3):
+        return "not run" if value is None else f"{value:.{digits}f}"
+
+    hot, cold, home = at("sf", 1.98, 125), at("ff", 1.98, -40), at("tt", 1.8, 27)
+    low = at("tt", 1.62, -40)
+    fall = None if home is None or low is None else 100 * (1 - low / home)
+    hand_fall = 100 * (1 - by_hand("tt", 1.62, -40) / by_hand("tt", 1.8, 27))
+    lines += [
+        f"The LSB spreads {lsb[strongest] / lsb[weakest]:.2f} times, from "
+        f"{lsb[strongest]:.3f} mV at {strongest} to {lsb[weakest]:.3f} mV at {weakest}. For "
+        f"E1 it is {number(hot)} mV at sf, 1.98 V, 125 C, against 1.42 mV at the 100 ps step. "
+        f"For E2 it is {number(cold)} mV at ff_cold against 1.078 mV. For E3 it falls by "
+        f"{number(fall, 0)} % from tt, 1.8 V, 27 C to 1.62 V, -40 C, against {hand_fall:.0f} % "
+        "by hand.", ""]
+    return lines
 
 
 def chosen_index() -> int:
@@ -220,8 +380,8 @@ def markdown(data: dict, commit: str) -> str:
     limit_step, limit_range = grid.STEP_LIMIT, grid.RANGE_LIMIT
     forward = {i: grid.goes_forward(f)["forward"] if f else False
                for i, f in attempts_figures.items()}
-    cycle = {(n, w): report.seconds_a_cycle(rows, n, w)
-             for n in ("schematic", "extracted") for w in ("chosen", "fifth", "default_floor")}
+    cycle = {which: report.seconds_a_cycle(rows, "extracted", which)
+             for which in ("chosen", "fifth")}
 
     def number(value, digits=3):
         return "not run" if value is None else f"{value:.{digits}f}"
@@ -245,23 +405,35 @@ def markdown(data: dict, commit: str) -> str:
         "and signs off the signed-off sizes.",
         "",
     ] + sizes_table(FOUR_ARRAYS, COMPARATOR) + [""]
-    ratios = []
+    ratios_of = {}
     for i, figures in attempts_figures.items():
         gate = grid.goes_forward(figures) if figures else None
         if gate and gate["largest"]:
-            ratios.append(f"{gate['range'] / gate['largest']:.1f} for attempt {i}")
-    fixed = data["hand"][f"attempt {chosen}"]["arrangements"][arrangements.label(arrangements.FIXED)]
+            ratios_of[i] = gate["range"] / gate["largest"]
     verdict = ("No attempt holds the gate at the points run." if not any(forward.values())
                else "An attempt holds the gate.")
+    spreads = {i: report.spread(f) for i, f in attempts_figures.items() if any(f.values())}
+    narrowest = min(spreads, key=lambda i: spreads[i]["spread"])
+    best = max(ratios_of, key=ratios_of.get)
+    o_only = [v for v in redesign_lsb(data["redesign"]).values() if v is not None]
+    o_spread = (f"{max(o_only) / min(o_only):.2f} times" if len(o_only) == len(grid.grid())
+                else "over the points that finished")
     lines += [
         f"{verdict} The gate is a largest step of at most {limit_step} mV and a range of at "
-        f"least {limit_range} mV at every point, 5 % inside the rows. Every attempt steps too "
-        "far at sf, 1.98 V, 125 C, and heavier nodes would not mend it, because they scale "
-        "the step and the range nearly alike. The least range over the largest step must be at least "
-        f"{limit_range / limit_step:.1f}, and it is " + ", ".join(ratios) + ". The spread "
-        "comes from the X units: by hand one X unit's step over one O unit's, r, moves from "
-        f"{fixed['r_least']:.2f} to {fixed['r_greatest']:.2f} over the grid, because it "
-        "follows the X swing over the O swing at the decision. The figures are below.",
+        f"least {limit_range} mV at every point, 5 % inside the rows. The least range over the "
+        f"largest step must be at least {limit_range / limit_step:.1f}. Every attempt steps "
+        "furthest at sf, 1.98 V, 125 C and has its least range at fs, 1.62 V, -40 C, and "
+        "between the two its step spreads further than the gate allows (the spread section "
+        "below). Heavier or lighter units scale the step and the range nearly alike, so they "
+        "don't mend it. Weighting the arrays towards O and biasing the input pair at lower "
+        f"Id/gm narrow the spread, down to {spreads[narrowest]['spread']:.2f} times at attempt "
+        f"{narrowest}, and the O-only redesign with no X unit spreads {o_spread}. The best "
+        f"ratio is {ratios_of[best]:.1f} at attempt {best}, "
+        f"{100 * (1 - ratios_of[best] / (limit_range / limit_step)):.1f} % short. The step "
+        "follows the input pair's Id/gm, which rises with temperature whatever the arrays "
+        f"do. By hand it moves {id_over_gm_spread(data['hand'], best):.2f} times between "
+        f"the two points for attempt {best}. So with six bits no fixed-ratio design that we tried holds the gate, and the "
+        "hand search below finds none in time that would.",
         "",
     ]
 
@@ -304,8 +476,8 @@ def markdown(data: dict, commit: str) -> str:
         "on the netlist that signoff judges but not on the schematic, whose top codes move "
         "by up to that much. That is a listed miss, and the sizing runs on schematics use "
         "the control below. A "
-        f"clock cycle cost {number(cycle[('extracted', 'chosen')], 2)} CPU-s on the extracted "
-        f"cell at the benches' control and {number(cycle[('extracted', 'fifth')], 2)} at a "
+        f"clock cycle cost {number(cycle['chosen'], 2)} CPU-s on the extracted "
+        f"cell at the benches' control and {number(cycle['fifth'], 2)} at a "
         "fifth, less the 5 s of the models. These runs shared the machine with others at "
         "different times, so `doc/budget.md` gives the benches' cost from a CI run.",
         "",
@@ -333,6 +505,9 @@ def markdown(data: dict, commit: str) -> str:
     hand_all = data["hand"]
     text = arrangements.markdown(hand_all, simulated)
     lines += text.split("\n\n")[0].splitlines() + [""]
+    lines += search_section(data["search"], attempts_figures)
+    lines += gate_section(attempts_figures)
+    lines += redesign_section(data["redesign"])
 
     # Grid
     lines += ["## The grid", "",
@@ -374,16 +549,20 @@ def markdown(data: dict, commit: str) -> str:
     lines += [""]
 
     # Energy and delay
+    kit = hand.read_kit()
+    slow = hand.Corner(CORNERS["ss_hot"].process, CORNERS["ss_hot"].vdd, CORNERS["ss_hot"].temp)
     lines += ["## Energy and delay", "",
-              "| attempt | change | energy at tt, worst code (fJ) | by hand | delay at ss_hot (ns) |",
-              "|---|---|---|---|---|"]
+              "| attempt | change | energy at tt, worst code (fJ) | by hand | delay at ss_hot (ns) "
+              "| by hand |", "|---|---|---|---|---|---|"]
     for i, (change, _) in enumerate(ATTEMPTS, start=1):
         energy = report.figure(runs[i], ("energy", "tt"), "per_decision_fj")
         delay = report.figure(runs[i], ("delay", "ss_hot"), "decision_ns")
         hand_energy = hand_all[f"attempt {i}"]["arrangements"][
             arrangements.label(arrangements.FIXED)]["energy_fj"]
+        _, sizes = ATTEMPTS[i - 1]
+        hand_delay = hand.decision_time(kit, sizes, slow, 2 ** sizes.bits - 1) * 1e9
         lines.append(f"| {i} | {change} | {number(energy, 1)} | {hand_energy:.0f} "
-                     f"| {number(delay, 2)} |")
+                     f"| {number(delay, 2)} | {hand_delay:.2f} |")
     lines += [""]
     lines += energy_floor() + [""]
 
@@ -416,7 +595,7 @@ def energy_floor() -> list[str]:
     off_x = (hand.node_capacitance(kit, FOUR_ARRAYS, tt, "x", 0.0)
              - hand.node_capacitance(kit, bare, tt, "x", 0.0)) * 1e15
     fixed = parts["load"] + parts["clock"] + parts["output"] + parts["latch"]
-    x_cost = 2 * off_x * 1e-15 * tt.vdd ** 2 * 1e15
+    x_cost = 2 * off_x * tt.vdd ** 2
     return [
         f"By hand, attempt {chosen_index()} spends {parts['total']:.0f} fJ at tt and the top "
         f"code. {parts['xp'] + parts['xn']:.0f} fJ go to the two X nodes, which fall to ground "
@@ -452,15 +631,30 @@ def main(argv=None) -> int:
         return 0
     if argv[:1] == ["all"]:
         # The chosen design at the probes and the hand's extremes with every run, the other
-        # attempts at tt and the extremes, then the hand equations
+        # attempts at tt and the extremes with energy and delay, the O-only redesign's LSB
+        # over the grid, then the hand equations and the hand search
+        # A failed run is still reported, so every step runs and the worst status is kept
         out = argv[1:]
         chosen = chosen_index()
-        status = main([str(chosen), "--chosen", "--points", "probes", *out])
+        status = [main([str(chosen), "--chosen", "--points", "probes", *out])]
         for index in range(1, len(ATTEMPTS) + 1):
             if index != chosen:
-                status = status or main([str(index), "--points", "ends", "--only", "codes",
-                                         "energy", *out])
-        return status or main(["hand", *out])
+                status.append(main([str(index), "--points", "ends", "--only", "codes",
+                                    "energy", "delay", *out]))
+        status += [main(["redesign", *out]), main(["hand", *out]), search.main(out)]
+        return max(status)
+    if argv[:1] == ["redesign"]:
+        redesign_parser = argparse.ArgumentParser(
+            prog="python3 -m inirow_cells.sizing.four_arrays redesign")
+        redesign_parser.add_argument("--out", default="build/sizing/four_arrays")
+        redesign_parser.add_argument("--workers", type=int, default=8)
+        redesign_args = redesign_parser.parse_args(argv[1:])
+        jobs = redesign_jobs(Path(redesign_args.out))
+        outcomes = grid.run_kept([job for _, job in jobs], redesign_args.workers)
+        failed = [outcome.folder for outcome in outcomes if outcome.error is not None]
+        for folder in failed:
+            print(f"failed: {folder}", file=sys.stderr)
+        return 1 if failed else 0
     if argv[:1] == ["hand"]:
         hand_parser = argparse.ArgumentParser(prog="python3 -m inirow_cells.sizing.four_arrays hand")
         hand_parser.add_argument("--out", default="build/sizing/four_arrays")
@@ -488,16 +682,13 @@ def main(argv=None) -> int:
     jobs = jobs_of(args.attempt, sizes, Path(args.out), args.chosen, points)
     if args.only:
         jobs = [(key, job) for key, job in jobs if key[0] in args.only]
+    # Each run's seconds stay in its folder, where the report reads them
     outcomes = grid.run_kept([job for _, job in jobs], args.workers)
-    rows = [record(key, outcome) for (key, _), outcome in zip(jobs, outcomes)]
-    path = Path(args.out) / f"attempt_{args.attempt}" / "runs.json"
-    old = json.loads(path.read_text()) if path.is_file() else []
-    keys = {tuple(row["key"]) for row in rows}
-    rows = [row for row in old if tuple(row["key"]) not in keys] + rows
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(rows, indent=1))
-    print(path)
-    return 0
+    failed = [outcome.folder for outcome in outcomes if outcome.error is not None]
+    for folder in failed:
+        print(f"failed: {folder}", file=sys.stderr)
+    print(f"attempt {args.attempt}: {len(outcomes) - len(failed)} of {len(outcomes)} runs finished")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 
 from ..benches import run as bench_run
-from ..conditions import SETTINGS, Corner, spec_row
+from ..conditions import SETTINGS, Corner, bracket_mv, spec_row
 from ..netlist.render import environment
 
 ENV = environment(Path(__file__).parent / "templates")
@@ -95,7 +95,7 @@ def codes_deck(bits: int, codes, step_guess: float = 0.9, first_guess: float | N
     top = 2 ** bits - 1
     if any(abs(c) > top for c in codes):
         raise GridError(f"codes {codes} reach past the top code {top}")
-    values = dict(SETTINGS, bits=bits, top=top, bracket=(2 ** bits - 1) * 1.2 + 20)
+    values = dict(SETTINGS, bits=bits, top=top, bracket=bracket_mv(bits))
     values.update(changes)
     names = [figure_name(c) for c in codes]
     return ENV.get_template("codes.sp.j2").render(codes=codes, names=names,

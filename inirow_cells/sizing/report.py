@@ -155,3 +155,35 @@ def failures(runs_by_attempt: dict[str, dict[tuple, dict]], time_step: list[dict
             out.append(f"- time step, {row['netlist']} {row['which']} {row['corner']} "
                        f"{row['pair']}: {row['error']}")
     return out
+
+
+# What the gate asks of the LSB's spread
+
+def spread(figures: dict[str, dict | None]) -> dict:
+    """The largest step over the LSB at the point of least range, and the most that the gate
+    allows there: that point's range over its LSB, over the least range a largest step needs.
+    The spread is within its allowance exactly when the candidate's ratio holds the gate."""
+    done = {n: f for n, f in figures.items() if f}
+    if not done:
+        raise ReportError("no point to take the spread from")
+    least = min(done, key=lambda n: done[n]["range"])
+    largest = max(done, key=lambda n: abs(done[n]["largest"]))
+    weak = done[least]
+    if weak["lsb"] <= 0:
+        raise ReportError(f"{least}: LSB {weak['lsb']} mV is not a step up")
+    return {"spread": abs(done[largest]["largest"]) / weak["lsb"],
+            "allowed": weak["range"] / weak["lsb"] / (grid.RANGE_LIMIT / grid.STEP_LIMIT),
+            "largest_at": largest, "least_at": least}
+
+
+def lsb_table(lsb: dict[str, float | None]) -> list[str]:
+    """LSB (mV) a process row and a supply and temperature column, over the whole grid. A point
+    given as None failed, a point not given was not run."""
+    columns = [(v, t) for v in grid.SUPPLIES for t in grid.TEMPERATURES]
+    lines = ["| process | " + " | ".join(f"{v:g} V, {t:g} C" for v, t in columns) + " |",
+             "|---" * (1 + len(columns)) + "|"]
+    for process in grid.PROCESSES:
+        names = [grid.point_name(process, v, t) for v, t in columns]
+        lines.append(f"| {process} | " + " | ".join(
+            number(lsb[n]) if n in lsb else "not run" for n in names) + " |")
+    return lines

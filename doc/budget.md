@@ -119,3 +119,11 @@ benches after a few cycles.
 | `make energy-anatomy` at bececa9, four metered energy runs, 2 workers | 102 s wall |
 | `make layout-offset` at f0fc557, four bisections on two netlists | 45 s wall, 112 CPU-s |
 | trim_sweep on the extracted cell at 50 ps, five corners, `signoff sim` at e019dc2 | 3,739 CPU-s |
+| `make sizing`, time-step comparison at b0a19f1, 96 runs on the schematic and the extracted cell | 20,226 run-s |
+| `make sizing`, four-array attempts 1 to 3, 52 runs, most at b0a19f1 | 35,438 run-s |
+| `make sizing`, four-array attempts 4 to 8, 30 runs | 15,789 run-s |
+| `make sizing`, the O-only redesign's LSB at 45 points | 1,549 run-s |
+| `python3 -m inirow_cells.sizing.search`, 72 candidates by hand, 2 workers | about 19 min wall |
+
+A run-s is a second of one ngspice run on its one thread. The sizing runs shared the cores with
+other work at times, so they overstate the CPU a little.

@@ -56,8 +56,8 @@ against 290 um2 for the earlier array without dummies.
 
 ## Sizes revised on the extracted cell
 
-The sizing study (`doc/sizing.md`) chose the first sizes on the schematic. The extracted cell
-added about 25 fF of wiring to each of XP, XN, OP and ON (table below), and its figures moved far.
+The first sizes were chosen on the schematic by the sizing study at commit d5217ca. Its report
+was in `doc/sizing.md`, which now holds the four-array study. The extracted cell added about 25 fF of wiring to each of XP, XN, OP and ON (table below), and its figures moved far.
 With the first sizes, in an extracted run of the uncommitted tree before commit f0fc557 (not
 kept), the LSB at fs_hot was 0.57 mV, below the 0.72 to 1.1 mV window of finding L3, and the
 delay at ss_hot was 4.3 ns. trim_ends at ss_hot and sf_cold got no decision within 7 ns close to
