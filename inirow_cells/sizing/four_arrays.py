@@ -432,8 +432,8 @@ def markdown(data: dict, commit: str) -> str:
         f"{100 * (1 - ratios_of[best] / (limit_range / limit_step)):.1f} % short. The step "
         "follows the input pair's Id/gm, which rises with temperature whatever the arrays "
         f"do. By hand it moves {id_over_gm_spread(data['hand'], best):.2f} times between "
-        f"the two points for attempt {best}. So with six bits no fixed-ratio design that we tried holds the gate, and the "
-        "hand search below finds none in time that would.",
+        f"the two points for attempt {best}. So with six bits no fixed-ratio design that we "
+        "tried holds the gate, and the hand search below finds none in time that would.",
         "",
     ]
 
@@ -614,6 +614,17 @@ def energy_floor() -> list[str]:
     ]
 
 
+def run_jobs(label: str, jobs: list[tuple[tuple, bench_run.Job]], workers: int) -> int:
+    """Run the jobs whose folders hold no finished run, each run's seconds kept in its folder
+    for the report, and fail when one of them failed."""
+    outcomes = grid.run_kept([job for _, job in jobs], workers)
+    failed = [outcome.folder for outcome in outcomes if outcome.error is not None]
+    for folder in failed:
+        print(f"failed: {folder}", file=sys.stderr)
+    print(f"{label}: {len(outcomes) - len(failed)} of {len(outcomes)} runs finished")
+    return 1 if failed else 0
+
+
 def main(argv=None) -> int:
     if argv is None:
         argv = sys.argv[1:]
@@ -632,8 +643,8 @@ def main(argv=None) -> int:
     if argv[:1] == ["all"]:
         # The chosen design at the probes and the hand's extremes with every run, the other
         # attempts at tt and the extremes with energy and delay, the O-only redesign's LSB
-        # over the grid, then the hand equations and the hand search
-        # A failed run is still reported, so every step runs and the worst status is kept
+        # over the grid, then the hand equations and the hand search. A failed run is still
+        # reported, so every step runs and the worst status is kept.
         out = argv[1:]
         chosen = chosen_index()
         status = [main([str(chosen), "--chosen", "--points", "probes", *out])]
@@ -649,12 +660,8 @@ def main(argv=None) -> int:
         redesign_parser.add_argument("--out", default="build/sizing/four_arrays")
         redesign_parser.add_argument("--workers", type=int, default=8)
         redesign_args = redesign_parser.parse_args(argv[1:])
-        jobs = redesign_jobs(Path(redesign_args.out))
-        outcomes = grid.run_kept([job for _, job in jobs], redesign_args.workers)
-        failed = [outcome.folder for outcome in outcomes if outcome.error is not None]
-        for folder in failed:
-            print(f"failed: {folder}", file=sys.stderr)
-        return 1 if failed else 0
+        return run_jobs("redesign", redesign_jobs(Path(redesign_args.out)),
+                        redesign_args.workers)
     if argv[:1] == ["hand"]:
         hand_parser = argparse.ArgumentParser(prog="python3 -m inirow_cells.sizing.four_arrays hand")
         hand_parser.add_argument("--out", default="build/sizing/four_arrays")
@@ -682,13 +689,7 @@ def main(argv=None) -> int:
     jobs = jobs_of(args.attempt, sizes, Path(args.out), args.chosen, points)
     if args.only:
         jobs = [(key, job) for key, job in jobs if key[0] in args.only]
-    # Each run's seconds stay in its folder, where the report reads them
-    outcomes = grid.run_kept([job for _, job in jobs], args.workers)
-    failed = [outcome.folder for outcome in outcomes if outcome.error is not None]
-    for folder in failed:
-        print(f"failed: {folder}", file=sys.stderr)
-    print(f"attempt {args.attempt}: {len(outcomes) - len(failed)} of {len(outcomes)} runs finished")
-    return 1 if failed else 0
+    return run_jobs(f"attempt {args.attempt}", jobs, args.workers)
 
 
 if __name__ == "__main__":
