@@ -512,7 +512,8 @@ def markdown(data: dict, commit: str) -> str:
     # Grid
     lines += ["## The grid", "",
               "Thresholds at codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32 and 63 give the LSB, "
-              "every carry and the range. The schematic is symmetric, so the bottom code's "
+              "every carry and the range. Each is resolved to 0.02 mV, so a step is good to "
+              "about 0.02 mV. The schematic is symmetric, so the bottom code's "
               "threshold is the top code's negative and the range is the top code's threshold. "
               "The largest step is over the adjacent codes run, so it is the LSB or a carry. "
               f"Attempt {chosen} ran at the twelve probe points (the five gate corners, the "
