@@ -21,6 +21,10 @@ from .options import O_ONLY_REDESIGN
 LEAN = {"latch_n": Fet(0.7, 0.15, 2), "latch_p": Fet(0.5, 0.15, 2),
         "nor_n": Fet(0.42, 0.15, 1), "nor_p": Fet(0.84, 0.15, 1)}
 
+# Attempt 5, of which attempts 6 to 8 each change one part
+ATTEMPT_5 = dataclasses.replace(O_ONLY_REDESIGN, unit_w_x=0.42, unit_w_o=2.1, unit_l=0.15,
+                                tail=Fet(1.5, 0.15, 2), pair=Fet(2.0, 0.3, 16))
+
 # Designs simulated for the four arrays, in the order they were tried: what changed from the
 # O-only redesign
 ATTEMPTS = [
@@ -34,18 +38,10 @@ ATTEMPTS = [
     ("attempt 1 with pair 20 x 2/0.3 and O units 2.1/0.15, five times the X unit",
      dataclasses.replace(O_ONLY_REDESIGN, unit_w_x=0.42, unit_w_o=2.1, unit_l=0.15,
                          pair=Fet(2.0, 0.3, 20))),
-    ("attempt 1 with tail 2 x 1.5/0.15, pair 16 x 2/0.3 and O units 2.1/0.15",
-     dataclasses.replace(O_ONLY_REDESIGN, unit_w_x=0.42, unit_w_o=2.1, unit_l=0.15,
-                         tail=Fet(1.5, 0.15, 2), pair=Fet(2.0, 0.3, 16))),
-    ("attempt 5 with O units 1.68/0.15",
-     dataclasses.replace(O_ONLY_REDESIGN, unit_w_x=0.42, unit_w_o=1.68, unit_l=0.15,
-                         tail=Fet(1.5, 0.15, 2), pair=Fet(2.0, 0.3, 16))),
-    ("attempt 5 with O units 2.52/0.15",
-     dataclasses.replace(O_ONLY_REDESIGN, unit_w_x=0.42, unit_w_o=2.52, unit_l=0.15,
-                         tail=Fet(1.5, 0.15, 2), pair=Fet(2.0, 0.3, 16))),
-    ("attempt 5 with pair 12 x 2/0.3",
-     dataclasses.replace(O_ONLY_REDESIGN, unit_w_x=0.42, unit_w_o=2.1, unit_l=0.15,
-                         tail=Fet(1.5, 0.15, 2), pair=Fet(2.0, 0.3, 12))),
+    ("attempt 1 with tail 2 x 1.5/0.15, pair 16 x 2/0.3 and O units 2.1/0.15", ATTEMPT_5),
+    ("attempt 5 with O units 1.68/0.15", dataclasses.replace(ATTEMPT_5, unit_w_o=1.68)),
+    ("attempt 5 with O units 2.52/0.15", dataclasses.replace(ATTEMPT_5, unit_w_o=2.52)),
+    ("attempt 5 with pair 12 x 2/0.3", dataclasses.replace(ATTEMPT_5, pair=Fet(2.0, 0.3, 12))),
 ]
 
 # Pairs of codes for the time-step comparison on a candidate's own schematic
@@ -252,9 +248,7 @@ def search_section(rows: list[dict], attempts_figures: dict[int, dict]) -> list[
         for i, (_, attempt) in enumerate(ATTEMPTS, start=1):
             figures = attempts_figures.get(i, {})
             if attempt == sizes and name in by_name and any(figures.values()):
-                found = grid.goes_forward(figures)
-                matched.append((i, sizes.pair, by_name[name]["ratio"],
-                                found["range"] / found["largest"]))
+                matched.append((i, sizes.pair, by_name[name]["ratio"], gate_ratio(figures)))
     matched.sort(key=lambda m: m[0])
     table = []
     if matched:
@@ -275,10 +269,15 @@ def search_section(rows: list[dict], attempts_figures: dict[int, dict]) -> list[
                          + ("none |  |" if top is None else
                             f"{top['ratio']:.1f} | {top['ratio'] * least_error:.1f} |"))
         table.append("")
-    ordered = sorted(rows, key=lambda row: -row["ratio"])
     return (["## The search by hand", "", text, ""] + table
             + [f"The {shown} best by hand ratio, of {len(rows)}:", ""]
-            + search.markdown(ordered[:shown]) + [""])
+            + search.markdown(rows)[:2 + shown] + [""])
+
+
+def gate_ratio(figures: dict[str, dict | None]) -> float:
+    """Least range over largest step over the points run."""
+    found = grid.goes_forward(figures)
+    return found["range"] / found["largest"]
 
 
 def id_over_gm_spread(hand_all: dict, index: int) -> float:
@@ -304,8 +303,7 @@ def gate_section(attempts_figures: dict[int, dict]) -> list[str]:
             lines.append(f"| {i} | not run | not run | not run | |")
             continue
         found = report.spread(figures)
-        gate = grid.goes_forward(figures)
-        lines.append(f"| {i} | {gate['range'] / gate['largest']:.1f} | {found['spread']:.2f} "
+        lines.append(f"| {i} | {gate_ratio(figures):.1f} | {found['spread']:.2f} "
                      f"| {found['allowed']:.2f} | {found['largest_at']}, {found['least_at']} |")
     return lines + [""]
 
@@ -405,11 +403,7 @@ def markdown(data: dict, commit: str) -> str:
         "and signs off the signed-off sizes.",
         "",
     ] + sizes_table(FOUR_ARRAYS, COMPARATOR) + [""]
-    ratios_of = {}
-    for i, figures in attempts_figures.items():
-        gate = grid.goes_forward(figures) if figures else None
-        if gate and gate["largest"]:
-            ratios_of[i] = gate["range"] / gate["largest"]
+    ratios_of = {i: gate_ratio(f) for i, f in attempts_figures.items() if any(f.values())}
     verdict = ("No attempt holds the gate at the points run." if not any(forward.values())
                else "An attempt holds the gate.")
     spreads = {i: report.spread(f) for i, f in attempts_figures.items() if any(f.values())}
@@ -550,8 +544,6 @@ def markdown(data: dict, commit: str) -> str:
     lines += [""]
 
     # Energy and delay
-    kit = hand.read_kit()
-    slow = hand.Corner(CORNERS["ss_hot"].process, CORNERS["ss_hot"].vdd, CORNERS["ss_hot"].temp)
     lines += ["## Energy and delay", "",
               "| attempt | change | energy at tt, worst code (fJ) | by hand | delay at ss_hot (ns) "
               "| by hand |", "|---|---|---|---|---|---|"]
@@ -560,8 +552,7 @@ def markdown(data: dict, commit: str) -> str:
         delay = report.figure(runs[i], ("delay", "ss_hot"), "decision_ns")
         hand_energy = hand_all[f"attempt {i}"]["arrangements"][
             arrangements.label(arrangements.FIXED)]["energy_fj"]
-        _, sizes = ATTEMPTS[i - 1]
-        hand_delay = hand.decision_time(kit, sizes, slow, 2 ** sizes.bits - 1) * 1e9
+        hand_delay = search.decision_ns(ATTEMPTS[i - 1][1])
         lines.append(f"| {i} | {change} | {number(energy, 1)} | {hand_energy:.0f} "
                      f"| {number(delay, 2)} | {hand_delay:.2f} |")
     lines += [""]

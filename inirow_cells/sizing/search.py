@@ -70,14 +70,18 @@ def best(rows: list[dict]) -> dict | None:
     return max(timely, key=lambda row: row["ratio"]) if timely else None
 
 
+def decision_ns(d) -> float:
+    """Hand decision time at the delay row's corner and the top code."""
+    corner = CORNERS[DELAY_CORNER]
+    slow = hand.Corner(corner.process, corner.vdd, corner.temp)
+    return hand.decision_time(hand.read_kit(), d, slow, 2 ** d.bits - 1) * 1e9
+
+
 def evaluate(name: str, d, workers: int) -> dict:
     fixed = arrangements.evaluate(d, arrangements=(arrangements.FIXED,),
                                   workers=workers)["arrangements"][
         arrangements.label(arrangements.FIXED)]
-    corner = CORNERS[DELAY_CORNER]
-    slow = hand.Corner(corner.process, corner.vdd, corner.temp)
-    top = 2 ** d.bits - 1
-    return judged(name, fixed, hand.decision_time(hand.read_kit(), d, slow, top) * 1e9)
+    return judged(name, fixed, decision_ns(d))
 
 
 def markdown(rows: list[dict]) -> list[str]:
