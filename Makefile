@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD  := build
 
 .PHONY: all layouts netlists benches check-guard-ring check-fingers pytest test signoff pending \
-        pair-mismatch sizing sizing-o-only picture energy-anatomy clean
+        pair-mismatch sizing picture layout-offset energy-anatomy clean
 
 all: layouts netlists benches signoff
 
@@ -40,22 +40,10 @@ pair-mismatch: layouts netlists
 	  --schematic $(BUILD)/spice/cc_pair.spice --extracted $(BUILD)/extracted/cc_pair.spice \
 	  --out $(BUILD)/studies/pair_mismatch --report doc/reports/pair_mismatch.md
 
-# Outside CI: the four-array candidates on the schematic over the grid, the time step against a
-# fifth of it on the schematic and the extracted cell, and the report. The report lists failed
-# runs, so it is written before a failure's status is passed on.
-sizing: layouts netlists
-	signoff extract signoff/comparator.toml trimmed_comparator --to $(BUILD)/extracted
-	$(PYTHON) -m inirow_cells.sizing.grid time-step --schematic $(BUILD)/spice/trimmed_comparator.spice \
-	  --extracted $(BUILD)/extracted/trimmed_comparator.spice --out $(BUILD)/sizing/time_step
-	$(PYTHON) -m inirow_cells.sizing.four_arrays all --out $(BUILD)/sizing/four_arrays; \
-	status=$$?; \
-	$(PYTHON) -m inirow_cells.sizing.four_arrays report --out $(BUILD)/sizing/four_arrays \
-	  --time-step $(BUILD)/sizing/time_step --report doc/sizing.md && exit $$status
-
-# Outside CI: the O-only redesign's benches at the five corners beside the hand equations
-sizing-o-only: netlists benches
-	$(PYTHON) -m inirow_cells.sizing.study --out $(BUILD)/sizing/o_only \
-	  --report doc/reports/o_only_redesign.md --workers 2
+# Outside CI: the seven-bit candidates on the schematic over the grid, the hand figures and the
+# report. Finished runs are kept, so a second call redoes only the hand figures and the report.
+sizing:
+	$(PYTHON) -m inirow_cells.sizing.seven_bits all --out $(BUILD)/sizing/seven_bits --report doc/sizing.md
 
 # The comparator's layout for the documents, under their 300 KB limit
 picture: layouts
@@ -70,8 +58,8 @@ layout-offset: layouts netlists
 	  --extracted $(BUILD)/extracted/trimmed_comparator.spice \
 	  --out $(BUILD)/studies/layout_offset --report doc/reports/layout_offset.md
 
-# Outside CI: energy a decision at tt by supply and by part, at codes 0 and 63, on the schematic
-# and the extracted cell, beside C V^2 by hand
+# Outside CI: energy a decision at tt by supply and by part, at code 0 and the top code, on the
+# schematic and the extracted cell, beside C V^2 by hand
 energy-anatomy: layouts netlists benches
 	signoff extract signoff/comparator.toml trimmed_comparator --to $(BUILD)/extracted
 	$(PYTHON) -m inirow_cells.studies.energy_anatomy \

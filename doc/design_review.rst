@@ -26,12 +26,12 @@ These runs are named below.
 * CI run 789d555 is the same at commit 789d555, the first with the comparator laid out. Its
   figures are in ``doc/layout.md``.
 * Sizing run a01c8f0 is the sizing study at commit a01c8f0 (clean tree), with the hand model on
-  the kit's device figures and the phase-by-phase deck. Its report is ``doc/sizing.md``.
+  the kit's device figures and the phase-by-phase deck. Its report was committed in bececa9.
 * CI run 9f4a02a is ``.ci/run`` on a clean clone of commit 9f4a02a with an empty HOME, the first
   with the benches at 100 ps. Its figures are in ``doc/budget.md``.
 * Sizing run 4d729c8 is the sizing study at commit 4d729c8 (clean tree), with the signed-off
   design and the three attempts of the energy redesign at the five gate corners. Its report is
-  ``doc/sizing.md``.
+  ``doc/reports/o_only_redesign.md``.
 * The drc, lvs and pex run of the clean-ups is ``signoff run --only drc,lvs,pex`` on the tree
   of commit e019dc2, whose GDS matched that of commit aba5575 with an XOR of zero polygons.
 
@@ -64,7 +64,7 @@ First round
        this study (not kept), one pfet finger for every bit let an off bit-5 line follow its
        node, and the 31 to 32 step read 3.7 mV against 0.6 mV at sf_cold.
      - trim_sweep at five corners on the extracted cell in CI run 9f4a02a (``doc/budget.md``),
-       and on the schematic in sizing run a01c8f0 (``doc/sizing.md``), monotonic at all five.
+       and on the schematic in sizing run a01c8f0, monotonic at all five.
        The schematic's negative step at ff_cold came from the benches' 200 ps time step and not
        from the inverters (``doc/layout.md``, Control-line drivers), and the benches now step at
        100 ps. The carry steps within 50 % of the mean are not tested yet.
@@ -74,7 +74,8 @@ First round
      - a drift equation in the sizing code (``drift_bound``), which states the bound it uses.
        X:O is 1:1, so O-node weight is not favoured beyond that.
      - ``tests/test_sizing.py::test_drift_bound_follows_the_swing``. The hand bound and the
-       predicted drift are in ``doc/sizing.md``. The drift bench is not built yet (step 4).
+       predicted drift are in the report of sizing run a01c8f0. The drift bench is not built
+       yet (step 4).
    * - O4
      - a rendered deck cannot name extracted devices for per-device trnoise
      - high
@@ -142,7 +143,7 @@ First round
      - B and the unit cannot be chosen before corner data
      - medium
      - a schematic sizing study at five corners comes before any layout
-     - ``doc/sizing.md`` (sizing run b705329)
+     - the report of sizing run b705329, committed in e72a66e
    * - B3
      - on 2 cores CI ran about two hours
      - high
@@ -286,7 +287,8 @@ answered by the CI budget change, and the other five were mended with the hand-m
        so 400 fJ on an extracted cell is out of reach until a layout with a few times less
        wiring is drawn. The redesign stays a candidate, and the row stays open.
      - energy on the extracted cell in every CI run, still on ``signoff/pending``. Sizing run
-       4d729c8 (``doc/sizing.md``) records the options, the attempts and the analysis.
+       4d729c8 (``doc/reports/o_only_redesign.md``) records the options, the attempts and the
+       analysis.
    * - N2
      - the rendered schematic carried W and L only, so it had no junction capacitance at
        the drawn diffusion
@@ -296,7 +298,7 @@ answered by the CI budget change, and the other five were mended with the hand-m
        (a shared strip split between its two gates), as extraction reports them
      - ``tests/test_diffusion.py::test_schematic_diffusion_equals_the_drawn`` against the
        layout read with KLayout, ``::test_every_comparator_instance_carries_its_diffusion``.
-       ``doc/sizing.md`` says how far delay and energy moved.
+       The report of sizing run a01c8f0 says how far delay and energy moved.
    * - N3
      - the hand model could not steer the design: the LSB was 4x off, the delay 107 ps
        against 857 ps, and node capacitances up to 1.8x off
@@ -306,7 +308,7 @@ answered by the CI budget change, and the other five were mended with the hand-m
        swings at the decision; unit and junction capacitance from the models; the delay as
        four phases; kT/C on the four nodes
      - ``tests/test_sizing.py::test_hand_within_thirty_percent_of_the_schematic``, its listed
-       misses, and ``doc/sizing.md``
+       misses, and the report of sizing run a01c8f0
    * - N4
      - the trim step at ff, 1.62 V, 125 C has almost no margin (1.187 mV against 1.2 mV on
        the extracted cell)
@@ -354,10 +356,11 @@ Review of the energy redesign
 -----------------------------
 
 A fresh reviewer was given only the locked specification and the written redesign (attempt 1
-of ``doc/sizing.md``) with its schematic, and hunted with small ngspice runs of its own. Its
-runs read the kit through ``libs.tech/ngspice/sky130.lib.spice``, while our benches read
-``libs.tech/combined/sky130.lib.spice``, so its figures differ from ours by a few percent. We
-repeated each failing case on our benches and give our figures here. The hunts for the range
+of ``doc/reports/o_only_redesign.md``) with its schematic, and hunted with small ngspice runs
+of its own. Its runs read the kit through ``libs.tech/ngspice/sky130.lib.spice``, while our
+benches read ``libs.tech/combined/sky130.lib.spice``, so its figures differ from ours by a few
+percent. We repeated each failing case on our benches and give our figures here. The hunts
+for the range
 at the weakest corner (41.1 mV at fs_hot, 28.7 mV at fs, 1.62 V, -40 C), the pair's headroom
 and the delay at ss_hot and sf_cold (1.49 ns at most), monotonic steps at ff_cold and at sf,
 1.98 V, 125 C, and the noise (about 0.38 mV rms at fs_hot from the pair and reset kT/C, latch
@@ -383,8 +386,9 @@ noise left out) found nothing. None of these faults reaches the design that CI s
        spread over supply and temperature must narrow, for example with part of each bit
        back on the X nodes, whose swing follows the supply rather than the pfets' threshold.
      - ``tests/test_redesign_review.py::test_step_holds_at_slow_n_fast_p_hot_and_high_supply``,
-       a listed miss. Re-measured at all 45 points at the sizing runs' step in the sizing
-       report (the O-only redesign section): 1.409 mV there and a spread of 2.32 times.
+       a listed miss. Re-measured at all 45 points at the sizing runs' step in the six-bit
+       study (``doc/reports/sizing_six_bits.md``, the O-only redesign section): 1.409 mV there
+       and a spread of 2.32 times.
    * - E2
      - at the gate corners the step row and the window pass with little margin. At ff_cold
        the step from code 0 to 1 is 1.078 mV against the window's 1.1 mV, and the hand LSB
@@ -394,7 +398,7 @@ noise left out) found nothing. None of these faults reaches the design that CI s
        went from 1.54 to about 1.0 mV at tt), so the unit is set again on the redesign's
        extracted cell.
      - sizing run 4d729c8, the five-corner table of the redesign. Re-measured at the sizing
-       runs' step in the sizing report: 0.992 mV at ff_cold.
+       runs' step in the six-bit study: 0.992 mV at ff_cold.
    * - E3
      - the trim step moves more over the drift box than the hand model says. From tt, 1.8 V,
        27 C to 1.62 V, -40 C the LSB falls by 25 %, against 12 % by hand, so the hand drift
@@ -406,7 +410,7 @@ noise left out) found nothing. None of these faults reaches the design that CI s
      - none yet. The drift bench decides the row. The hand sensitivity is a listed miss, and
        the same change as for E1 narrows it.
      - ``tests/test_redesign_review.py::test_hand_sensitivity_change_matches_the_schematic``,
-       a listed miss. Re-measured at the sizing runs' step in the sizing report: the LSB falls
+       a listed miss. Re-measured at the sizing runs' step in the six-bit study: the LSB falls
        by 20 %, against 12 % by hand.
    * - E4
      - a supply that settles just before the first evaluation leaves the trim-loaded O node
@@ -534,8 +538,8 @@ step 3c of the order of work, the four arrays and their layout.
        X node and 2^k on its O node, and an array may carry some bits only
        (``low_bits_on_x``). No four-array attempt holds the step and the range over the whole
        grid, so the sizes stay a candidate and the signed-off cell keeps its arrays in CI.
-     - ``tests/test_four_arrays.py::test_chosen_design_has_units_on_all_four_nodes``, and the
-       grid runs of the attempts (``doc/sizing.md``)
+     - ``tests/test_sizing_runs.py::test_chosen_design_has_units_on_all_four_nodes``, and the
+       grid runs of the attempts (``doc/reports/sizing_six_bits.md``)
    * - P2
      - the bench runner wrote ngspice's stdout and stderr into one file. On the second machine
        the two streams were cut into each other in the middle of a line (``MP = 27.000000 and
@@ -560,7 +564,7 @@ step 3c of the order of work, the four arrays and their layout.
        which is a listed miss, and the sizing runs use a relative tolerance of 1e-4 on their
        light schematics.
      - ``tests/test_time_step.py::test_carry_thresholds_agree_with_a_fifth_of_the_step``, and
-       the recorded comparison in ``doc/sizing.md``
+       the recorded comparison in ``doc/reports/sizing_six_bits.md``
    * - P4
      - no node has a wiring budget, and the signed-off cell's wiring is most of its energy gap
        (25 to 27 fF on each swing node)
@@ -597,7 +601,7 @@ were filed. Every row belongs to step 3c.
      - the gate runs on the grid before energy is compared: largest step at most 1.14 mV and
        range at least 26.3 mV at every point run. No attempt passes it.
      - ``tests/test_grid.py::test_candidate_gate_just_past_each_limit``, and the grid tables
-       of ``doc/sizing.md``
+       of ``doc/reports/sizing_six_bits.md``
    * - Q2
      - a global time step short enough to converge would cost 2.5 times or more on every bench
      - high
@@ -613,7 +617,7 @@ were filed. Every row belongs to step 3c.
        largest step and the relative tolerance. CI holds one carry of the extracted cell, and
        the full set is a recorded run.
      - ``tests/test_time_step.py::test_fifth_divides_the_step_and_the_tolerance``, and the
-       recorded comparison in ``doc/sizing.md``
+       recorded comparison in ``doc/reports/sizing_six_bits.md``
    * - Q4
      - a schematic at 330 fJ lands near 450 fJ once wired, and a unit below 0.42 x 0.15 um
        breaks diff/tap.2
@@ -621,14 +625,14 @@ were filed. Every row belongs to step 3c.
      - three attempts, none near 280 fJ. The X arrays' off units and the parts that no array
        changes take more than 280 fJ by hand before any node's own capacitance, so the aim is
        out of reach with four arrays of the smallest unit that can be drawn.
-     - the energy table of ``doc/sizing.md``
+     - the energy table of ``doc/reports/sizing_six_bits.md``
    * - Q5
      - the doubled-LSB fault's catch depends on which units of bit 0 the patch doubles
      - medium
      - the sizing runs' patch doubles every unit of bit 0, on X and on O, and its step is
        simulated at ff_cold. The fault in CI lands with the offset and drift issue.
-     - ``tests/test_four_arrays.py::test_doubled_lsb_doubles_every_bit0_unit``, and the
-       doubled-LSB line of ``doc/sizing.md``
+     - ``tests/test_sizing_runs.py::test_doubled_lsb_doubles_every_bit0_unit``, and the
+       doubled-LSB line of ``doc/reports/sizing_six_bits.md``
 
 Review of the four arrays on the schematic
 ------------------------------------------
@@ -669,8 +673,8 @@ and read the grid runs of attempt 1. Each open fault has a strict expected failu
      - the candidate spends 570 fJ at tt and the top code on the schematic, before any
        wiring, against the 400 fJ row and the 280 fJ aim
      - high
-     - three attempts recorded in ``doc/sizing.md``, with the parts that set the floor. The
-       energy row stays open.
+     - three attempts recorded in ``doc/reports/sizing_six_bits.md``, with the parts that set
+       the floor. The energy row stays open.
      - ``tests/test_four_array_review.py::test_candidate_energy_holds_at_tt``
    * - F4
      - the benches' error control moves the candidate's thresholds at codes 62 and 63 at
@@ -678,8 +682,8 @@ and read the grid runs of attempt 1. Each open fault has a strict expected failu
      - medium
      - the sizing runs use a relative tolerance of 1e-4, which agrees with a fifth there. The
        benches keep 1e-3, because they run on the extracted cell, where it converges, and
-       1e-4 would multiply the CPU of every cycle in CI (``doc/sizing.md`` gives the seconds
-       a cycle of each).
+       1e-4 would multiply the CPU of every cycle in CI (``doc/reports/sizing_six_bits.md``
+       gives the seconds a cycle of each).
      - ``tests/test_four_array_review.py::test_bench_error_control_converged_on_the_candidate``
    * - F5
      - with bit 0 alone on X one X unit steps 1.433 mV at tt, 1.98 V, 125 C and 1.769 mV at

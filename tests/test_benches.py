@@ -11,7 +11,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from inirow_cells.benches import run as br
-from inirow_cells.benches.render import ENV, render_bench
+from inirow_cells.benches.render import ENV, FIXED_PORTS, render_bench
 from inirow_cells.conditions import SETTINGS, bracket_mv
 from inirow_cells.cells import CELLS
 from inirow_cells.netlist.render import environment
@@ -30,16 +30,32 @@ STEP_TOLERANCE = 0.018
 GOOD = (CASES / "trim_ends_ngspice.out").read_text()
 
 
-def behavioural(**params) -> str:
-    """The behavioural comparator with some of its params changed."""
+def behavioural(bits: int = DESIGN.bits, **params) -> str:
+    """The behavioural comparator with `bits` trim bits a side and some of its params changed.
+    The case is drawn with six bits, and its ports and code sum are written again for `bits`."""
     text = (CASES / "behavioural_comparator.spice").read_text()
+    ports = " ".join([*FIXED_PORTS, *(f"t{side}[{k}]" for side in "pn" for k in range(bits))])
+    text, count = re.subn(r"^\.subckt trimmed_comparator .*$",
+                          lambda _: f".subckt trimmed_comparator {ports}", text, count=1,
+                          flags=re.MULTILINE)
+    assert count == 1, "no subckt line in the behavioural comparator"
+    terms = "\n".join(f"+ {sign} {'w1' if k == 1 else 2 ** k} * u(v(t{side}[{k}], VSS) - "
+                      f"v(VDD, VSS) / 2)" for side, sign in (("p", "+"), ("n", "-"))
+                      for k in range(bits))
+    text, count = re.subn(r"^Bcode code VSS V = .*?\n(?=\n)",
+                          lambda _: f"Bcode code VSS V = 0\n{terms}\n", text, count=1,
+                          flags=re.MULTILINE | re.DOTALL)
+    assert count == 1, "no code sum in the behavioural comparator"
+
+    # no jump within the codes unless asked for
+    params = {"jump_code": 2 ** bits, **params}
     for name, value in params.items():
         text, count = re.subn(rf"(?<=\s){name}=\S+", f"{name}={value}", text, count=1)
         assert count == 1, f"no param {name} in the behavioural comparator"
     return text
 
 
-def threshold_mv(code: int, th0=0.37, lsb=1.0, curve=0.0, jump=0.0, jump_code=64) -> float:
+def threshold_mv(code: int, th0=0.37, lsb=1.0, curve=0.0, jump=0.0, jump_code=TOP + 1) -> float:
     return th0 + lsb * code + curve * code ** 2 + (jump if code >= jump_code else 0) + OFF_GRID_MV
 
 
@@ -551,7 +567,7 @@ def test_measure_lines_are_no_figures():
 def test_corners_follow_the_limits():
     assert {name: (c.process, c.vdd, c.temp) for name, c in br.CORNERS.items()} == {
         "tt": ("tt", 1.8, 27), "ss_hot": ("ss", 1.62, 125), "ff_cold": ("ff", 1.98, -40),
-        "sf_cold": ("sf", 1.62, -40), "fs_hot": ("fs", 1.98, 125)}
+        "sf_cold": ("sf", 1.62, -40), "fs_hot": ("fs", 1.98, 125), "sf_hot": ("sf", 1.98, 125)}
 
 
 def test_run_folder_header(tmp_path):
@@ -694,12 +710,18 @@ def test_trim_bits_are_read_from_the_netlist(tmp_path):
     good.write_text(render_cell(DESIGN))
     assert trim_bits(good) == DESIGN.bits
 
-    # a side without its tn pins, another cell, a missing file
+    # a side short of its top pin, the sides swapped, another cell, a missing file
+    last = DESIGN.bits - 1
     lopsided = tmp_path / "lopsided.spice"
-    lopsided.write_text(good.read_text().replace(" tn[5]", "", 1))
+    lopsided.write_text(good.read_text().replace(f" tn[{last}]", "", 1))
+    fixed, trims = DESIGN.ports[:7], DESIGN.ports[7:]
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(good.read_text().replace(
+        " ".join(DESIGN.ports), " ".join([*fixed, *trims[DESIGN.bits:], *trims[:DESIGN.bits]]), 1))
+    assert swapped.read_text() != good.read_text()
     other = tmp_path / "other.spice"
     other.write_text(good.read_text().replace(".subckt trimmed_comparator", ".subckt other"))
-    for path, says in ((lopsided, "no matching"), (other, "no subcircuit"),
-                       (tmp_path / "missing.spice", "No such file")):
+    for path, says in ((lopsided, "not the benches'"), (swapped, "not the benches'"),
+                       (other, "no subcircuit"), (tmp_path / "missing.spice", "No such file")):
         with pytest.raises(RenderError, match=says):
             trim_bits(path)

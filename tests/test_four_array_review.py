@@ -8,8 +8,9 @@ from inirow_cells.benches.render import render_bench
 from inirow_cells.blocks.comparator import TrimmedComparator
 from inirow_cells.conditions import spec_row
 from inirow_cells.netlist.render import render_cell
-from inirow_cells.sizes import FOUR_ARRAYS
-from inirow_cells.sizing import arrangements, grid, kit_devices, report
+from inirow_cells.sizes import SIX_BIT_FOUR_ARRAYS
+from inirow_cells.sizing import comparator as hand
+from inirow_cells.sizing import grid, kit_devices, report
 
 STEP_ROW = spec_row("trim_step")["max"]
 ENERGY_ROW = spec_row("energy")["max"]
@@ -22,9 +23,13 @@ FS_COLD_LOW = grid.point("fs", 1.62, -40)
 TT_HOT_HIGH = grid.point("tt", 1.98, 125)
 FF_COLD = grid.point("ff", 1.98, -40)
 
+# The candidate's two top codes
+TOP = 2 ** SIX_BIT_FOUR_ARRAYS.bits - 1
+TOP_CODES = (TOP - 1, TOP)
+
 # Bits below j on X only, the rest on O only
-LOW_BIT_ON_X = dataclasses.replace(FOUR_ARRAYS, low_bits_on_x=1)
-LOW_BITS_ON_X = dataclasses.replace(FOUR_ARRAYS, low_bits_on_x=2)
+LOW_BIT_ON_X = dataclasses.replace(SIX_BIT_FOUR_ARRAYS, low_bits_on_x=1)
+LOW_BITS_ON_X = dataclasses.replace(SIX_BIT_FOUR_ARRAYS, low_bits_on_x=2)
 
 
 def job(folder, sizes, corner, codes, first_guess=None, step_guess=0.9, **settings):
@@ -46,12 +51,12 @@ def ends(tmp_path_factory):
     """LSB at sf, 1.98 V, 125 C, where the LSB peaks, and the top code's threshold at fs,
     1.62 V, -40 C, where the range is least, both at the sizing runs' error control."""
     folder = tmp_path_factory.mktemp("ends")
-    jobs = [job(folder / "strongest", FOUR_ARRAYS, SF_HOT_HIGH, (0, 1), first_guess=0.0,
+    jobs = [job(folder / "strongest", SIX_BIT_FOUR_ARRAYS, SF_HOT_HIGH, (0, 1), first_guess=0.0,
                 **grid.SIZING),
-            job(folder / "weakest", FOUR_ARRAYS, FS_COLD_LOW, (62, 63), first_guess=27.6,
+            job(folder / "weakest", SIX_BIT_FOUR_ARRAYS, FS_COLD_LOW, TOP_CODES, first_guess=27.6,
                 step_guess=0.4, **grid.SIZING)]
     strongest, weakest = bench_run.run_many(jobs, workers=2)
-    return thresholds(strongest, (0, 1)), thresholds(weakest, (62, 63))
+    return thresholds(strongest, (0, 1)), thresholds(weakest, TOP_CODES)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss F1: LSB 1.50 mV at sf, 1.98 V, 125 C",
@@ -69,7 +74,7 @@ def test_candidate_spread_leaves_room_for_both_limits(ends):
     # fits both limits of the grid's gate
     strongest, weakest = ends
     lsb = strongest[1] - strongest[0]
-    assert lsb / weakest[63] <= grid.STEP_LIMIT / grid.RANGE_LIMIT, (lsb, weakest[63])
+    assert lsb / weakest[TOP] <= grid.STEP_LIMIT / grid.RANGE_LIMIT, (lsb, weakest[TOP])
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss F3: 570 fJ at tt and the top code on the "
@@ -77,11 +82,11 @@ def test_candidate_spread_leaves_room_for_both_limits(ends):
                    raises=AssertionError)
 def test_candidate_energy_holds_at_tt(tmp_path):
     # The top code only, its threshold to 0.5 mV: the inputs alternate 10 mV about it
-    deck = render_bench("energy", FOUR_ARRAYS.bits, codes=[2 ** FOUR_ARRAYS.bits - 1],
+    deck = render_bench("energy", SIX_BIT_FOUR_ARRAYS.bits, codes=[TOP],
                         resolution=0.5, **grid.SIZING)
     outcome = bench_run.run(bench_run.Job(
-        tmp_path / "energy", deck, render_cell(TrimmedComparator.of(FOUR_ARRAYS)), "tt",
-        4 * bench_run.steps_bound("energy", FOUR_ARRAYS.bits)))
+        tmp_path / "energy", deck, render_cell(TrimmedComparator.of(SIX_BIT_FOUR_ARRAYS)), "tt",
+        4 * bench_run.steps_bound("energy", SIX_BIT_FOUR_ARRAYS.bits)))
     assert outcome.value()["per_decision_fj"] <= ENERGY_ROW
 
 
@@ -89,13 +94,13 @@ def test_candidate_energy_holds_at_tt(tmp_path):
 
 @pytest.fixture(scope="module")
 def top_codes(tmp_path_factory):
-    """Thresholds at codes 62 and 63 at ff_cold, resolved to 0.002 mV, with the benches' error
+    """Thresholds at the two top codes at ff_cold, resolved to 0.002 mV, with the benches' error
     control and with its largest step and relative tolerance a fifth."""
     folder = tmp_path_factory.mktemp("top_codes")
-    jobs = [job(folder / which, FOUR_ARRAYS, FF_COLD, (62, 63), first_guess=45.4,
+    jobs = [job(folder / which, SIX_BIT_FOUR_ARRAYS, FF_COLD, TOP_CODES, first_guess=45.4,
                 step_guess=0.56, resolution=grid.STEP_RESOLUTION, **settings)
             for which, settings in (("chosen", {}), ("fifth", grid.fifth({})))]
-    return [thresholds(outcome, (62, 63)) for outcome in bench_run.run_many(jobs, workers=2)]
+    return [thresholds(outcome, TOP_CODES) for outcome in bench_run.run_many(jobs, workers=2)]
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss F4: the benches' tolerance moves the top codes "
@@ -103,7 +108,7 @@ def top_codes(tmp_path_factory):
                    raises=AssertionError)
 def test_bench_error_control_converged_on_the_candidate(top_codes):
     chosen, fine = top_codes
-    for code in (62, 63):
+    for code in TOP_CODES:
         assert chosen[code] == pytest.approx(fine[code], abs=AGREE_MV)
 
 
@@ -138,12 +143,32 @@ def test_two_low_bits_arrangement_is_monotonic(tmp_path):
     assert th[4] - th[3] >= 0
 
 
+def low_bits_by_hand(d, point: tuple, low_bits: int) -> dict:
+    """One X unit's step and the carry from 2^j - 1 to 2^j (mV) by hand, with the bits below j
+    on X only. The carry is taken to first order, the swings and Id/gm held at code 0's."""
+    kit = hand.read_kit()
+    corner = hand.Corner(*point)
+    s = hand.swings(kit, d, corner, low_bits)
+    id_over_gm = hand.id_over_gm(d, corner, low_bits)
+
+    # Charge of one unit on each node, and of the side at code 0
+    unit_x = hand.unit_on(kit, d, corner, "x", low_bits) * s["dvx"]
+    unit_o = hand.unit_on(kit, d, corner, "o", low_bits) * s["dvo"]
+    removed = (hand.node_capacitance(kit, d, corner, "x", low_bits=low_bits) * s["dvx"]
+               + hand.node_capacitance(kit, d, corner, "o", low_bits=low_bits) * s["dvo"])
+
+    # 2^j O units turn on and 2^j - 1 X units off, on a side loaded by those X units
+    below = 2 ** low_bits - 1
+    carry = id_over_gm * ((below + 1) * unit_o - below * unit_x) / (removed + below * unit_x)
+    return {"s_x_mv": id_over_gm * unit_x / removed * 1e3, "carry_mv": carry * 1e3}
+
+
 @pytest.fixture(scope="module")
 def low_bit_by_hand(tmp_path_factory):
     # The kit table goes to a folder of the test's own, because the build's cache is shared
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(kit_devices, "BUILD", tmp_path_factory.mktemp("devices"))
-        return arrangements.point_figures(LOW_BIT_ON_X, ("tt", 1.98, 125.0), 1)
+        return low_bits_by_hand(LOW_BIT_ON_X, ("tt", 1.98, 125.0), 1)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss F7: hand X unit step 1.95 mV against 1.43 mV, "

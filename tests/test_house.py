@@ -10,15 +10,14 @@ from conftest import ROOT
 # level or a lower one, never a higher one.
 LEVELS = {
     "inirow_cells": 0, "inirow_cells.tech": 0, "inirow_cells.conditions": 0,
-    "inirow_cells.sizes": 0,
+    "inirow_cells.sizes": 0, "inirow_cells.revision": 0,
     "inirow_cells.draw": 1, "inirow_cells.netlist": 1,
     "inirow_cells.primitives": 2, "inirow_cells.benches": 2,
     "inirow_cells.blocks": 3,
     # the hand equations read the block's rows for the diffusion on each node
     "inirow_cells.cells": 4, "inirow_cells.sizing": 4,
     "inirow_cells.build": 5, "inirow_cells.checks": 5, "inirow_cells.views": 5,
-    "inirow_cells.studies": 5, "inirow_cells.sizing.study": 5,
-    "inirow_cells.sizing.four_arrays": 5,
+    "inirow_cells.studies": 5,
 }
 
 

@@ -81,9 +81,9 @@ def test_moscap_schematic_counts_units_and_dummies():
     units = [d for d in devs if d.g == "node"]
     dummies = [d for d in devs if d.g == "VSS"]
     assert len(units) + len(dummies) == len(devs) == sum(len(r) for r in a.fingers())
-    assert Counter(d.s for d in units) == {f"c[{k}]": 2 ** k for k in range(6)}
+    assert Counter(d.s for d in units) == {f"c[{k}]": 2 ** k for k in range(a.bits)}
     assert all(d.d == d.s and d.b == "VSS" for d in units)
-    assert len(dummies) == len(devs) - 63
+    assert len(dummies) == len(devs) - a.units
 
 
 def test_moscap_lines_run_beside_the_units():

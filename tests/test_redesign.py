@@ -6,8 +6,7 @@ import pytest
 from inirow_cells import DesignError
 from inirow_cells.blocks.comparator import TrimmedComparator
 from inirow_cells.sizing import comparator as hand
-from inirow_cells.sizes import COMPARATOR, Fet
-from inirow_cells.sizing.options import O_ONLY_REDESIGN
+from inirow_cells.sizes import COMPARATOR, O_ONLY_REDESIGN, Fet
 
 
 def test_no_unit_on_the_x_nodes():

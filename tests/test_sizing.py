@@ -6,14 +6,15 @@ from pathlib import Path
 import pytest
 
 from inirow_cells.benches import run as bench_run
-from inirow_cells.benches.render import render_bench
+from inirow_cells.benches.render import ENV, render_bench
+from inirow_cells.conditions import SETTINGS
 from inirow_cells.sizes import Fet
 from inirow_cells.cells import CELLS
 from inirow_cells.netlist.render import render_cell
 from inirow_cells.sizing import comparator as hand
-from inirow_cells.sizing import study
 
 DESIGN = CELLS["trimmed_comparator"]
+TOP = 2 ** DESIGN.bits - 1
 
 
 @pytest.fixture(scope="module")
@@ -109,8 +110,8 @@ def test_trim_step_by_hand(kit):
     assert hand.trim_step(kit, DESIGN, TT) == pytest.approx(expected)
 
     # a loaded side steps less, and the range is the steps summed
-    assert hand.trim_step(kit, DESIGN, TT, 63) < hand.trim_step(kit, DESIGN, TT)
-    steps = sum(hand.trim_step(kit, DESIGN, TT, c) for c in range(63))
+    assert hand.trim_step(kit, DESIGN, TT, TOP) < hand.trim_step(kit, DESIGN, TT)
+    steps = sum(hand.trim_step(kit, DESIGN, TT, c) for c in range(TOP))
     assert hand.trim_range(kit, DESIGN, TT) == pytest.approx(steps, rel=0.01)
 
 
@@ -125,8 +126,8 @@ def test_unit_adds_its_on_charge_only(kit):
 
 
 def test_delay_is_the_sum_of_its_phases(kit):
-    p = hand.phases(kit, DESIGN, TT, 63)
-    assert hand.decision_time(kit, DESIGN, TT, 63) == pytest.approx(
+    p = hand.phases(kit, DESIGN, TT, TOP)
+    assert hand.decision_time(kit, DESIGN, TT, TOP) == pytest.approx(
         p["x_slew"] + p["o_common"] + p["regeneration"] + p["output"])
     assert min(p["x_slew"], p["o_common"], p["regeneration"], p["output"]) > 0
 
@@ -141,7 +142,7 @@ def test_energy_parts_by_hand(kit):
     # one 20 fF load charged to 1.8 V a decision
     assert parts["load"] == pytest.approx(20e-15 * 1.8 ** 2)
     assert parts["output"] > 0
-    assert hand.energy_parts(kit, DESIGN, TT, 63)["xp"] > parts["xp"]
+    assert hand.energy_parts(kit, DESIGN, TT, TOP)["xp"] > parts["xp"]
 
     # wiring adds C V^2
     wired = hand.energy_parts(kit, DESIGN, TT, 0, {"xp": 10e-15})
@@ -187,6 +188,29 @@ def test_drift_bound_follows_the_swing(kit, monkeypatch):
 # sizing run, stays listed here as an expected failure until the model is mended.
 MISSES = {("regeneration (ps)", "sf_cold"): 2.48, ("regeneration (ps)", "fs_hot"): 1.68}
 
+# Hand over simulated, the band we aim for
+AGREE = (0.7, 1.3)
+
+# Time step of the phases deck (ps), and its one transient in clock cycles for the time-out
+PHASE_STEP = 5
+PHASE_CYCLES = 20
+
+# Hand figure and the simulated one (bench, name) of each row
+COMPARED = {
+    "LSB (mV)": ("lsb_mv", "trim_sweep", "lsb_mv"),
+    "range (mV)": ("range_mv", "trim_ends", "range_mv"),
+    "delay (ns)": ("decision_ns", "delay", "decision_ns"),
+    "energy (fJ)": ("energy_fj", "energy", "per_decision_fj"),
+    "C_X (fF)": ("c_x_window_ff", "phases", "c_x_ff"),
+    "C_O (fF)": ("c_o_window_ff", "phases", "c_o_ff"),
+    "X swing at decision (mV)": ("dvx_mv", "phases", "dvx_mv"),
+    "pair Id/gm (mV)": ("id_over_gm_mv", "phases", "id_over_gm_mv"),
+    "X slewing (ps)": ("x_slew_ps", "phases", "x_slew_ps"),
+    "O common mode (ps)": ("o_common_ps", "phases", "o_common_ps"),
+    "regeneration (ps)": ("regeneration_ps", "phases", "regeneration_ps"),
+    "output stage (ps)": ("output_ps", "phases", "output_ps"),
+}
+
 SCHEMATIC = [
     ("LSB (mV)", "tt"), ("LSB (mV)", "fs_hot"), ("range (mV)", "tt"), ("energy (fJ)", "tt"),
     ("delay (ns)", "ss_hot"),
@@ -197,6 +221,20 @@ SCHEMATIC = [
 ]
 
 
+def phases_deck(design, corner: str) -> str:
+    """The phase-by-phase deck at one corner, its phase ends at the hand model's voltages."""
+    c = bench_run.CORNERS[corner]
+    swings = hand.swings(hand.read_kit(), design, hand.Corner(c.process, c.vdd, c.temp))
+    devices = design.devices()
+    return ENV.get_template("phases.sp.j2").render(
+        SETTINGS, bits=design.bits, step=PHASE_STEP,
+        tail=[d.name.lower() for d in devices if d.name.startswith("TAIL_")],
+        latch=[d.name.lower() for d in devices if d.name.startswith("LATCH_N_LEFT_")],
+        pair=next(d.name.lower() for d in devices if d.name.startswith("PAIR_") and d.g == "INP"),
+        x_top=round(c.vdd - 0.1, 4), x_on=round(swings["x_on"], 4),
+        o_top=round(c.vdd - 0.05, 4), o_decision=round(swings["o_decision"], 4))
+
+
 @pytest.fixture(scope="module")
 def schematic_runs(tmp_path_factory):
     """Figures of the schematic: the phases at every corner and each row's bench where the
@@ -205,8 +243,8 @@ def schematic_runs(tmp_path_factory):
     netlist = render_cell(DESIGN)
     jobs, keys = [], []
     for corner in hand.CORNERS:
-        jobs.append(bench_run.Job(folder / f"phases_{corner}", study.phases_deck(DESIGN, corner),
-                                  netlist, corner, study.PHASE_CYCLES))
+        jobs.append(bench_run.Job(folder / f"phases_{corner}", phases_deck(DESIGN, corner),
+                                  netlist, corner, PHASE_CYCLES))
         keys.append(("phases", corner))
     # The energy bench at the top code only, where the hand figure is taken, and over two
     # decisions, one each way, since every pair of decisions draws the same energy
@@ -223,8 +261,7 @@ def schematic_runs(tmp_path_factory):
                                   steps))
         keys.append((bench, corner))
     outcomes = bench_run.run_many(jobs, workers=2)
-    return {key: {"figures": outcome.value(), "error": None}
-            for key, outcome in zip(keys, outcomes)}
+    return {key: outcome.value() for key, outcome in zip(keys, outcomes)}
 
 
 def marked(cases):
@@ -240,8 +277,10 @@ def marked(cases):
 
 @pytest.mark.parametrize("label, corner", marked(SCHEMATIC))
 def test_hand_within_thirty_percent_of_the_schematic(schematic_runs, label, corner):
-    figures = {corner: hand.figures(DESIGN)[corner]}
-    value, simulated, ratio = study.comparison(schematic_runs, figures)[(label, corner)]
-    assert simulated is not None
-    assert study.agrees(ratio), f"{label} at {corner}: hand {value:.3g}, simulated " \
-                                f"{simulated:.3g}, ratio {ratio:.2f}"
+    mine, bench, name = COMPARED[label]
+    value = hand.figures(DESIGN)[corner][mine]
+    simulated = schematic_runs[(bench, corner)][name]
+    assert simulated > 0, f"{label} at {corner}: simulated {simulated}"
+    ratio = value / simulated
+    assert AGREE[0] <= ratio <= AGREE[1], f"{label} at {corner}: hand {value:.3g}, simulated " \
+                                          f"{simulated:.3g}, ratio {ratio:.2f}"

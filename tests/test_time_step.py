@@ -2,8 +2,10 @@
 import pytest
 
 from inirow_cells.benches import run as bench_run
+from inirow_cells.cells import CELLS
 from inirow_cells.sizing import grid
 
+DESIGN = CELLS["trimmed_comparator"]
 CARRY = (31, 32)
 CORNER = "ff_cold"
 AGREE_MV = 0.02
@@ -16,12 +18,12 @@ def thresholds(tmp_path_factory, extracted_comparator):
     fastest, so it is the cheapest corner where the step still matters. The fine run searches
     from the first run's thresholds, because its cycles cost four times as much."""
     folder = tmp_path_factory.mktemp("step")
-    deck = grid.codes_deck(6, CARRY, 0.9, resolution=grid.STEP_RESOLUTION)
+    deck = grid.codes_deck(DESIGN.bits, CARRY, 0.9, resolution=grid.STEP_RESOLUTION)
     chosen = bench_run.run(bench_run.Job(folder / "chosen", deck, extracted_comparator, CORNER,
                                          grid.steps_bound(2)))
     chosen = grid.thresholds(chosen.value(), CARRY)
     step = chosen[CARRY[1]] - chosen[CARRY[0]]
-    deck = grid.codes_deck(6, CARRY, step, first_guess=chosen[CARRY[0]],
+    deck = grid.codes_deck(DESIGN.bits, CARRY, step, first_guess=chosen[CARRY[0]],
                            resolution=grid.STEP_RESOLUTION, **grid.fifth({}))
     fine = bench_run.run(bench_run.Job(folder / "fifth", deck, extracted_comparator, CORNER,
                                        grid.steps_bound(2, grid.FIFTH_COST)))

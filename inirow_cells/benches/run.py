@@ -13,6 +13,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from ..conditions import CORNERS, SETTINGS, Corner
+from .render import check_bits
 
 KIT = "sky130A/libs.tech/combined"
 OUTPUT, ERRORS = "ngspice.out", "ngspice.err"
@@ -109,13 +110,16 @@ def time_out(steps: int) -> float:
 def steps_bound(name: str, bits: int, first: int | None = None, last: int | None = None,
                 max_steps: int = SETTINGS["max_steps"], cycles: int = SETTINGS["cycles"]) -> int:
     """Most clock-cycle transients that a bench may run; the count its time-out is made from."""
-    top = 2 ** bits - 1
+    top = 2 ** check_bits(bits, BenchError) - 1
     full = 2 + max_steps
     if name == "trim_ends":
         return 2 * full
     if name == "trim_sweep":
         first = -top if first is None else first
         last = top if last is None else last
+        if not -top <= first < last <= top:
+            raise BenchError(f"codes {first} to {last} are not a sweep within -{top} to {top}")
+
         # The search from the prediction and its halving, a metastable trial, then the full
         # bracket when the search does not turn or the code is checked against it
         searched = 1 + SETTINGS["search_tries"] + max_steps + 4 + 2 * full

@@ -20,6 +20,10 @@ def control_line(side: str, k: int) -> str:
     return f"c{side}[{k}]"
 
 
+def complement_line(side: str, k: int) -> str:
+    return f"d{side}[{k}]"
+
+
 def check_fet(where: str, kind: str, fet: Fet) -> None:
     check_length(where, "w", fet.w, DEVICES[kind]["w_min"])
     check_length(where, "l", fet.l, DEVICES[kind]["l_min"])
@@ -98,6 +102,8 @@ class TrimmedComparator(ComparatorSizes):
             raise DesignError(f"{self.name}: low_bits_on_x = {split!r} is not 0 to {self.bits - 1}")
         if split and not self.unit_w_x:
             raise DesignError(f"{self.name}: low_bits_on_x = {split} with no X units")
+        if self.unit_kind_x not in ("n", "p"):
+            raise DesignError(f"{self.name}: unit_kind_x = {self.unit_kind_x!r} is not n or p")
         for array in self.arrays().values():
             array.validate()
         if isinstance(self.driver_units, bool) or not isinstance(self.driver_units, int) \
@@ -156,18 +162,32 @@ class TrimmedComparator(ComparatorSizes):
                        for k in range(self.bits)]
                 for kind in "np"}
 
+    def complement_rows(self, side: str) -> dict[str, list[MosRow]]:
+        """Inverters from each control line to its complement line, which pfet X units
+        need: the line is high while the bit is on. None with nfet X units."""
+        if self.unit_kind_x == "n" or not self.unit_w_x:
+            return {}
+        return {kind: [fingers_between(kind, getattr(self, f"driver_{kind}"),
+                                       control_line(side, k), complement_line(side, k),
+                                       fingers=self.driver_fingers(k))
+                       for k in range(self.low_bits_on_x or self.bits)]
+                for kind in "np"}
+
     def arrays(self) -> dict[str, MoscapArray]:
         """The four trim arrays by node, each with the bits it carries."""
         widths = {"x": self.unit_w_x, "o": self.unit_w_o}
         split = self.low_bits_on_x
         spans = {"x": (0, split or self.bits), "o": (split, self.bits)}
+        kinds = {"x": self.unit_kind_x, "o": "n"}
         return {node: MoscapArray(name=f"{self.name}_{node}", l=self.unit_l,
                                   first=spans[node[0]][0], bits=spans[node[0]][1],
-                                  w=widths[node[0]])
+                                  w=widths[node[0]], kind=kinds[node[0]])
                 for node in ("xp", "op", "xn", "on") if widths[node[0]]}
 
     def draw(self):
         self.validate()
+        if self.unit_kind_x != "n":
+            raise DesignError(f"{self.name}: pfet X arrays are not drawn yet")
         return draw(self)
 
     def driver_fingers(self, k: int) -> int:
@@ -184,8 +204,9 @@ class TrimmedComparator(ComparatorSizes):
         # Trim arrays, each bit on both nodes of its side
         for node, array in self.arrays().items():
             side = node[1]
-            nets = {array.node: node, "VSS": "VSS",
-                    **{ctrl(k): control_line(side, k) for k in range(self.bits)}}
+            line = control_line if array.kind == "n" else complement_line
+            nets = {array.node: node, array.rail: array.rail,
+                    **{ctrl(k): line(side, k) for k in range(self.bits)}}
             for d in array.devices():
                 out.append(Device(f"CAP{node.upper()}_{d.name}", nets[d.d], nets[d.g],
                                   nets[d.s], d.b, d.model, d.w, d.l, d.ad, d.as_, d.pd, d.ps))
@@ -194,6 +215,9 @@ class TrimmedComparator(ComparatorSizes):
             for kind, rows in self.driver_rows(side).items():
                 for k, row in enumerate(rows):
                     out += row.devices(f"DRV{kind.upper()}{side.upper()}{k}_")
+            for kind, rows in self.complement_rows(side).items():
+                for k, row in enumerate(rows):
+                    out += row.devices(f"CMP{kind.upper()}{side.upper()}{k}_")
         return out
 
 

@@ -1,4 +1,4 @@
-"""Binary-weighted nfet MOS-capacitor array, common-centroid, with dummies."""
+"""Binary-weighted MOS-capacitor array, common-centroid, with dummies."""
 from __future__ import annotations
 
 import math
@@ -48,26 +48,34 @@ class ArrayGeom:
 @dataclass(frozen=True)
 class MoscapArray:
     """Unit width w and length l in um, and bits first to B - 1 of 2^first ... 2^(B-1) units.
-    With first above 0 the centre place, bit 0's, is a dummy."""
-    about = "binary-weighted nfet MOS-capacitor array, common-centroid, with dummies"
+    With first above 0 the centre place, bit 0's, is a dummy. A pfet array (kind "p") has
+    its body and dummies on VDD, and a unit is on while its line is high."""
+    about = "binary-weighted MOS-capacitor array, common-centroid, with dummies"
     name: str = "moscap_array"
     w: float = 0.42
     l: float = 0.30
     bits: int = 6
     node: str = "node"
     first: int = 0
+    kind: str = "n"
+
+    @property
+    def rail(self) -> str:
+        return "VSS" if self.kind == "n" else "VDD"
 
     @property
     def ports(self) -> tuple[str, ...]:
-        return (self.node,) + tuple(ctrl(k) for k in range(self.first, self.bits)) + ("VSS",)
+        return (self.node,) + tuple(ctrl(k) for k in range(self.first, self.bits)) + (self.rail,)
 
     @property
     def units(self) -> int:
         return 2 ** self.bits - 2 ** self.first
 
     def validate(self) -> None:
-        check_length(self.name, "w", self.w, DEVICES["n"]["w_min"])
-        check_length(self.name, "l", self.l, DEVICES["n"]["l_min"])
+        if self.kind not in ("n", "p"):
+            raise DesignError(f"{self.name}: kind = {self.kind!r} is not n or p")
+        check_length(self.name, "w", self.w, DEVICES[self.kind]["w_min"])
+        check_length(self.name, "l", self.l, DEVICES[self.kind]["l_min"])
         if isinstance(self.bits, bool) or not isinstance(self.bits, int) or not 1 <= self.bits <= 8:
             raise DesignError(f"{self.name}: bits = {self.bits!r} is not a whole number 1 to 8")
         if isinstance(self.first, bool) or not isinstance(self.first, int) \
@@ -159,14 +167,14 @@ class MoscapArray:
         for i, row in enumerate(fingers):
             if mirror:
                 row = row[::-1]
-            segments = [self.segment_net(row, f) for f in range(len(row) + 1)]
+            segments = [self.segment_net(row, f, self.rail) for f in range(len(row) + 1)]
             if i in (0, last):
                 node_side, vss_side = "bottom", "top"
             elif (i - 1) % 2:
                 node_side, vss_side = "bottom", "top"
             else:
                 node_side, vss_side = "top", "bottom"
-            gates = tuple(self.node if k != DUMMY else "VSS" for k in row)
+            gates = tuple(self.node if k != DUMMY else self.rail for k in row)
             sides = tuple(node_side if k != DUMMY else vss_side for k in row)
             nets = sorted(set(segments), key=lambda s: (-segments.count(s), s))
             on_vss, on_node = tuple(nets[0::2]), tuple(nets[1::2])
@@ -178,21 +186,21 @@ class MoscapArray:
                 up, down = on_node, on_vss
             else:
                 up, down = on_vss, on_node
-            out.append(MosRow("n", self.l, (Island(self.w, gates, sides, tuple(segments)),),
-                              up=up, down=down, body="VSS"))
+            out.append(MosRow(self.kind, self.l, (Island(self.w, gates, sides, tuple(segments)),),
+                              up=up, down=down, body=self.rail))
         return out
 
     @staticmethod
-    def segment_net(row: list[int], f: int) -> str:
+    def segment_net(row: list[int], f: int, rail: str = "VSS") -> str:
         """Net of the diffusion between fingers f - 1 and f, the line of the unit beside it,
-        else of the nearest unit on the left, else on the right, else VSS."""
+        else of the nearest unit on the left, else on the right, else the rail."""
         for j in (f - 1, f):
             if 0 <= j < len(row) and row[j] != DUMMY:
                 return ctrl(row[j])
         for j in list(range(f - 1, -1, -1)) + list(range(f, len(row))):
             if row[j] != DUMMY:
                 return ctrl(row[j])
-        return "VSS"
+        return rail
 
     def devices(self):
         devs = []
@@ -256,6 +264,8 @@ class MoscapArray:
 
     def draw(self) -> tuple[Canvas, list[Ring]]:
         self.validate()
+        if self.kind != "n":
+            raise DesignError(f"{self.name}: a pfet array is not drawn yet")
         cv = Canvas(self.name)
         geo = self.draw_rows(cv, 0.0, 0.0)
         router = Router(cv)

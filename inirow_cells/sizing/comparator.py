@@ -1,6 +1,11 @@
 """Hand equations of the trimmed comparator, on the kit's device figures at each corner."""
 from __future__ import annotations
 
+import contextlib
+import dataclasses
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -8,13 +13,20 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+import numpy as np
 from scipy.optimize import brentq
 from scipy.stats import norm
 
+from .. import DesignError
 from ..blocks.comparator import TrimmedComparator
+from ..blocks.comparator_layout import GROUP_GAP, REGION_GAP, row_width
 from ..conditions import CORNERS as GATE_CORNERS, SETTINGS, spec_row
+from ..draw.route import RAIL_H, TRUNK_PITCH, TRUNK_W
+from ..primitives.guard_ring import RING_CLEAR, TAP_W
+from ..primitives.moscap_array import CHANNEL_CLEAR
 from ..sizes import COMPARATOR, Fet
-from . import kit_devices
+from ..tech import DEVICES, rule
+from . import grid, kit_devices
 
 BOLTZMANN = 1.380649e-23      # J/K
 EPSILON_OX = 3.9 * 8.854e-12  # F/m
@@ -115,6 +127,141 @@ def read_kit(pdk_root: str | None = None) -> Kit:
     return Kit(**out)
 
 
+# pfet trim units, one ngspice sweep a size and corner
+
+PFET_UNIT_FORMAT = 1
+PFET_UNIT_FILE = "pfet_unit.json"
+PFET_UNIT_QUANTITIES = ("qg", "cgso", "cgdo", "cgbo")
+
+
+class PfetUnit:
+    """Gate charge (C) of one pfet trim unit against its node voltage, body at the supply, with
+    its line at the supply (on) and at 0 V (off)."""
+
+    def __init__(self, corner, node: np.ndarray, on: np.ndarray, off: np.ndarray):
+        self.corner = corner
+        self.node, self.on, self.off = node, on, off
+
+    def capacitance(self, on: bool, high: float, low: float) -> float:
+        """Average capacitance (F) while the node falls from high to low."""
+        if not (-1e-9 <= low < high <= self.corner.vdd + 1e-9):
+            raise kit_devices.KitTableError(f"swing {high} V to {low} V is not a fall within "
+                                            f"0..{self.corner.vdd} V")
+        charge = self.on if on else self.off
+        return float((np.interp(high, self.node, charge) - np.interp(low, self.node, charge))
+                     / (high - low))
+
+
+def pfet_unit_deck(w: float, l: float, corner, library: Path) -> tuple[str, list[str]]:
+    """The sweep of one pfet unit and the vectors it writes."""
+    model = DEVICES["p"]["model"]
+    vectors = [kit_devices.vector("xu", "p", q) for q in PFET_UNIT_QUANTITIES]
+    sweep = kit_devices.sweep(kit_devices.gate_axis(corner.vdd))
+    vdd = kit_devices.number(corner.vdd)
+    levels = []
+    for state, line in (("on", vdd), ("off", "0")):
+        levels += [f"alter VC dc = {line}",
+                   f"dc VX 0 {sweep['stop']} {sweep['step']}",
+                   f"wrdata {state}.dat {' '.join(vectors)}",
+                   "destroy"]
+    deck = "\n".join([
+        f"* pfet trim unit {w:g}/{l:g} at {corner.process}, {vdd} V, "
+        f"{kit_devices.number(corner.temp)} C: gate on the node, source and drain on the line, "
+        "body at the supply",
+        "",
+        "* kit",
+        f".lib {library} {corner.process}",
+        f".temp {kit_devices.number(corner.temp)}",
+        "",
+        "* supply, node and line",
+        f"VS s 0 {vdd}",
+        "VX x 0 0",
+        f"VC c 0 {vdd}",
+        f"xu c x c s {model} W={kit_devices.number(w)} L={kit_devices.number(l)}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(vectors)}",
+        *levels,
+        "quit",
+        ".endc",
+        "",
+        ".end",
+        ""])
+    return deck, vectors
+
+
+def pfet_unit_charge(data: dict[str, np.ndarray], node: np.ndarray, line: float,
+                     vdd: float) -> np.ndarray:
+    """Gate charge of the unit from BSIM4's figures. BSIM4 reports a pfet's gate charge with an
+    nfet's sign, so it is negated, and leaves out the overlaps, which are added at the bias."""
+    overlap = (data["cgso"] + data["cgdo"]) * (node - line) + data["cgbo"] * (node - vdd)
+    return -data["qg"] + overlap
+
+
+def load_pfet_unit(path: Path, key: dict, corner) -> PfetUnit | None:
+    """The cached sweep when its key is this one; a garbled cache is an error."""
+    if not path.is_file():
+        return None
+    node = kit_devices.gate_axis(corner.vdd)
+    try:
+        stored = json.loads(path.read_text())
+        if stored["key"] != key:
+            return None
+        on, off = (np.array(stored[state], dtype=float) for state in ("on", "off"))
+        if on.shape != node.shape or off.shape != node.shape \
+                or not np.all(np.isfinite(on) & np.isfinite(off)):
+            raise ValueError("the charges do not fit the sweep")
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise kit_devices.KitTableError(f"{path}: garbled cache ({error}); delete it to "
+                                        "rerun") from None
+    return PfetUnit(corner, node, on, off)
+
+
+@lru_cache(maxsize=32)
+def pfet_unit(w: float, l: float, corner, pdk_root: str | None = None) -> PfetUnit:
+    """One pfet unit's charge at a corner, from a cached ngspice sweep."""
+    size = kit_devices.Size("unit", "p", w, l)
+    kit_devices.check_sizes((size,))
+    sweep_corner = kit_devices.Corner(corner.process, corner.vdd, corner.temp)
+    kit_devices.check_corner(sweep_corner)
+    root = kit_devices.kit_root(pdk_root)
+    library = kit_devices.kit_library(root)
+    deck, vectors = pfet_unit_deck(w, l, corner, library)
+    key = {"format": PFET_UNIT_FORMAT, "size": [w, l],
+           "corner": [corner.process, corner.vdd, corner.temp], "kit": str(library),
+           "deck": hashlib.sha256(deck.encode()).hexdigest()}
+    digest = hashlib.sha256(json.dumps(key, sort_keys=True).encode()).hexdigest()
+    folder = kit_devices.BUILD / f"pfet_unit_{digest[:16]}"
+    path = folder / PFET_UNIT_FILE
+    node = kit_devices.gate_axis(corner.vdd)
+    cached = load_pfet_unit(path, key, corner)
+    if cached is not None:
+        return cached
+
+    # Under a lock, as the device tables are
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        cached = load_pfet_unit(path, key, corner)
+        if cached is not None:
+            return cached
+        for stale in folder.glob("*.dat"):
+            stale.unlink()
+        kit_devices.simulate(folder, deck, 2 * len(node), str(root))
+        charges = {}
+        for state, line in (("on", corner.vdd), ("off", 0.0)):
+            data = kit_devices.read_data(folder / f"{state}.dat", vectors, node)
+            values = dict(zip(PFET_UNIT_QUANTITIES, (data[v] for v in vectors)))
+            charges[state] = pfet_unit_charge(values, node, line, corner.vdd)
+        partial = folder / (PFET_UNIT_FILE + ".partial")
+        partial.write_text(json.dumps({"key": key, **{k: v.tolist() for k, v in charges.items()}}))
+        partial.replace(path)
+    return load_pfet_unit(path, key, corner)
+
+
 # Devices at a corner
 
 @dataclass(frozen=True)
@@ -129,10 +276,20 @@ def block(d) -> TrimmedComparator:
     return d if isinstance(d, TrimmedComparator) else TrimmedComparator.of(d)
 
 
+def unit_kind(d, node: str) -> str:
+    """Kind of a node's trim units: nfets on O, and on X as the design says."""
+    kind = getattr(d, "unit_kind_x", "n") if node == "x" else "n"
+    if kind not in ("n", "p"):
+        raise DesignError(f"unit kind {kind!r} on the {node.upper()} nodes is not n or p")
+    return kind
+
+
 def device_sizes(d) -> dict[str, tuple[str, Fet]]:
-    """Every device size of the comparator by name, one finger each."""
+    """Every device size of the comparator by name, one finger each. pfet units are swept on
+    their own (pfet_unit)."""
     units = {f"unit_{node}": ("n", Fet(w, d.unit_l))
-             for node, w in (("x", d.unit_w_x), ("o", d.unit_w_o)) if w}
+             for node, w in (("x", d.unit_w_x), ("o", d.unit_w_o))
+             if w and unit_kind(d, node) == "n"}
     return {"pair": ("n", d.pair), **units, **block(d).core()}
 
 
@@ -148,13 +305,72 @@ def _table(sizes: tuple, corner: Corner) -> kit_devices.Table:
                                                              corner.temp))
 
 
-def devices(d, corner: Corner) -> kit_devices.Table:
-    """The kit's device figures at this corner for every size the design uses."""
+def geometry(kind: str, fet: Fet) -> str:
+    """A library size's name, from its kind and finger."""
+    return re.sub(r"\W", "p", f"{kind}_{fet.w:g}_{fet.l:g}")
+
+
+class View:
+    """A design's parts read from a library table, whose sizes are named by geometry."""
+
+    def __init__(self, table: kit_devices.Table, names: dict[str, str]):
+        self.table = table
+        self.names = names
+
+    def __getattr__(self, attribute):
+        return getattr(self.table, attribute)
+
+    def id(self, name: str, *bias) -> float:
+        return self.table.id(self.names[name], *bias)
+
+    def gm(self, name: str, *bias) -> float:
+        return self.table.gm(self.names[name], *bias)
+
+    def gds(self, name: str, *bias) -> float:
+        return self.table.gds(self.names[name], *bias)
+
+    def gmb(self, name: str, *bias) -> float:
+        return self.table.gmb(self.names[name], *bias)
+
+    def vth(self, name: str, *bias) -> float:
+        return self.table.vth(self.names[name], *bias)
+
+    def unit_capacitance(self, name: str, *bias) -> float:
+        return self.table.unit_capacitance(self.names[name], *bias)
+
+
+# Library size sets in use, each read from one table a corner
+LIBRARIES: list[tuple[kit_devices.Size, ...]] = []
+
+
+@contextlib.contextmanager
+def library(designs):
+    """Read every design from one table a corner that holds all their sizes, so that a search
+    over many designs costs one ngspice run a corner instead of one a design."""
+    wanted = {(kind, fet.w, fet.l) for d in designs for kind, fet in device_sizes(d).values()}
+    sizes = tuple(kit_devices.Size(geometry(kind, Fet(w, l)), kind, w, l)
+                  for kind, w, l in sorted(wanted))
+    LIBRARIES.append(sizes)
+    try:
+        yield sizes
+    finally:
+        LIBRARIES.remove(sizes)
+
+
+def devices(d, corner: Corner):
+    """The kit's device figures at this corner for every size the design uses: from a library
+    that holds them all when one is in use, else from a table of the design's own."""
+    parts = device_sizes(d)
+    names = {part: geometry(kind, fet) for part, (kind, fet) in parts.items()}
+    for sizes in LIBRARIES:
+        if set(names.values()) <= {size.name for size in sizes}:
+            return View(_table(sizes, corner), names)
     sizes = tuple(kit_devices.Size(name, kind, fet.w, fet.l)
-                  for name, (kind, fet) in sorted(device_sizes(d).items()))
+                  for name, (kind, fet) in sorted(parts.items()))
     return _table(sizes, corner)
 
 
+@lru_cache(maxsize=4096)
 def diffusion(d, net: str) -> dict[str, tuple[float, float]]:
     """Drawn junction area (um2) and perimeter (um) on a net, by device kind."""
     out = {"n": [0.0, 0.0], "p": [0.0, 0.0]}
@@ -212,6 +428,16 @@ def has_units(d, node: str) -> bool:
     return bool(d.unit_w_x if node == "x" else d.unit_w_o)
 
 
+def unit_capacitance(d, corner: Corner, node: str, on: bool, high: float, low: float) -> float:
+    """Capacitance (F) of one trim unit of a node, on or off, averaged while the node falls from
+    high to low. An nfet unit is on with its line at 0 V, a pfet unit with its line at the
+    supply, so that a pfet unit only inverts once the node is a threshold below the supply."""
+    if unit_kind(d, node) == "n":
+        line = 0.0 if on else corner.vdd
+        return devices(d, corner).unit_capacitance(f"unit_{node}", line, high, low)
+    return pfet_unit(d.unit_w_x, d.unit_l, corner).capacitance(on, high, low)
+
+
 def units_on(d, node: str, code: int, low_bits: int | None = None) -> int:
     """Trim units that a code turns on at one node of its side. With low_bits j, bits below j
     carry X units only and bits j and up O units only; with None, the design's own split."""
@@ -240,11 +466,10 @@ def node_capacitance(kit: Kit, d, corner: Corner, node: str, low: float | None =
     if low is None:
         low = swings(kit, d, corner, low_bits)[f"{node}_decision"]
     net = "xp" if node == "x" else "op"
-    table = devices(d, corner)
     units = 0.0
     count = units_on(d, node, 2 ** d.bits - 1, low_bits)
     if count:
-        units = count * table.unit_capacitance(f"unit_{node}", corner.vdd, high, low)
+        units = count * unit_capacitance(d, corner, node, False, high, low)
     fixed = junction(d, corner, net, high, low) + overlap(kit, "p", d.reset)
     if node == "x":
         # pair drains face a steady gate, latch nfet sources a moving one
@@ -468,10 +693,8 @@ def added(kit, d, corner: Corner, node: str, high: float, low: float) -> float:
     """Capacitance (F) one trim unit adds when on, averaged while its node falls high to low."""
     if not has_units(d, node):
         return 0.0
-    table = devices(d, corner)
-    unit = f"unit_{node}"
-    return (table.unit_capacitance(unit, 0.0, high, low)
-            - table.unit_capacitance(unit, corner.vdd, high, low))
+    return (unit_capacitance(d, corner, node, True, high, low)
+            - unit_capacitance(d, corner, node, False, high, low))
 
 
 def channel(kit, kind: str, fet: Fet) -> float:
@@ -540,10 +763,68 @@ def energy_parts(kit, d, corner, code: int = 0, wiring: dict | None = None,
     parts.update({net: (full(net) * vdd + latch) * vdd / 2 for net in ("op", "on")})
     parts.update(latch=(dipping("op") + dipping("on")) / 2 * s["dvo"] * vdd,
                  output=(set_line + output) * vdd ** 2, load=LOAD * vdd ** 2,
-                 driver=0.0, other=0.0,
+                 driver=0.0, complement=complement_leakage(d, corner, code), other=0.0,
                  clock=(clock_capacitance(kit, d, corner) + wired("CLK")) * vdd ** 2)
     parts["total"] = sum(parts.values())
     return parts
+
+
+def complement_leakage(d, corner: Corner, code: int = 0) -> float:
+    """Energy (J) that the complement inverters draw in a decision. Their lines stand while the
+    code does, so they only leak: an on bit's nfet and an off bit's pfet, each with the supply
+    across it, for a clock period. The channel charge that pfet units take from an on line in
+    evaluation goes back to the supply in reset, and draws nothing net."""
+    rows = block(d).complement_rows("p")
+    if not rows:
+        return 0.0
+    table = devices(d, corner)
+    vdd = corner.vdd
+    leak = {kind: table.id(f"driver_{kind}", 0.0, vdd, 0.0) for kind in "np"}
+    current = 0.0
+    for side_code in (max(code, 0), max(-code, 0)):
+        for k in range(len(rows["n"])):
+            off = "n" if side_code >> k & 1 else "p"
+            current += block(d).driver_fingers(k) * leak[off]
+    return current * vdd * 2 * SETTINGS["t_high"] * 1e-9
+
+
+def array_energy(kit, d, corner: Corner, code: int = 0) -> dict:
+    """The trim units' share (J) of energy_parts' node terms, the design's own placement and no
+    wiring: every unit as if off ("off"), and what the units that the code turns on add
+    ("on")."""
+    vdd = corner.vdd
+    s = swings(kit, d, corner)
+    top = 2 ** d.bits - 1
+    out = {"on": 0.0, "off": 0.0}
+    for side_code in (max(code, 0), max(-code, 0)):
+        # X falls by the supply in every decision, each O node in every other one
+        for node, share in (("x", 1.0), ("o", 0.5)):
+            if not has_units(d, node):
+                continue
+            lit = units_on(d, node, side_code)
+            out["off"] += (units_on(d, node, top) * share * vdd ** 2
+                           * unit_capacitance(d, corner, node, False, vdd, 0.0))
+            out["on"] += lit * share * vdd ** 2 * added(kit, d, corner, node, vdd, 0.0)
+
+        # the losing O node's dip, each side in every other decision
+        lit = units_on(d, "o", side_code)
+        out["off"] += (units_on(d, "o", top) * s["dvo"] * vdd / 2
+                       * unit_capacitance(d, corner, "o", False, vdd, s["o_decision"]))
+        out["on"] += lit * s["dvo"] * vdd / 2 * added(kit, d, corner, "o", vdd, s["o_decision"])
+    return out
+
+
+def energy_by_part(kit, d, corner: Corner, code: int = 0) -> dict:
+    """Energy (J) a decision grouped as the sizing report gives it: the units that the code turns
+    on, every unit as if off, the rest of the node terms, the clock, the output stage with its
+    loads, and the complement inverters."""
+    parts = energy_parts(kit, d, corner, code)
+    arrays = array_energy(kit, d, corner, code)
+    nodes = sum(parts[net] for net in ("xp", "xn", "op", "on", "latch"))
+    return {"arrays_on": arrays["on"], "arrays_off": arrays["off"],
+            "nodes": nodes - arrays["on"] - arrays["off"], "clock": parts["clock"],
+            "outputs": parts["output"] + parts["load"], "complement": parts["complement"],
+            "other": parts["driver"] + parts["other"], "total": parts["total"]}
 
 
 def clock_capacitance(kit, d, corner) -> float:
@@ -638,3 +919,326 @@ def summary(d=None, pdk_root: str | None = None) -> dict:
         "predicted_drift_mv": largest_of(DRIFT_SAMPLES) * sigma["total"]
         * sensitivity_swing(kit, d) * 1e3,
     }
+
+
+# Seven-bit designs at a few points of the grid
+
+# Where the four-array schematic had its largest LSB (sf and ff, hot, high supply) and its least
+# range (fs and ss, cold, low supply), with tt
+SEVEN_BIT_POINTS = tuple(grid.point(*p) for p in (("tt", 1.8, 27), ("sf", 1.98, 125),
+                                                  ("ff", 1.98, 125), ("fs", 1.62, -40),
+                                                  ("ss", 1.62, -40)))
+ENERGY_POINT = Corner("tt", 1.8, 27)
+DELAY_POINT = Corner("ss", 1.62, 125)
+
+# The candidates' screen: every point 5 % inside the trim_step and trim_range rows
+STEP_LIMIT_MV = grid.STEP_LIMIT
+RANGE_LIMIT_MV = grid.RANGE_LIMIT
+
+
+def corner_of(point) -> Corner:
+    return Corner(point.process, point.vdd, point.temp)
+
+
+def threshold(kit, d, corner: Corner, code: int) -> float:
+    """Threshold (V) of a code against code 0: trim_step's law summed, a logarithm."""
+    added_charge, removed = trim_terms(kit, d, corner)
+    return id_over_gm(d, corner) * math.log(1 + abs(code) * added_charge / removed)
+
+
+def point_figures(kit, d, corner: Corner) -> dict:
+    """Steps (mV) at one point: the LSB, the step into the top code and its ratio to the LSB
+    (the compression), every carry 2^k - 1 to 2^k, the largest step, and the range."""
+    top = 2 ** d.bits - 1
+    levels = {code: threshold(kit, d, corner, code)
+              for code in {0, 1, top - 1, top} | {2 ** k - c for k in range(1, d.bits)
+                                                   for c in (0, 1)}}
+    lsb = levels[1] - levels[0]
+    step_top = levels[top] - levels[top - 1]
+    carries = {f"{2 ** k - 1}_{2 ** k}": (levels[2 ** k] - levels[2 ** k - 1]) * 1e3
+               for k in range(1, d.bits)}
+    return {"lsb_mv": lsb * 1e3, "step_top_mv": step_top * 1e3, "compression": step_top / lsb,
+            "carries_mv": carries, "step_max_mv": max([lsb * 1e3, *carries.values()]),
+            "range_mv": levels[top] * 1e3}
+
+
+def floor_verdict(per_point: dict) -> dict:
+    """Whether a design's figures over its points hold the floor's two rows, the largest step at
+    most STEP_LIMIT_MV and the least range at least RANGE_LIMIT_MV, with the point that sets
+    each. A point without both figures as numbers fails."""
+    if not per_point:
+        raise ValueError("no points to judge")
+    for name, figures in per_point.items():
+        for key in ("step_max_mv", "range_mv"):
+            value = figures.get(key) if isinstance(figures, dict) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise ValueError(f"{name}: {key} = {value!r} is not a number")
+    step_point = max(per_point, key=lambda name: per_point[name]["step_max_mv"])
+    range_point = min(per_point, key=lambda name: per_point[name]["range_mv"])
+    step = per_point[step_point]["step_max_mv"]
+    span = per_point[range_point]["range_mv"]
+    return {"holds": step <= STEP_LIMIT_MV and span >= RANGE_LIMIT_MV,
+            "step_point": step_point, "step_max_mv": step,
+            "range_point": range_point, "range_mv": span}
+
+
+def seven_bit_figures(d, points=SEVEN_BIT_POINTS, pdk_root: str | None = None) -> dict:
+    """Hand figures of a design of any bits over the points, in mV, fJ and ns: the steps at each
+    point, the strongest and weakest LSB, the least range, the energy at tt and the top code by
+    part, and the delay at ss_hot at the slower of codes 0 and top."""
+    block(d).validate()
+    if not points:
+        raise ValueError("no points given")
+    kit = read_kit(pdk_root)
+    top = 2 ** d.bits - 1
+    per_point = {p.name: point_figures(kit, d, corner_of(p)) for p in points}
+    verdict = floor_verdict(per_point)
+    strongest = max(per_point, key=lambda name: per_point[name]["lsb_mv"])
+    weakest = min(per_point, key=lambda name: per_point[name]["lsb_mv"])
+
+    energy = energy_by_part(kit, d, ENERGY_POINT, top)
+    delays = {code: decision_time(kit, d, DELAY_POINT, code) for code in (0, top)}
+    slowest = max(delays, key=delays.get)
+    return {
+        "bits": d.bits,
+        "unit_kind_x": unit_kind(d, "x"),
+        "points": per_point,
+        "lsb_strongest": {"point": strongest, "mv": per_point[strongest]["lsb_mv"],
+                          "compression": per_point[strongest]["compression"]},
+        "lsb_weakest": {"point": weakest, "mv": per_point[weakest]["lsb_mv"]},
+        "step_largest": {"point": verdict["step_point"], "mv": verdict["step_max_mv"]},
+        "range_least": {"point": verdict["range_point"], "mv": verdict["range_mv"]},
+        "holds_screen": verdict["holds"],
+        "energy_fj": {part: value * 1e15 for part, value in energy.items()},
+        "arrays_share": (energy["arrays_on"] + energy["arrays_off"]) / energy["total"],
+        "delay_ns": delays[slowest] * 1e9,
+        "delay_code": slowest,
+    }
+
+
+# The floor: the lightest design of a search that holds the screen's two rows
+
+# Units at the kit's least size, the logic at its least, and the parts that load the nodes and
+# the clock each from its lightest drawn size up
+UNIT_LEAST = (DEVICES["n"]["w_min"], DEVICES["n"]["l_min"])
+FLOOR_LOGIC = {"reset": Fet(0.42, 0.15), "buffer_n": Fet(0.42, 0.15),
+               "buffer_p": Fet(0.84, 0.15), "nor_n": Fet(0.42, 0.15), "nor_p": Fet(0.84, 0.15)}
+FLOOR_PAIR = tuple(Fet(w, l, f) for w in (1.0, 2.0) for l in (0.15, 0.3) for f in (4, 8))
+FLOOR_TAIL = (Fet(0.42, 0.15, 1), Fet(1.0, 0.15, 1), Fet(1.5, 0.15, 1), Fet(1.5, 0.15, 2),
+              Fet(1.5, 0.15, 3))
+FLOOR_LATCH_N = (Fet(0.42, 0.15, 1), Fet(0.42, 0.15, 2), Fet(0.7, 0.15, 2), Fet(1.0, 0.15, 2))
+FLOOR_LATCH_P = (Fet(0.42, 0.15, 1), Fet(0.42, 0.15, 2), Fet(0.5, 0.15, 2), Fet(1.0, 0.15, 2))
+FLOOR_PARTS = ("pair", "tail", "latch_n", "latch_p", *FLOOR_LOGIC)
+
+
+def floor_designs(base) -> list:
+    """The search: both unit kinds on X, and every mix of the pair, tail and latch sizes."""
+    w, l = UNIT_LEAST
+    return [dataclasses.replace(base, unit_w_x=w, unit_w_o=w, unit_l=l, unit_kind_x=kind,
+                                pair=pair, tail=tail, latch_n=latch_n, latch_p=latch_p,
+                                **FLOOR_LOGIC)
+            for kind in ("n", "p") for pair in FLOOR_PAIR for tail in FLOOR_TAIL
+            for latch_n in FLOOR_LATCH_N for latch_p in FLOOR_LATCH_P]
+
+
+def ranked(kit, designs) -> tuple[list, int]:
+    """The designs by energy at tt and the top code, lightest first, and the count of those
+    whose operating point the equations cannot place."""
+    out, unplaced = [], 0
+    for index, d in enumerate(designs):
+        block(d).validate()
+        try:
+            energy = energy_parts(kit, d, ENERGY_POINT, 2 ** d.bits - 1)["total"]
+        except (ValueError, kit_devices.KitTableError):
+            unplaced += 1
+            continue
+        out.append((energy, index, d))
+    out.sort(key=lambda item: item[:2])
+    return out, unplaced
+
+
+def lightest(kit, by_energy: list, points=SEVEN_BIT_POINTS,
+             delay_limit_ns: float | None = None) -> dict:
+    """The first of the ranked designs that holds floor_verdict over the points, and with a
+    delay limit its delay at ss_hot too. A design that the equations cannot place at some
+    point is passed over, and counted."""
+    unplaced = 0
+    for tried, (energy, index, d) in enumerate(by_energy, 1):
+        try:
+            per_point = {p.name: point_figures(kit, d, corner_of(p)) for p in points}
+        except (ValueError, kit_devices.KitTableError):
+            unplaced += 1
+            continue
+        verdict = floor_verdict(per_point)
+        if not verdict["holds"]:
+            continue
+        delay = None
+        if delay_limit_ns is not None:
+            top = 2 ** d.bits - 1
+            delay = max(decision_time(kit, d, DELAY_POINT, code) for code in (0, top)) * 1e9
+            if delay > delay_limit_ns:
+                continue
+        return {"design": d, "index": index, "energy": energy, "verdict": verdict,
+                "delay_ns": delay, "tried": tried, "unplaced": unplaced}
+    raise ValueError(f"none of {len(by_energy)} designs holds the floor's rows")
+
+
+def floor_figures(base, points=SEVEN_BIT_POINTS, delay_limits=(None,), kinds=("n", "p"),
+                  pdk_root: str | None = None) -> list[dict]:
+    """The floor of the search about a design for each delay limit (ns, None for none) and each
+    kind of X unit, with its energy by part, the arrays' share and the parts it changes."""
+    kit = read_kit(pdk_root)
+    designs = floor_designs(base)
+    out = []
+    with library(designs):
+        by_energy, unplaced = ranked(kit, designs)
+        for limit in delay_limits:
+            for kind in kinds:
+                searched = [item for item in by_energy if unit_kind(item[2], "x") == kind]
+                found = lightest(kit, searched, points, limit)
+                d = found["design"]
+                figures = seven_bit_figures(d, points, pdk_root)
+                changed = {part: dataclasses.asdict(getattr(d, part)) for part in FLOOR_PARTS
+                           if getattr(d, part) != getattr(base, part)}
+                out.append({
+                    "delay_limit_ns": limit,
+                    "unit_kind_x": kind,
+                    "energy_fj": figures["energy_fj"],
+                    "arrays_share": figures["arrays_share"],
+                    "unit_um": [d.unit_w_x, d.unit_l],
+                    "unit_least_um": list(UNIT_LEAST),
+                    "changed_from_base": changed,
+                    "step_largest": figures["step_largest"],
+                    "range_least": figures["range_least"],
+                    "lsb_weakest": figures["lsb_weakest"],
+                    "delay_ns": figures["delay_ns"],
+                    "step_limit_mv": STEP_LIMIT_MV,
+                    "range_limit_mv": RANGE_LIMIT_MV,
+                    "searched": len(searched), "tried": found["tried"],
+                    "unplaced": unplaced + found["unplaced"],
+                    "points": figures["points"],
+                })
+    return out
+
+
+# What pfet units on X cost in area and wiring, estimated on the drawn nfet cell
+
+def wiring_coefficients(pdk_root: str | None = None) -> dict:
+    """Capacitance to the substrate of met2 and met3 by area (F/um2) and by edge (F/um), the
+    nominal values of the kit's Magic extraction rules (the first of each)."""
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    text = _read(Path(root) / "sky130A/libs.tech/magic/sky130A.tech")
+    out = {}
+    for layer in ("m2", "m3"):
+        metal = f"metal{layer[1]}"
+        for rule_name in ("areacap", "perimeter"):
+            out[f"{layer}_{rule_name}"] = 1e-18 * _number(
+                rf"(?m)^\s*default{rule_name}\s+all{layer}\s+{metal}\s+([0-9.]+)", text,
+                f"Magic's default{rule_name} of {metal}")
+    return out
+
+
+def pfet_x_cost(d, corner: Corner = ENERGY_POINT, pdk_root: str | None = None) -> dict:
+    """Area (um2) that pfet X arrays add to the cell, and the load of the lines they add (F).
+
+    The estimate starts from the drawn cell with nfet X units. Each side's X array then moves
+    out of the bank's p+ ring into an n-well of its own, with an n+ ring and a channel for its
+    complement lines. The bank widens by that channel, one ring side for each region, the
+    project's ring-to-ring gap between an nfet and an n-well region, and the well's enclosure
+    of its ring on the outer edge. The inverter nfets move under the O array, which holds both
+    sets, and the complement inverters' pfets widen the inverter n-well. A complement line runs
+    as a met2 trunk the bank's height and a met3 rail from its inverter, under the O array's
+    middle, to the X array's channel."""
+    block(d).validate()
+    nfet = TrimmedComparator.of(d, unit_kind_x="n")
+    pfet = TrimmedComparator.of(d, unit_kind_x="p")
+    cv, _ = nfet.draw()
+    cell = cv.bbox()
+    bank = cv.regions["p arrays and inverter nfets"]
+    wells = cv.regions["p inverter pfets"]
+    x_array = cv.regions["xp array"]
+    o_array = cv.regions["op array"]
+    bits_x = len(pfet.complement_rows("p")["n"])
+
+    # One side's bank, widened
+    channel = 2 * CHANNEL_CLEAR + (bits_x - 1) * TRUNK_PITCH
+    rings = 2 * (RING_CLEAR + TAP_W)
+    enclosure = rule("difftap.10")
+    wider = channel + rings + REGION_GAP + enclosure
+    column = x_array.w + CHANNEL_CLEAR + channel + RING_CLEAR + TAP_W
+    gap = GROUP_GAP + 0.3
+    pfets = sum(row_width(row) for row in pfet.complement_rows("p")["p"]) + bits_x * gap
+    nfets = sum(row_width(row) for row in (*nfet.driver_rows("p")["n"],
+                                           *pfet.complement_rows("p")["n"])) \
+        + (2 * bits_x - 1) * gap
+    if nfets > o_array.w:
+        raise ValueError(f"the inverter nfets, {nfets:.1f} um, do not fit under the O array, "
+                         f"{o_array.w:.1f} um")
+    side = {"complement channel and rings": wider * bank.h,
+            "well enclosure above and below": 2 * enclosure * column,
+            "complement inverter pfets": pfets * wells.h}
+    area = {item: 2 * value for item, value in side.items()}
+    area["total"] = sum(area.values())
+
+    # A complement line: wire, and the devices on it
+    coefficients = wiring_coefficients(pdk_root)
+    trunk = bank.h
+    rail = o_array.w / 2 + wider
+    wire = (trunk * (coefficients["m2_areacap"] * TRUNK_W + 2 * coefficients["m2_perimeter"])
+            + rail * (coefficients["m3_areacap"] * RAIL_H + 2 * coefficients["m3_perimeter"]))
+    # Devices on each complement line over a full swing, units' overlaps with their node at
+    # the supply, and the complement inverter's gates that each control line gains
+    kit = read_kit(pdk_root)
+    vdd = corner.vdd
+    lines, gates = [], []
+    for k in range(bits_x):
+        net = f"dp[{k}]"
+        units = sum(1 for dev in drawn(pfet) if dev.name.startswith("CAPXP")
+                    and dev.g == "xp" and dev.d == net)
+        overlaps = 2 * units * overlap(kit, "p", Fet(pfet.unit_w_x, pfet.unit_l))
+        lines.append(junction(pfet, corner, net, vdd, 0.0) + overlaps)
+        gates.append(sum(gate(kit, kind, Fet(getattr(pfet, f"driver_{kind}").w,
+                                             getattr(pfet, f"driver_{kind}").l,
+                                             pfet.driver_fingers(k))) for kind in "np"))
+    return {
+        "cell_um2": cell.w * cell.h,
+        "area_um2": area,
+        "lines_added": 2 * bits_x,
+        "wire_f": wire,
+        "wire_um": {"met2": trunk, "met3": rail},
+        "complement_line_devices_f": lines,
+        "control_line_gates_f": gates,
+        "added_f": 2 * (bits_x * wire + sum(gates)),
+    }
+
+
+# Command line
+
+DELAY_LIMIT_NS = spec_row("delay")["max"]
+
+
+def seven_bit_report(candidates, floor: bool = True, pdk_root: str | None = None) -> dict:
+    """The figures of every candidate (about, sizes) keyed by its index from 1, the cost of pfet
+    X units for those that have them, and the floor about the first candidate without and with
+    the delay row."""
+    designs = [d for _, d in candidates]
+    if not designs:
+        raise ValueError("no candidates given")
+    out = {"points": [p.name for p in SEVEN_BIT_POINTS],
+           "energy_point": dataclasses.asdict(ENERGY_POINT),
+           "delay_point": dataclasses.asdict(DELAY_POINT),
+           "step_limit_mv": STEP_LIMIT_MV, "range_limit_mv": RANGE_LIMIT_MV,
+           "candidates": {}}
+    with library(designs):
+        for index, (about, d) in enumerate(candidates, 1):
+            figures = {"about": about, **seven_bit_figures(d, pdk_root=pdk_root)}
+            if unit_kind(d, "x") == "p" and d.unit_w_x:
+                figures["pfet_x_cost"] = pfet_x_cost(d, pdk_root=pdk_root)
+            out["candidates"][str(index)] = figures
+    if floor:
+        out["floor"] = floor_figures(designs[0], delay_limits=(None, DELAY_LIMIT_NS),
+                                     pdk_root=pdk_root)
+    return out

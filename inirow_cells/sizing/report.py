@@ -18,21 +18,22 @@ def read_json(path: Path):
         raise ReportError(f"{path}: {error}") from None
 
 
-def code_figures(row: dict | None) -> dict | None:
+def code_figures(row: dict | None, codes=grid.CARRIES, top: int = 63) -> dict | None:
     """Sweep figures of one codes run, None when it failed or did not run."""
     if row is None or "figures" not in row:
         return None
-    th = grid.thresholds(row["figures"], grid.CARRIES)
-    return grid.sweep_figures(th)
+    th = grid.thresholds(row["figures"], codes)
+    return grid.sweep_figures(th, top)
 
 
-def grid_figures(runs: dict[tuple, dict]) -> dict[str, dict | None]:
+def grid_figures(runs: dict[tuple, dict], codes=grid.CARRIES, top: int = 63
+                 ) -> dict[str, dict | None]:
     """Figures at every grid point that an attempt's runs reached, by point name."""
     out = {}
     for p in grid.grid():
         key = ("codes", p.name)
         if key in runs:
-            out[p.name] = code_figures(runs[key])
+            out[p.name] = code_figures(runs[key], codes, top)
     return out
 
 
@@ -40,12 +41,11 @@ def number(value, digits: int = 3) -> str:
     return "failed" if value is None else f"{value:.{digits}f}"
 
 
-def grid_rows(figures: dict[str, dict | None]) -> list[str]:
+def grid_rows(figures: dict[str, dict | None], carries=(2, 4, 8, 16, 32)) -> list[str]:
     """One row a point: LSB, the carries, the largest and least step and the range."""
-    carries = (2, 4, 8, 16, 32)
     lines = ["| point | LSB (mV) | " + " | ".join(f"{c - 1} to {c}" for c in carries)
              + " | largest step | least step | range (mV) |",
-             "|---" * (6 + len(carries)) + "|"]
+             "|---" * (5 + len(carries)) + "|"]
     for name, f in figures.items():
         if f is None:
             lines.append(f"| {name} | failed |" + " |" * (len(carries) + 3))

@@ -12,12 +12,12 @@ from ..benches import run as bench_run
 from ..benches.render import render_bench
 from ..cells import CELLS
 from ..conditions import SETTINGS
+from ..revision import git_state
 from ..tech import DEVICES
 from ..sizing import comparator as hand
 from ..sizing.kit_devices import KitTableError
 from . import layout_offset
 from .layout_offset import wiring
-from .pair_mismatch import git_state
 
 CELL = "trimmed_comparator"
 DESIGN = CELLS[CELL]

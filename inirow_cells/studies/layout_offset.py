@@ -9,7 +9,7 @@ from ..benches import run as bench_run
 from ..benches.render import ENV, render_bench
 from ..conditions import SETTINGS, bracket_mv
 from ..cells import CELLS
-from .pair_mismatch import git_state
+from ..revision import git_state
 
 CELL = "trimmed_comparator"
 NODES = ("xp", "xn", "op", "on")

@@ -15,6 +15,7 @@ from pathlib import Path
 
 from ..cells import CELLS
 from ..netlist.render import environment
+from ..revision import git_state
 
 ENV = environment(Path(__file__).resolve().parents[1] / "benches" / "templates")
 
@@ -168,17 +169,6 @@ def check_inputs(netlists: dict[str, Path]) -> str:
 
 
 # Report
-
-def git_state() -> tuple[str, bool]:
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True,
-                               text=True, check=True).stdout.strip() != ""
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown", True
-    return head, dirty
-
 
 def bias_text() -> str:
     return (f"G1 = G2 = {BIAS['vcm']} V, S = {BIAS['vs']} V, D1 = D2 = {BIAS['vd']} V, "

@@ -1,4 +1,4 @@
-"""The four-array sizing runs: the doubled-LSB netlist and the report's tables."""
+"""The sizing runs: the doubled-LSB netlist, the candidates' arrays and the report's tables."""
 import dataclasses
 
 import pytest
@@ -6,7 +6,7 @@ import pytest
 from inirow_cells.blocks.comparator import TrimmedComparator
 from inirow_cells.netlist.render import render_cell
 from inirow_cells.sizes import COMPARATOR, FOUR_ARRAYS
-from inirow_cells.sizing import four_arrays, report
+from inirow_cells.sizing import report, seven_bits
 
 
 def bit0_units(netlist: str) -> dict[str, int]:
@@ -25,7 +25,7 @@ def bit0_units(netlist: str) -> dict[str, int]:
 def test_doubled_lsb_doubles_every_bit0_unit(sizes, before):
     netlist = render_cell(TrimmedComparator.of(sizes))
     assert bit0_units(netlist) == before
-    doubled = four_arrays.doubled_lsb(netlist)
+    doubled = seven_bits.doubled_lsb(netlist)
     assert bit0_units(doubled) == {node: 2 * n for node, n in before.items()}
     assert len(doubled.splitlines()) == len(netlist.splitlines()) + sum(before.values())
 

@@ -14,15 +14,14 @@ specification is the locked `signoff/comparator.limits.toml`, and what is not me
 | `make test` | the test command: layouts, schematics, benches, `make check-guard-ring`, `make check-fingers`, pytest, then `signoff run signoff/comparator.toml` |
 
 Other targets are `layouts`, `netlists`, `benches`, `check-guard-ring`, `check-fingers`,
-`pytest`, `signoff`, `pending` and `clean`. Six more run outside CI.
+`pytest`, `signoff`, `pending` and `clean`. Five more run outside CI.
 
 | command | does |
 |---|---|
 | `make pair-mismatch` | cc_pair's offset over 100 seeded mismatch samples on the schematic and on the extracted netlist, in `doc/reports/pair_mismatch.md` |
-| `make sizing` | the four-array candidates on the schematic at the probe points and the hand equations' extremes of the grid, the time step against a fifth of it on the schematic and the extracted cell, and the hand equations of both trim arrangements, in `doc/sizing.md` |
-| `make sizing-o-only` | the O-only redesign's benches at the five gate corners beside the hand equations, in `doc/reports/o_only_redesign.md` |
+| `make sizing` | the seven-bit candidates on the schematic over the grid, their hand figures and the report, in `doc/sizing.md` |
 | `make layout-offset` | the extracted wiring capacitance of XP, XN, OP and ON, and the offset that the layout adds, in `doc/reports/layout_offset.md` |
-| `make energy-anatomy` | the comparator's energy a decision at tt by supply and by part, at codes 0 and 63 on the schematic and the extracted cell, beside C V^2 by hand, in `doc/reports/energy_anatomy.md` |
+| `make energy-anatomy` | the comparator's energy a decision at tt by supply and by part, at code 0 and the top code on the schematic and the extracted cell, beside C V^2 by hand, in `doc/reports/energy_anatomy.md` |
 | `make picture` | `doc/trimmed_comparator.png`, drawn from the comparator's GDS |
 
 CI is `.ci/run`, which installs what the project uses, runs `make test` and prints
@@ -69,18 +68,19 @@ figures that `inirow_cells/sizing/kit_devices.py` takes from the kit's models at
 The layout, its floorplan and the sizes revised on the extracted cell are described in
 `doc/layout.md`, with a picture that `make picture` draws from the GDS.
 
-A redesign for energy (`FOUR_ARRAYS` in the same file) keeps units on all four nodes, 2^k units
-of bit k on its side's X node and 2^k on its O node, with the O-only redesign's smaller pair,
-latch and output stage. It is a candidate on the schematic only: it does not hold the trim step
-over the whole grid, and CI lays out and signs off the signed-off sizes. An array may also carry
-only some bits (`low_bits_on_x` puts the low bits on X and the rest on O). `doc/sizing.md`
-gives the candidates' figures over the grid.
+The next design (`FOUR_ARRAYS` in the same file) has seven trim bits, codes -127 to 127 on
+`tp[6:0]` and `tn[6:0]`. Every bit k drives 2^k units on its side's X node and 2^k on its O node.
+The X units are pfets on complement lines and the O units nfets, both of the least size. It was
+chosen on the schematic over the 45 points of the grid (`make sizing`, `doc/sizing.md`). It is
+not laid out yet, because the generator draws no pfet array, so CI still signs off the six-bit
+cell. The six-bit study (`doc/reports/sizing_six_bits.md`) shows why six bits could not hold the
+step and the range together.
 
 Imports run one way. The sizes and the bench conditions (`inirow_cells/conditions.py`) are at
 the bottom, then drawing, primitives, blocks and the list of cells. The sizing folder (hand
-equations, options and the study) stands above the blocks, with the builders, checks and studies
-on top. The benches take what they need from the built netlist. `tests/test_house.py` holds
-that order.
+equations, the grid and the seven-bit candidates) stands above the blocks, with the builders,
+checks and studies on top. The benches take what they need from the built netlist.
+`tests/test_house.py` holds that order.
 
 | port | what |
 |---|---|

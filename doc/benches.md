@@ -2,7 +2,7 @@
 
 The comparator's benches are ngspice decks rendered from `inirow_cells/benches/templates/`. Each
 finds the input threshold of `trimmed_comparator` at some trim codes, and signoff runs them on the
-extracted cell at the five gate corners. This note describes how a threshold is found, because the
+extracted cell at the six gate corners. This note describes how a threshold is found, because the
 trim rows and the CI budget both rest on it.
 
 ## One decision
@@ -24,10 +24,11 @@ to the decision, and the step stays at 100 ps elsewhere. We tried breakpoints ev
 evaluation interval first. ngspice cuts the first step after each breakpoint to a tenth and
 restarts the integration at first order there, so they cost about as much as a global step of a
 few picoseconds, and the thresholds they gave still moved with the breakpoints' spacing.
-`doc/sizing.md` records the thresholds at these settings beside a fifth of the step and of the
-tolerance, and beside ngspice's default floor, on the schematic and the extracted cell.
+The six-bit study (`doc/reports/sizing_six_bits.md`) records the thresholds at these settings
+beside a fifth of the step and of the tolerance, and beside ngspice's default floor, on the
+schematic and the extracted cell.
 `tests/test_time_step.py` repeats one carry of it. The sizing runs on the light schematics of the
-four-array candidates use a relative tolerance of 1e-4, which `doc/sizing.md` shows converged on
+four-array candidates use a relative tolerance of 1e-4, which that study shows converged on
 them in the same way.
 
 In reset only leakage holds the tail node. A `.nodeset` gives it a starting value of 0.4 V, which

@@ -11,8 +11,9 @@ Every bench now sets ngspice's charge floor to 1e-18 C (`doc/benches.md`), which
 points where the nodes' charge moves, so each clock cycle costs more. CI run 92e0bc1, the first
 commit with the floor and the runner's longer time-out, is `.ci/run` on a clean clone with an
 empty HOME and `taskset -c 0,1`, with the old `doc/sizing.md` put back into the clone because
-its report had not been generated yet. The sizing runs of `doc/sizing.md` kept the other six
-cores busy the whole time, so its figures are upper bounds on this host's.
+its report had not been generated yet. The sizing runs of the six-bit study
+(`doc/reports/sizing_six_bits.md`) kept the other six cores busy the whole time, so its figures
+are upper bounds on this host's.
 
 | part | run 92e0bc1 (s) | run 5f7597e, before the floor (s) |
 |---|---|---|
@@ -27,6 +28,32 @@ budget, 1,000 CPU-s for the five corners, was already past at 1,924 to 2,455 CPU
 floor takes it further. No other line is cut to pay for it. The budget that holds is the
 60 minutes of CI on two cores, which the landing commit's own CI run judges on a machine with
 nothing else running.
+
+### A sixth gate corner
+
+The locked limits now gate at sf_hot (sf, 1.98 V, 125 C) too. Every bench that runs at every
+gate corner runs once more, and every CI run on this page had five. No CI run with six corners has
+been timed yet, so the cost below is an estimate.
+
+We ran trim_sweep on the extracted cell of commit 3ba4a59 at all six corners with
+`signoff sim`, one corner a run and two runs at a time, on a host whose other cores were busy.
+The sweep took 458 clock cycles at sf_hot against 405 to 446 at the five other corners, because
+more codes there missed their prediction by more than one resolution. ngspice took 318 s at
+sf_hot and 294 to 408 s at the others. trim_ends took 22 s at sf_hot.
+
+| bench | runs at | extra a sixth corner costs (CPU-s, estimate) | from |
+|---|---|---|---|
+| trim_sweep | every gate corner | 1,080 to 1,240 | 986 to 1,130 s a corner in run 92e0bc1, times 458 cycles over the other corners' mean of 417 |
+| trim_ends | every gate corner | about 25 | 126 CPU-s for five corners in run 2760aac |
+| delay | ss_hot only | none | |
+| energy | tt only | none | |
+
+signoff runs two benches at a time on the two cores. So the sixth corner adds 550 to 630 s to
+CI's wall time while both cores stay busy, and up to the sweep's whole 1,240 s when it is the
+last run left. The fault input_device_half_fingers reruns trim_ends at every gate corner, but
+it stops after a few cycles at each, so it adds a few seconds. In pytest, the LSB check on the
+extracted cell and the hand model's phase runs on the schematic take one more run each, which
+were not timed alone.
 
 CI runs 674d336, 910399f and 2760aac are `.ci/run` on a clean clone of their commit inside the
 project's folder, with an empty HOME and `taskset -c 0,1`. Each ended green with verdict SIGNOFF
@@ -103,7 +130,7 @@ delay moved by 0.09 ps. The check against the full bracket (`search_against_full
 | fault | row it reruns | CPU-s |
 |---|---|---|
 | guard_ring_segment_deleted | own check, `make check-guard-ring` | not timed alone |
-| input_device_half_fingers | trim_range, trim_ends at five corners | in the 30 to 38 s of the three |
+| input_device_half_fingers | trim_range, trim_ends at every gate corner, five in these runs | in the 30 to 38 s of the three |
 | tail_gate_open | delay at ss_hot | in the 30 to 38 s of the three |
 
 Both comparator faults fail early, because no decision at the bracket's ends stops their
@@ -119,11 +146,11 @@ benches after a few cycles.
 | `make energy-anatomy` at bececa9, four metered energy runs, 2 workers | 102 s wall |
 | `make layout-offset` at f0fc557, four bisections on two netlists | 45 s wall, 112 CPU-s |
 | trim_sweep on the extracted cell at 50 ps, five corners, `signoff sim` at e019dc2 | 3,739 CPU-s |
-| `make sizing`, time-step comparison at b0a19f1, 96 runs on the schematic and the extracted cell | 20,226 run-s |
-| `make sizing`, four-array attempts 1 to 3, 52 runs, most at b0a19f1 | 35,438 run-s |
-| `make sizing`, four-array attempts 4 to 8, 30 runs | 15,789 run-s |
-| `make sizing`, the O-only redesign's LSB at 45 points | 1,549 run-s |
-| `python3 -m inirow_cells.sizing.search`, 72 candidates by hand, 2 workers | about 19 min wall |
+| six-bit sizing runs, time-step comparison at b0a19f1, 96 runs on the schematic and the extracted cell | 20,226 run-s |
+| six-bit sizing runs, four-array attempts 1 to 3, 52 runs, most at b0a19f1 | 35,438 run-s |
+| six-bit sizing runs, four-array attempts 4 to 8, 30 runs | 15,789 run-s |
+| six-bit sizing runs, the O-only redesign's LSB at 45 points | 1,549 run-s |
+| hand search of the six-bit study, 72 candidates, 2 workers | about 19 min wall |
 
 A run-s is a second of one ngspice run on its one thread. The sizing runs shared the cores with
 other work at times, so they overstate the CPU a little.

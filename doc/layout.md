@@ -57,7 +57,7 @@ against 290 um2 for the earlier array without dummies.
 ## Sizes revised on the extracted cell
 
 The first sizes were chosen on the schematic by the sizing study at commit d5217ca. Its report
-was in `doc/sizing.md`, which now holds the four-array study. The extracted cell added about 25 fF of wiring to each of XP, XN, OP and ON (table below), and its figures moved far.
+was in `doc/sizing.md` at that commit, and the four-array study that followed is kept in `doc/reports/sizing_six_bits.md`. The extracted cell added about 25 fF of wiring to each of XP, XN, OP and ON (table below), and its figures moved far.
 With the first sizes, in an extracted run of the uncommitted tree before commit f0fc557 (not
 kept), the LSB at fs_hot was 0.57 mV, below the 0.72 to 1.1 mV window of finding L3, and the
 delay at ss_hot was 4.3 ns. trim_ends at ss_hot and sf_cold got no decision within 7 ns close to
@@ -97,6 +97,24 @@ corner, is inside the 0.72 to 1.1 mV window of finding L3, so a doubled bit 0 wo
 about 2 mV there. Energy is not met, at 1,093 fJ against 400 fJ. `doc/reports/energy_anatomy.md`
 splits it by part, and the X nodes with their arrays and wiring take about half of it. The row
 stays on `signoff/pending` with its figure.
+
+These runs had five gate corners. The locked limits have since added sf_hot (sf, 1.98 V, 125 C),
+where the step peaks, and there the same cell misses trim_step. `signoff sim` of trim_sweep on
+the extracted cell of commit 3ba4a59, one corner a run, reads:
+
+| corner | step_max (mV) | step_min (mV) | LSB (mV) |
+|---|---|---|---|
+| tt | 0.964 | 0.504 | 0.939 |
+| ss_hot | 0.996 | 0.547 | 0.996 |
+| ff_cold | 0.888 | 0.475 | 0.867 |
+| sf_cold | 0.992 | 0.324 | 0.907 |
+| fs_hot | 0.986 | 0.611 | 0.981 |
+| sf_hot | 1.393 | 0.692 | 1.355 |
+
+The largest step at sf_hot is from code 1 to 2. trim_monotonic holds there, and so does
+trim_range at 64.91 mV from trim_ends. trim_step stays on the pending list with its figure. The
+LSB at sf_hot lies above the 0.72 to 1.1 mV window of finding L3, so sf_hot, not fs_hot, is now
+the strongest gate corner, and a doubled bit 0 can no longer be told from the cell by this row.
 
 ## Control-line drivers
 
