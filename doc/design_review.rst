@@ -637,11 +637,11 @@ were filed. Every row belongs to step 3c.
 Review of the four arrays on the schematic
 ------------------------------------------
 
-A fresh reviewer had the specification and the design only: the four-array candidate
-``FOUR_ARRAYS``, both trim arrangements, the benches' error control and the sizing runs. It
-worked each fault at its worst point on the schematic with the sizing runs' error control,
-and read the grid runs of attempt 1. Each open fault has a strict expected failure in
-``tests/test_four_array_review.py``.
+A fresh reviewer had the specification and the design only: the six-bit four-array
+candidate ``SIX_BIT_FOUR_ARRAYS`` (then named ``FOUR_ARRAYS``), both trim arrangements, the
+benches' error control and the sizing runs. It worked each fault at its worst point on the
+schematic with the sizing runs' error control, and read the grid runs of attempt 1. Each open
+fault has a strict expected failure in ``tests/test_four_array_review.py``.
 
 .. list-table::
    :header-rows: 1
@@ -721,3 +721,125 @@ row as sized (28.1 mV at the weakest point found), the delay (1.42 ns at ss_hot)
 schematic's symmetry at code 0, and the sizing runs' error control at ff_cold. It did not look
 at offset, drift, noise, calibration or the threshold model, the extracted cell, the bottom
 code, or the grid points that had not finished.
+
+Review of the seven-bit design
+------------------------------
+
+This review had the specification and the design only. That is the seven-bit sizes
+``FOUR_ARRAYS`` (pfet units on X, nfet units on O), their schematic without idle dummies, and the
+sizing runs of candidate 5. Every case ran on the schematic with the sizing runs' error
+control. The calibration loop is not built yet, so we judged it on a numpy model with a fixed seed
+(``tests/cases/calibration_noise.py``). It searches the signed code by sign and magnitude, the
+sign at code 0 and then the seven magnitude bits from the top. Each bit is a majority of N
+comparisons at 0 V with independent Gaussian input noise, and the trim curve is the simulated
+thresholds, linear between the codes run. Untrimmed offsets are Gaussian with 3.5 mV sigma.
+The runs that are too long for CI come from
+``PYTHONPATH=. python3 tests/cases/seven_bit_review_runs.py GROUP`` (groups doubled, carries,
+delay, outputs, lsb), which writes its folders and a ``GROUP.json`` under
+``build/review_seven_bits/``. Each open fault has a strict expected failure in
+``tests/test_seven_bit_review.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - W1
+     - the chosen design cannot be drawn, so it has no layout and no extracted netlist, and
+       every binding row is judged on the extracted netlist.
+       ``TrimmedComparator.of(FOUR_ARRAYS).draw()`` stops with "pfet X arrays are not drawn
+       yet"
+     - high
+     - draw each X array as pfets in its own n-well with a closed n+ ring, and the complement
+       inverters beside the control-line drivers. Then the trim sweep and the wired delay run
+       on the extracted cell.
+     - ``tests/test_seven_bit_review.py::test_chosen_design_draws``
+   * - W2
+     - the delay row leaves little room for wiring, and the output stage (buffers 0.42/0.84,
+       NOR 0.42/0.84) spends it fastest.
+       The worst code is -127. At ss, 1.62 V, 125 C it takes 2.350 ns bare and 2.532 ns with
+       8 fF on each of XP, XN, OP and ON. With the nodes alone it crosses 3 ns near 28 fF a
+       node (2.912 ns at 24 fF, 3.102 ns at 32 fF). With 8 fF a node, more on each of setp,
+       setn, OUTP and OUTN gives 2.865 ns at 4 fF, 3.119 ns at 8 fF and 3.745 ns at 20 fF, so
+       about 6 fF a net breaks the row.
+     - high
+     - a wiring budget for the four output nets before drawing, below 6 fF each with the
+       nodes at 8 fF, or a stronger buffer and NOR where the floor plan needs more. The energy
+       row is out of reach already, so the output stage is the cheaper lever.
+     - ``tests/test_seven_bit_review.py::test_delay_holds_with_the_node_budget_and_light_output_wiring``
+       (3.126 ns with thresholds to 0.1 mV), and groups delay and outputs
+   * - W3
+     - a plain binary search ends on the last code before the crossing, so its residual
+       reaches one whole step without noise and any noise breaks the calibration row.
+       On the model at tt (LSB 0.581 mV) the noiseless residual reaches 0.99999 steps. With
+       0.1 mV rms and 63 votes 1.2 % of samples end past one step, and 31 % of 30-sample runs
+       hold at least one. With the 0.8 mV that the noise row allows, 15 votes give 16 % of
+       samples and 99.4 % of runs.
+     - high
+     - end the loop with a choice between its code and the next one outward, each judged by
+       the share of ones in M comparisons, the share nearer a half winning. With 31 votes and
+       M = 255 at 0.8 mV, 0.012 % of samples end past one step, 0.36 % of runs.
+     - ``tests/test_seven_bit_review.py::test_loop_holds_the_residual_with_the_noise_row_at_tt``,
+       ``::test_loop_holds_the_residual_with_little_noise`` and
+       ``::test_loop_with_a_final_choice_holds_at_tt``
+   * - W4
+     - at the least LSB 0.8 mV rms is 2.2 steps, and majority votes leave the loop more than
+       one code from the nearest code too often.
+       Least LSB 0.362 mV at ss, 1.62 V, -40 C. On the model the plain loop ends more than one
+       code off in 40 % of samples with 1 vote, 8.0 % with 15 and 1.3 % with 63. With the
+       final choice of W3 (31 votes, M = 255), 0.77 % of samples still end past one step. The
+       calibration row is stated at tt, so no row fails, but a part calibrated cold at the low
+       supply does.
+     - medium
+     - 63 votes and M = 1023 (0.06 % of samples past one step), or a noise figure well below
+       0.8 mV wherever calibration runs. The noise of this design is not measured yet.
+     - ``tests/test_seven_bit_review.py::test_loop_ends_within_a_code_at_the_least_lsb``, and
+       ``build/review_seven_bits/calibration.txt`` from ``python3 tests/cases/calibration_noise.py``
+   * - W5
+     - with pfet units on X the largest LSB of the grid points run so far is no longer at
+       sf_hot but at ff, 1.98 V, 125 C, off the six gate corners.
+       LSB 0.857 mV at ff, 1.98 V, 125 C against 0.817 mV at sf_hot. The row holds with
+       0.34 mV to spare, but the trim sweep at the gate corners does not see the grid's
+       largest step.
+     - low
+     - none for the rows. The whole-grid run judges this point, and the sizing text should
+       name it as the strongest point of the seven-bit design.
+     - group lsb (``build/review_seven_bits/lsb.json``), and the sizing run at that point
+
+We found sound the carries and the doubled-LSB catch. Every carry stayed positive and below the
+LSB, and the thresholds at a code and at its negative agree to 0.01 mV.
+
+=================================  ========  =============  =============
+point                              LSB (mV)  31 to 32 (mV)  63 to 64 (mV)
+=================================  ========  =============  =============
+sf, 1.98 V, 125 C, positive codes  0.817     0.605          0.526
+sf, 1.98 V, 125 C, negative codes  0.800     0.597          0.518
+sf, 1.9 V, 100 C                   0.751     0.564          0.484
+ss, 1.62 V, -40 C                  0.362     0.277          0.264
+=================================  ========  =============  =============
+
+The doubled-LSB patch steps 1.593 mV at sf_hot, 0.39 mV past the row. It would slip at three of
+the six gate corners and is caught at the other three, which is enough because one corner
+fails the row.
+
+=======  =================
+corner   patched step (mV)
+=======  =================
+sf_hot   1.593
+fs_hot   1.568
+ss_hot   1.352
+tt       1.152
+ff_cold  1.057
+sf_cold  0.728
+=======  =================
+
+The pfet units hold no DC path. An on unit has its source and drain on one line, and an off unit
+is reverse biased to its well, so leakage at 125 C only loads the driven lines. This was read
+from the netlist, not simulated. The review did not look at noise, offset, drift, the threshold
+model, energy beyond reading the sizing run's 759.8 fJ at tt, the complement lines at power-up,
+or the extracted cell. The delay bench drives CLK from an ideal source with 50 ps edges, so wiring on
+the clock net cannot show in the delay row. We did not run a clock driver.

@@ -9,7 +9,7 @@ FINDINGS = ([f"O{k}" for k in range(1, 6)] + [f"L{k}" for k in range(1, 6)]
             + [f"M{k}" for k in range(1, 6)] + [f"N{k}" for k in range(1, 9)]
             + [f"E{k}" for k in range(1, 5)] + [f"S{k}" for k in range(1, 8)]
             + [f"P{k}" for k in range(1, 6)] + [f"Q{k}" for k in range(1, 6)]
-            + [f"F{k}" for k in range(1, 9)])
+            + [f"F{k}" for k in range(1, 9)] + [f"W{k}" for k in range(1, 6)])
 COLUMNS = ["id", "failing case", "severity", "fix, or the reason for none", "test or run"]
 
 
@@ -24,7 +24,7 @@ def rows() -> list[list[str]]:
 
 def test_every_table_has_the_columns():
     headers = [row for row in rows() if row[0] == "id"]
-    assert len(headers) == 9
+    assert len(headers) == 10
     assert all(row[:4] == COLUMNS[:4] and row[4].startswith(COLUMNS[4]) for row in headers)
 
 

@@ -211,8 +211,3 @@ def test_ends_reach_bit_six_on_both_sides(tmp_path):
     assert figures["top_mv"] == pytest.approx(0.37 + TOP + OFF_GRID_MV, abs=RESOLUTION)
     assert figures["bottom_mv"] == pytest.approx(0.37 - TOP + OFF_GRID_MV, abs=RESOLUTION)
 
-
-def test_the_chosen_design_with_pfet_units_on_x_is_not_drawn_yet():
-    from inirow_cells.sizes import FOUR_ARRAYS
-    with pytest.raises(DesignError, match="not drawn yet"):
-        TrimmedComparator.of(FOUR_ARRAYS).draw()

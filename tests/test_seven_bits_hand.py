@@ -6,11 +6,11 @@ import math
 import pytest
 
 from inirow_cells import DesignError
-from inirow_cells.sizes import FOUR_ARRAYS, Fet
+from inirow_cells.sizes import SIX_BIT_FOUR_ARRAYS, Fet
 from inirow_cells.sizing import comparator as hand
 from inirow_cells.sizing import kit_devices
 
-BASE = dataclasses.replace(FOUR_ARRAYS, bits=7)
+BASE = dataclasses.replace(SIX_BIT_FOUR_ARRAYS, bits=7)
 NFET_X = BASE
 PFET_X = dataclasses.replace(BASE, unit_kind_x="p")
 TT = hand.Corner("tt", 1.8, 27)
