@@ -150,3 +150,29 @@ def test_grid_rows_have_as_many_columns_as_the_header():
          "least": 0.4, "range": 40.0}
     lines = report.grid_rows({"tt_1.8V_27C": f}, seven_bits.CARRIES)
     assert len({line.count("|") for line in lines}) == 1
+
+
+# Time step and wiring
+
+def test_time_step_just_at_the_resolution_is_not_converged():
+    assert "is converged" in seven_bits.converged_text(seven_bits.CONVERGED_MV - 0.0001)
+    assert "not converged" in seven_bits.converged_text(seven_bits.CONVERGED_MV)
+
+
+def test_time_step_without_a_run_is_not_shown_converged():
+    assert "not shown converged" in seven_bits.converged_text(None)
+
+
+def test_wiring_goes_on_the_four_nodes_inside_the_cell():
+    wired = seven_bits.with_wiring(NETLIST).splitlines()
+    caps = [line for line in wired if line.startswith("Cwiring")]
+    assert [line.split()[1] for line in caps] == ["xp", "xn", "op", "on"]
+    assert all(line.split()[3] == "8e-15" for line in caps)
+    assert wired.index(caps[-1]) == len(wired) - 2
+
+
+def test_wiring_on_a_netlist_without_the_cell_fails():
+    with pytest.raises(report.ReportError):
+        seven_bits.with_wiring(NETLIST.replace(".ends", "* no end"))
+    with pytest.raises(report.ReportError):
+        seven_bits.with_wiring(NETLIST, cell="other_cell")

@@ -2,11 +2,12 @@
 import dataclasses
 import json
 import math
+from pathlib import Path
 
 import pytest
 
 from inirow_cells import DesignError
-from inirow_cells.sizes import SIX_BIT_FOUR_ARRAYS, Fet
+from inirow_cells.sizes import FOUR_ARRAYS, SIX_BIT_FOUR_ARRAYS, Fet
 from inirow_cells.sizing import comparator as hand
 from inirow_cells.sizing import kit_devices
 
@@ -281,3 +282,40 @@ def test_pfet_x_cost_by_hand():
 def test_pfet_x_cost_refuses_an_unknown_unit_kind():
     with pytest.raises(DesignError, match="unit_kind_x"):
         hand.pfet_x_cost(dataclasses.replace(BASE, unit_kind_x="x"))
+
+
+# Held to the chosen design's runs on the schematic
+
+RUNS = json.loads((Path(__file__).parent / "cases" / "seven_bit_chosen_runs.json").read_text())
+AGREE = (0.75, 1.33)
+
+
+@pytest.fixture(scope="module")
+def chosen():
+    return hand.seven_bit_figures(FOUR_ARRAYS)
+
+
+def agrees(by_hand: float, simulated: float) -> bool:
+    return AGREE[0] <= by_hand / simulated <= AGREE[1]
+
+
+def test_the_runs_are_of_the_chosen_design():
+    from inirow_cells.sizing import seven_bits
+    assert seven_bits.CANDIDATES[RUNS["candidate"] - 1][1] == FOUR_ARRAYS
+
+
+@pytest.mark.parametrize("point", sorted(RUNS["points"]))
+def test_hand_lsb_and_range_follow_the_runs(chosen, point):
+    simulated, mine = RUNS["points"][point], chosen["points"][point]
+    assert agrees(mine["lsb_mv"], simulated["lsb_mv"]), (mine["lsb_mv"], simulated["lsb_mv"])
+    assert agrees(mine["range_mv"], simulated["range_mv"])
+
+
+def test_hand_energy_and_delay_follow_the_runs(chosen):
+    assert agrees(chosen["energy_fj"]["total"], RUNS["per_decision_fj"])
+    assert agrees(chosen["delay_ns"], RUNS["decision_ns"])
+
+
+@pytest.mark.parametrize("ratio", [0.74, 1.34, 0.5, 2.0])
+def test_agreement_refuses_a_figure_just_outside(ratio):
+    assert not agrees(ratio, 1.0)

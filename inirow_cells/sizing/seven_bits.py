@@ -213,6 +213,29 @@ def load(out: Path) -> dict:
             "hand": report.read_json(Path(out) / "hand.json")}
 
 
+# The chosen design's simulated figures, which the hand model's tests are held to
+FIGURES = "tests/cases/seven_bit_chosen_runs.json"
+
+
+def chosen_figures(runs: dict[tuple, dict]) -> dict:
+    """LSB and range at the screen's points, energy at tt and delay at ss_hot. A point, energy
+    or delay not run fails."""
+    figures = report.grid_figures(runs, CODES, TOP)
+    out = {"generated_by": "python3 -m inirow_cells.sizing.seven_bits figures",
+           "candidate": CHOSEN, "points": {}}
+    for p in SCREEN_POINTS:
+        found = figures.get(p.name)
+        if not found:
+            raise report.ReportError(f"candidate {CHOSEN}: no codes run at {p.name}")
+        out["points"][p.name] = {"lsb_mv": found["lsb"], "range_mv": found["range"]}
+    for key, name in ((("energy", "tt"), "per_decision_fj"), (("delay", "ss_hot"), "decision_ns")):
+        value = report.figure(runs, key, name)
+        if value is None:
+            raise report.ReportError(f"candidate {CHOSEN}: no {name} from {key[0]}")
+        out[name] = value
+    return out
+
+
 # The report
 
 SIZE_ROWS = [("input pair (a side)", "pair", "nfet"), ("tail", "tail", "nfet"),
@@ -271,6 +294,21 @@ def candidates_table(runs: dict[int, dict]) -> list[str]:
             f"| {number(gate['ratio'], 1)} | {number(energy, 1)} | {number(delay, 2)} "
             f"| {number(wired, 2)} | {verdict} |")
     return lines
+
+
+# What the time step must hold: the resolution of the sizing runs' thresholds
+CONVERGED_MV = 0.02
+
+
+def converged_text(worst: float | None) -> str:
+    if worst is None:
+        return ("A run of the comparison failed or did not run, so the time step is not shown "
+                "converged.")
+    verdict = ("so the sizing runs' error control is converged on this schematic"
+               if worst < CONVERGED_MV else "so the sizing runs' error control is not converged "
+               "on this schematic")
+    return (f"The largest difference is {worst:.4f} mV against the {CONVERGED_MV} mV resolution "
+            f"of the thresholds, {verdict}.")
 
 
 # The lighter candidate that the delay with wiring rules out
@@ -411,9 +449,7 @@ def markdown(data: dict, commit: str) -> str:
         "",
     ] + step_lines + [
         "",
-        f"The largest difference is {number(step_worst, 4)} mV against a fifth of the 0.02 mV "
-        "resolution's step, so the runs above are converged where the difference is under "
-        "0.02 mV.",
+        converged_text(step_worst),
         "",
         "## Idle devices",
         "",
@@ -541,7 +577,7 @@ def run_jobs(label: str, jobs: list[tuple[tuple, bench_run.Job]], workers: int) 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m inirow_cells.sizing.seven_bits")
-    parser.add_argument("what", choices=("all", "candidate", "idle", "hand", "report"))
+    parser.add_argument("what", choices=("all", "candidate", "idle", "hand", "figures", "report"))
     parser.add_argument("index", type=int, nargs="*", help="candidates, from 1")
     parser.add_argument("--points", choices=("grid", "screen"), default="grid")
     parser.add_argument("--chosen", action="store_true")
@@ -581,6 +617,12 @@ def main(argv=None) -> int:
         path.write_text(json.dumps(figures, indent=1) + "\n")
         print(f"{path}: {len(figures['candidates'])} candidates in "
               f"{time.monotonic() - began:.0f} s")
+        return 0
+    if args.what == "figures":
+        path = Path(FIGURES)
+        path.write_text(json.dumps(chosen_figures(load(Path(args.out))["runs"][CHOSEN]),
+                                   indent=1) + "\n")
+        print(path)
         return 0
     if args.what == "idle":
         return run_jobs("idle", idle_check_jobs(Path(args.out)), args.workers)
