@@ -27,6 +27,10 @@ CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127)
 STEP_PAIRS = ((63, 64), (126, 127))
 STEP_POINTS = (grid.point("sf", 1.98, 125), grid.point("fs", 1.62, -40))
 
+# Half the full bracket of the time-step runs (mV). Seven bits' own bracket, 172.4 mV, needs 18
+# halvings to reach 0.002 mV against the runs' 17, and no threshold here passes 80 mV.
+STEP_BRACKET_MV = 120.0
+
 # The doubled-LSB fault's strongest corner
 DOUBLED_POINT = grid.point("sf", 1.98, 125)
 
@@ -144,8 +148,9 @@ def jobs_of(index: int, sizes, out: Path, points, chosen: bool = False
     for which, chosen_settings in (("chosen", settings), ("fifth", grid.fifth(settings))):
         for p in STEP_POINTS:
             for pair in STEP_PAIRS:
-                deck = grid.codes_deck(BITS, pair, resolution=grid.STEP_RESOLUTION,
-                                       **chosen_settings)
+                deck = grid.codes_deck(BITS, pair, step_guess=0.5,
+                                       resolution=grid.STEP_RESOLUTION,
+                                       bracket=STEP_BRACKET_MV, **chosen_settings)
                 label = f"{pair[0]}_{pair[1]}"
                 jobs.append((("time_step", which, p.name, label),
                              bench_run.Job(folder / "time_step" / which / p.name / label,
