@@ -176,3 +176,9 @@ def test_wiring_on_a_netlist_without_the_cell_fails():
         seven_bits.with_wiring(NETLIST.replace(".ends", "* no end"))
     with pytest.raises(report.ReportError):
         seven_bits.with_wiring(NETLIST, cell="other_cell")
+
+
+@pytest.mark.parametrize("point, corner", [("sf_1.98V_125C", "sf_hot"), ("ss_1.62V_125C", "ss_hot"),
+                                           ("ff_1.98V_125C", None), ("sf_1.8V_125C", None)])
+def test_a_grid_point_is_named_by_its_gate_corner_only_where_one_lies(point, corner):
+    assert seven_bits.gate_corner_of(point) == corner

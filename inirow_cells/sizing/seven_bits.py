@@ -10,6 +10,7 @@ from pathlib import Path
 
 from ..benches import run as bench_run
 from ..benches.render import render_bench
+from ..conditions import CORNERS
 from ..blocks.comparator import TrimmedComparator, complement_line, control_line
 from ..netlist.render import render_cell
 from ..sizes import COMPARATOR, SIX_BIT_FOUR_ARRAYS, Fet
@@ -29,7 +30,7 @@ STEP_POINTS = (grid.point("sf", 1.98, 125), grid.point("fs", 1.62, -40))
 
 # Half the full bracket of the time-step runs (mV). Seven bits' own bracket, 172.4 mV, needs 18
 # halvings to reach 0.002 mV against the runs' 17, and no threshold here passes 80 mV.
-STEP_BRACKET_MV = 120.0
+STEP_BRACKET_MV = 100.0
 
 # The doubled-LSB fault's strongest corner
 DOUBLED_POINT = grid.point("sf", 1.98, 125)
@@ -148,7 +149,7 @@ def jobs_of(index: int, sizes, out: Path, points, chosen: bool = False
     for which, chosen_settings in (("chosen", settings), ("fifth", grid.fifth(settings))):
         for p in STEP_POINTS:
             for pair in STEP_PAIRS:
-                deck = grid.codes_deck(BITS, pair, step_guess=0.5,
+                deck = grid.codes_deck(BITS, pair, step_guess=0.4,
                                        resolution=grid.STEP_RESOLUTION,
                                        bracket=STEP_BRACKET_MV, **chosen_settings)
                 label = f"{pair[0]}_{pair[1]}"
@@ -178,9 +179,9 @@ def idle_check_jobs(out: Path) -> list[tuple[tuple, bench_run.Job]]:
 CARRIES = (2, 4, 8, 16, 32, 64)
 CHOSEN: int | None = 5
 
-# Candidates run on the whole grid, one for each way of spending the spare ratio; the others
-# at the screen's points only
-ON_THE_GRID = (2, 3, 4, 5)
+# Candidates run on the whole grid: pfet units on X, the pair at a higher Id/gm, and the
+# chosen design with the lighter fixed parts. The others ran at the screen's points only.
+ON_THE_GRID = (2, 4, 5)
 
 
 def record(key: tuple, outcome) -> dict:
@@ -316,6 +317,24 @@ def converged_text(worst: float | None) -> str:
             f"of the thresholds, {verdict}.")
 
 
+def gate_corner_of(point: str | None) -> str | None:
+    """The gate corner at a grid point's conditions, or None."""
+    for corner in CORNERS.values():
+        if point == grid.point_name(corner.process, corner.vdd, corner.temp):
+            return corner.name
+    return None
+
+
+def corner_text(point: str | None) -> str:
+    if point is None:
+        return ""
+    corner = gate_corner_of(point)
+    if corner:
+        return f"The largest step lies at the gate corner {corner}, where CI's trim sweep sees it."
+    return (f"The largest step lies at {point}, which is not a gate corner, so CI's trim sweep "
+            "will not see it. Only the whole grid of `make corners-full` judges it there.")
+
+
 # The lighter candidate that the delay with wiring rules out
 LIGHTER = 6
 
@@ -419,7 +438,7 @@ def markdown(data: dict, commit: str) -> str:
         f"most ({gate['largest_at']}) and its least range is {number(gate['range'], 1)} mV "
         f"({gate['range_at']}), a ratio of {number(gate['ratio'], 1)}. It spends "
         f"{number(energy, 1)} fJ a decision at tt at its worst code and decides in "
-        f"{number(delay, 2)} ns at ss_hot.",
+        f"{number(delay, 2)} ns at ss_hot. {corner_text(gate['largest_at'])}",
         "",
         "## Candidates",
         "",
@@ -485,7 +504,7 @@ def hand_of(hand: dict, index: int) -> dict:
 
 
 def sizes_text(changed: dict) -> str:
-    return ", ".join(f"{part} {f['fingers']} x {f['w']:g}/{f['l']:g}"
+    return ", ".join(f"{part.replace('_', ' ')} {f['fingers']} x {f['w']:g}/{f['l']:g}"
                      for part, f in changed.items())
 
 
@@ -554,6 +573,18 @@ def hand_section(hand: dict, runs: dict) -> list[str]:
             f"| {floor['energy_fj']['total']:.1f} | {100 * floor['arrays_share']:.0f} % "
             f"| {floor['step_largest']['mv']:.3f} | {floor['range_least']['mv']:.1f} "
             f"| {floor['delay_ns']:.2f} | {sizes_text(floor['changed_from_base'])} |")
+    kept_delay = [f for f in hand["floor"]
+                  if f["delay_limit_ns"] and f["unit_kind_x"] == chosen["unit_kind_x"]]
+    if kept_delay:
+        floor = kept_delay[0]
+        lines += [
+            "",
+            f"The lightest design with {chosen['unit_kind_x']}fet units on X that keeps the "
+            f"delay row spends {floor['energy_fj']['total']:.1f} fJ by hand, "
+            f"{chosen['energy_fj']['total'] - floor['energy_fj']['total']:.1f} fJ below "
+            f"candidate {CHOSEN}, but by hand it decides in {floor['delay_ns']:.2f} ns at ss_hot "
+            "and leaves nothing for the wiring that the layout adds.",
+        ]
     cost = chosen.get("pfet_x_cost")
     if cost:
         lines += [
