@@ -151,6 +151,13 @@ benches after a few cycles.
 | six-bit sizing runs, four-array attempts 4 to 8, 30 runs | 15,789 run-s |
 | six-bit sizing runs, the O-only redesign's LSB at 45 points | 1,549 run-s |
 | hand search of the six-bit study, 72 candidates, 2 workers | about 19 min wall |
+| seven-bit sizing runs (`make sizing`), six candidates, 3 of them at all 45 points, 177 runs | 91,000 run-s |
+| the same runs' idle-device check, four runs with and without the arrays' padding | 3,551 run-s |
+| hand figures of the six seven-bit candidates and the floor's search (`seven_bits hand`) | about 100 s wall |
 
 A run-s is a second of one ngspice run on its one thread. The sizing runs shared the cores with
-other work at times, so they overstate the CPU a little.
+other work at times, so they overstate the CPU a little. The seven-bit runs shared eight cores
+with up to twenty runs at once, so theirs overstate it by up to five times. One codes run of
+14 codes at one point took 178 s alone (92 clock cycles at sf, 1.98 V, 125 C) and 270 to 930 s
+while the cores were shared. The arrays' padding dummies, whose four terminals sit on one rail,
+are left out of every sizing run. They move no threshold and cost 3.2 times the time.
