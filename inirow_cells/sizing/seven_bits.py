@@ -36,9 +36,7 @@ STEP_BRACKET_MV = 100.0
 DOUBLED_POINT = grid.point("sf", 1.98, 125)
 
 # Where the four-array schematic had its largest LSB and its least range, with tt
-SCREEN_POINTS = (grid.point("tt", 1.8, 27), grid.point("sf", 1.98, 125),
-                 grid.point("ff", 1.98, 125), grid.point("fs", 1.62, -40),
-                 grid.point("ss", 1.62, -40))
+SCREEN_POINTS = hand.SEVEN_BIT_POINTS
 
 BASE = dataclasses.replace(SIX_BIT_FOUR_ARRAYS, bits=BITS)
 LIGHT = {"tail": Fet(1.5, 0.15, 2), "latch_n": Fet(0.7, 0.15, 2),
