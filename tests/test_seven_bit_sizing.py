@@ -182,3 +182,12 @@ def test_wiring_on_a_netlist_without_the_cell_fails():
                                            ("ff_1.98V_125C", None), ("sf_1.8V_125C", None)])
 def test_a_grid_point_is_named_by_its_gate_corner_only_where_one_lies(point, corner):
     assert seven_bits.gate_corner_of(point) == corner
+
+
+def test_top_step_is_127_less_126_and_a_missing_run_gives_none():
+    point = seven_bits.STEP_POINTS[0].name
+    runs = {("time_step", "chosen", point, "126_127"):
+            {"figures": {grid.figure_name(126): 70.0, grid.figure_name(127): 70.4}}}
+    steps = seven_bits.top_steps(runs)
+    assert steps == {point: pytest.approx(0.4)}
+    assert seven_bits.top_steps({}) == {}

@@ -489,6 +489,40 @@ def markdown(data: dict, commit: str) -> str:
     return "\n".join(lines)
 
 
+def top_steps(runs: dict[tuple, dict]) -> dict[str, float]:
+    """The step from code 126 to 127 (mV) by point, from the time-step runs at the sizing
+    runs' control."""
+    out = {}
+    for p in STEP_POINTS:
+        row = runs.get(("time_step", "chosen", p.name, "126_127"))
+        if row and "figures" in row:
+            th = grid.thresholds(row["figures"], (126, 127))
+            out[p.name] = th[127] - th[126]
+    return out
+
+
+def steps_beside(chosen: dict, runs: dict[tuple, dict]) -> list[str]:
+    """The chosen design's LSB, carry from 63 to 64, top step and range at each hand point,
+    by hand over simulated."""
+    figures = report.grid_figures(runs, CODES, TOP)
+    top = top_steps(runs)
+    lines = [f"At each of the hand's points, candidate {CHOSEN} by hand over simulated (mV). The "
+             "top step, from code 126 to 127, comes from the time-step runs, so it is simulated "
+             "at two points only.",
+             "",
+             "| point | LSB | 63 to 64 | top step | range |",
+             "|---|---|---|---|---|"]
+    for name, mine in chosen["points"].items():
+        sim = figures.get(name) or {}
+        lines.append(
+            f"| {name} | {mine['lsb_mv']:.3f} / {number(sim.get('lsb'))} "
+            f"| {mine['carries_mv']['63_64']:.3f} / "
+            f"{number((sim.get('carries') or {}).get(64))} "
+            f"| {mine['step_top_mv']:.3f} / {number(top.get(name))} "
+            f"| {mine['range_mv']:.1f} / {number(sim.get('range'), 1)} |")
+    return lines + [""]
+
+
 PARTS = (("arrays_on", "arrays, units on"), ("arrays_off", "arrays, every unit's off load"),
          ("nodes", "X and O nodes without arrays"), ("clock", "clock"),
          ("outputs", "buffers, SR latch and loads"), ("complement", "complement inverters"))
@@ -539,6 +573,7 @@ def hand_section(hand: dict, runs: dict) -> list[str]:
             f"| {mine['delay_ns']:.2f} / {number(delay, 2)} |")
     chosen = hand_of(hand, CHOSEN)
     energy = report.figure(runs[CHOSEN], ("energy", "tt"), "per_decision_fj")
+    lines += [""] + steps_beside(chosen, runs[CHOSEN])
     lines += [
         "",
         "### Energy by part",
