@@ -32,8 +32,8 @@ nothing else running.
 ### A sixth gate corner
 
 The locked limits now gate at sf_hot (sf, 1.98 V, 125 C) too. Every bench that runs at every
-gate corner runs once more, and every CI run on this page had five. No CI run with six corners has
-been timed yet, so the cost below is an estimate.
+gate corner runs once more. The cost below was estimated before any CI run had six corners.
+The runs that followed are in the table after it.
 
 We ran trim_sweep on the extracted cell of commit 3ba4a59 at all six corners with
 `signoff sim`, one corner a run and two runs at a time, on a host whose other cores were busy.
@@ -54,6 +54,22 @@ last run left. The fault input_device_half_fingers reruns trim_ends at every gat
 it stops after a few cycles at each, so it adds a few seconds. In pytest, the LSB check on the
 extracted cell and the hand model's phase runs on the schematic take one more run each, which
 were not timed alone.
+
+CI runs 21613d6 and 0800b7d are `.ci/run` on clean clones with an empty HOME, the first on
+`taskset -c 2,3` and the second on `taskset -c 0,1`, at the same time and with nothing else
+running. The host was much faster than during the runs below, so the seconds compare with each
+other and not with theirs. Both ended green with verdict SIGNOFF OPEN, and trim_step failed at
+sf_hot only, at 1.393 mV, as its pending row says.
+
+| part | run 21613d6 (s) | run 0800b7d (s) |
+|---|---|---|
+| pytest, one worker a core | 579 | 564 |
+| signoff spec, six corners | 740 | 729 |
+| faults, three | 30 | 25 |
+| **CI wall time** | **1,355** | **1,322** |
+
+In run 0800b7d trim_sweep took 172 to 225 s a corner (216 s at sf_hot), trim_ends 14 to 20 s,
+delay 25 s and energy 86 s.
 
 CI runs 674d336, 910399f and 2760aac are `.ci/run` on a clean clone of their commit inside the
 project's folder, with an empty HOME and `taskset -c 0,1`. Each ended green with verdict SIGNOFF
