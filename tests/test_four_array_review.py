@@ -10,7 +10,7 @@ from inirow_cells.conditions import spec_row
 from inirow_cells.netlist.render import render_cell
 from inirow_cells.sizes import SIX_BIT_FOUR_ARRAYS
 from inirow_cells.sizing import comparator as hand
-from inirow_cells.sizing import grid, kit_devices, report
+from inirow_cells.sizing import grid, kit_devices, seven_bits
 
 STEP_ROW = spec_row("trim_step")["max"]
 ENERGY_ROW = spec_row("energy")["max"]
@@ -191,10 +191,10 @@ def passing_point() -> dict:
 def test_gate_stops_a_candidate_with_points_not_run():
     figures = {p.name: passing_point() for p in grid.grid()[1:]}
     assert not grid.goes_forward(figures)["forward"]
-    assert "| yes" not in report.summary_row("candidate", figures)
+    assert not seven_bits.gate_of(figures)["forward"]
 
 
 def test_gate_passes_a_whole_grid_inside_the_limits():
     figures = {p.name: passing_point() for p in grid.grid()}
     assert grid.goes_forward(figures)["forward"]
-    assert report.summary_row("candidate", figures).endswith("| yes |")
+    assert seven_bits.gate_of(figures)["forward"]

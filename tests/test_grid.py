@@ -11,11 +11,9 @@ def thresholds(lsb=0.9, top=40.0):
     return th
 
 
-def test_the_grid_has_45_points_and_the_probes_lie_on_it():
+def test_the_grid_has_45_points():
     names = {p.name for p in grid.grid()}
     assert len(names) == 45
-    assert {p.name for p in grid.probes()} <= names
-    assert len(grid.probes()) == 12
 
 
 def test_limits_are_five_percent_inside_the_rows():

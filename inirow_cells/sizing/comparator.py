@@ -1215,7 +1215,7 @@ def pfet_x_cost(d, corner: Corner = ENERGY_POINT, pdk_root: str | None = None) -
     }
 
 
-# Command line
+# The candidates' hand figures, for the sizing report
 
 DELAY_LIMIT_NS = spec_row("delay")["max"]
 

@@ -1,9 +1,6 @@
 """Trim thresholds of comparator designs over the grid of processes, supplies and temperatures."""
 from __future__ import annotations
 
-import argparse
-import json
-import sys
 from pathlib import Path
 
 import jinja2
@@ -27,12 +24,8 @@ SIZING = {"relative_tolerance": 1e-4}
 # Codes whose thresholds give the LSB, every carry 2^k - 1 to 2^k and the top code
 CARRIES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63)
 
-# Pairs of codes for the time-step comparison, each side of zero
-STEP_PAIRS = ((3, 4), (31, 32), (59, 60), (62, 63), (-4, -3), (-32, -31), (-60, -59), (-63, -62))
+# Threshold resolution of the time-step comparison (mV)
 STEP_RESOLUTION = 0.002
-
-# ngspice's own charge floor of the error control (C), for the comparison
-DEFAULT_CHARGE_TOLERANCE = 1e-14
 
 
 # A candidate goes forward with every point 5 % inside the step and range rows
@@ -55,22 +48,6 @@ def point(process: str, vdd: float, temp: float) -> Corner:
 def grid() -> list[Corner]:
     """The 45 points: five processes, three supplies, three temperatures."""
     return [point(p, v, t) for p in PROCESSES for v in SUPPLIES for t in TEMPERATURES]
-
-
-def probes() -> list[Corner]:
-    """The five gate corners, the four corners of the supply and temperature box at tt, and
-    the three crossings beyond the gate corners."""
-    gate = [point("tt", 1.8, 27), point("ss", 1.62, 125), point("ff", 1.98, -40),
-            point("sf", 1.62, -40), point("fs", 1.98, 125)]
-    box = [point("tt", v, t) for v in (1.62, 1.98) for t in (-40, 125)]
-    crossings = [point("ss", 1.62, -40), point("ss", 1.98, -40), point("ff", 1.62, 125)]
-    return gate + box + crossings
-
-
-def extremes() -> list[Corner]:
-    """Where the hand equations put the largest and the least LSB of a four-array design, off
-    the probes: hot at the high supply and cold at the low one."""
-    return [point("sf", 1.98, 125), point("ff", 1.98, 125), point("fs", 1.62, -40)]
 
 
 def fifth(settings: dict) -> dict:
@@ -206,61 +183,3 @@ def cycles(folder: Path) -> int | None:
         if line.startswith("bisection steps "):
             return int(line.split()[2])
     return None
-
-
-def time_step_jobs(netlist: str, label: str, corners, out: Path, settings: dict,
-                   step_guess: float) -> list[tuple[tuple, bench_run.Job]]:
-    """Each pair of STEP_PAIRS at each corner, at the settings and at a fifth of them, both
-    resolved to STEP_RESOLUTION."""
-    jobs = []
-    variants = [("chosen", settings), ("fifth", fifth(settings))]
-    if not settings:
-        variants.append(("default_floor", {"charge_tolerance": DEFAULT_CHARGE_TOLERANCE}))
-    for which, chosen in variants:
-        for corner in corners:
-            for pair in STEP_PAIRS:
-                deck = codes_deck(6, pair, step_guess, resolution=STEP_RESOLUTION, **chosen)
-                folder = Path(out) / label / which / corner / f"{pair[0]}_{pair[1]}"
-                cost = 1 if which == "default_floor" else FIFTH_COST
-                jobs.append(((label, which, corner, pair),
-                             bench_run.Job(folder, deck, netlist, corner, steps_bound(2, cost))))
-    return jobs
-
-
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m inirow_cells.sizing.grid")
-    parser.add_argument("what", choices=("time-step",))
-    parser.add_argument("--schematic", required=True)
-    parser.add_argument("--extracted", required=True)
-    parser.add_argument("--out", default="build/sizing/time_step")
-    parser.add_argument("--workers", type=int, default=8)
-    args = parser.parse_args(argv)
-
-    # The benches' own error control on the cell that CI signs off, and the sizing runs'
-    jobs = []
-    for label, path, settings in (("schematic", args.schematic, {}),
-                                  ("extracted", args.extracted, {})):
-        netlist = Path(path).read_text()
-        jobs += time_step_jobs(netlist, label, ("ff_cold", "ss_hot"), Path(args.out), settings,
-                               step_guess=0.9)
-    outcomes = run_kept([job for _, job in jobs], args.workers)
-    results = []
-    for (key, _), outcome in zip(jobs, outcomes):
-        label, which, corner, pair = key
-        row = {"netlist": label, "which": which, "corner": corner, "pair": list(pair),
-               "seconds": outcome.seconds, "cycles": cycles(outcome.folder)
-               if (outcome.folder / bench_run.OUTPUT).is_file() else None}
-        if outcome.error is not None:
-            row["error"] = str(outcome.error)
-        else:
-            row["thresholds"] = {str(c): v for c, v in
-                                 thresholds(outcome.figures, pair).items()}
-        results.append(row)
-    Path(args.out).mkdir(parents=True, exist_ok=True)
-    (Path(args.out) / "time_step.json").write_text(json.dumps(results, indent=1))
-    print(Path(args.out) / "time_step.json")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -56,20 +56,6 @@ def grid_rows(figures: dict[str, dict | None], carries=(2, 4, 8, 16, 32)) -> lis
     return lines
 
 
-def summary_row(label: str, figures: dict[str, dict | None]) -> str:
-    """Largest step and least range over the points run, with where, and the gate's verdict."""
-    gate = grid.goes_forward(figures)
-    lsb = {n: f["lsb"] for n, f in figures.items() if f}
-    strongest = max(lsb, key=lsb.get) if lsb else None
-    weakest = min(lsb, key=lsb.get) if lsb else None
-    verdict = "yes" if gate["forward"] else "no"
-    if len(figures) < len(grid.grid()):
-        verdict += f" ({len(figures)} of {len(grid.grid())} points run)"
-    return (f"| {label} | {number(gate['largest'])} ({gate['largest_at']}) "
-            f"| {number(lsb.get(strongest))} ({strongest}) | {number(lsb.get(weakest))} ({weakest}) "
-            f"| {number(gate['range'], 1)} ({gate['range_at']}) | {verdict} |")
-
-
 def time_step_rows(rows: list[dict], against: str = "fifth") -> tuple[list[str], float | None]:
     """Thresholds at the chosen settings and at a fifth (or another variant), by netlist, corner
     and code, and the largest difference. A failed run fails the comparison."""
@@ -99,27 +85,6 @@ def time_step_rows(rows: list[dict], against: str = "fifth") -> tuple[list[str],
     return lines, worst
 
 
-def seconds_a_cycle(rows: list[dict], netlist: str, which: str) -> float | None:
-    """CPU seconds a clock cycle of the comparison's runs, less the 5 s of the kit's models."""
-    picked = [row for row in rows if row["netlist"] == netlist and row["which"] == which
-              and row.get("cycles")]
-    if not picked:
-        return None
-    return sum(row["seconds"] - 5 for row in picked) / sum(row["cycles"] for row in picked)
-
-
-def simulated_over(figures: dict[str, dict | None]) -> dict:
-    """The simulated counterparts of the hand table's fixed-ratio columns, over the points run."""
-    done = {n: f for n, f in figures.items() if f}
-    if not done:
-        return {}
-    lsb = {n: f["lsb"] for n, f in done.items()}
-    largest = {n: abs(f["largest"]) for n, f in done.items()}
-    span = {n: f["range"] for n, f in done.items()}
-    return {"lsb_strongest_mv": max(lsb.values()), "lsb_weakest_mv": min(lsb.values()),
-            "largest_step_mv": max(largest.values()), "range_least_mv": min(span.values())}
-
-
 def figure(runs: dict[tuple, dict], key: tuple, name: str) -> float | None:
     row = runs.get(key)
     if row is None or "figures" not in row:
@@ -142,48 +107,3 @@ def own_time_step(runs: dict[tuple, dict]) -> list[dict]:
                      "pair": codes, "thresholds": thresholds, "seconds": row["seconds"],
                      "cycles": row.get("cycles")})
     return rows
-
-
-def failures(runs_by_attempt: dict[str, dict[tuple, dict]], time_step: list[dict]) -> list[str]:
-    out = []
-    for label, runs in runs_by_attempt.items():
-        for key, row in runs.items():
-            if "error" in row:
-                out.append(f"- {label}, {' '.join(key)}: {row['error']}")
-    for row in time_step:
-        if row.get("error"):
-            out.append(f"- time step, {row['netlist']} {row['which']} {row['corner']} "
-                       f"{row['pair']}: {row['error']}")
-    return out
-
-
-# What the gate asks of the LSB's spread
-
-def spread(figures: dict[str, dict | None]) -> dict:
-    """The largest step over the LSB at the point of least range, and the most that the gate
-    allows there: that point's range over its LSB, over the least range a largest step needs.
-    The spread is within its allowance exactly when the candidate's ratio holds the gate."""
-    done = {n: f for n, f in figures.items() if f}
-    if not done:
-        raise ReportError("no point to take the spread from")
-    least = min(done, key=lambda n: done[n]["range"])
-    largest = max(done, key=lambda n: abs(done[n]["largest"]))
-    weak = done[least]
-    if weak["lsb"] <= 0:
-        raise ReportError(f"{least}: LSB {weak['lsb']} mV is not a step up")
-    return {"spread": abs(done[largest]["largest"]) / weak["lsb"],
-            "allowed": weak["range"] / weak["lsb"] / (grid.RANGE_LIMIT / grid.STEP_LIMIT),
-            "largest_at": largest, "least_at": least}
-
-
-def lsb_table(lsb: dict[str, float | None]) -> list[str]:
-    """LSB (mV) a process row and a supply and temperature column, over the whole grid. A point
-    given as None failed, a point not given was not run."""
-    columns = [(v, t) for v in grid.SUPPLIES for t in grid.TEMPERATURES]
-    lines = ["| process | " + " | ".join(f"{v:g} V, {t:g} C" for v, t in columns) + " |",
-             "|---" * (1 + len(columns)) + "|"]
-    for process in grid.PROCESSES:
-        names = [grid.point_name(process, v, t) for v, t in columns]
-        lines.append(f"| {process} | " + " | ".join(
-            number(lsb[n]) if n in lsb else "not run" for n in names) + " |")
-    return lines
