@@ -86,9 +86,12 @@ checks and studies on top. The benches take what they need from the built netlis
 |---|---|
 | `VDD`, `VSS` | supply |
 | `CLK` | high evaluates, low resets |
-| `INP`, `INN` | inputs, common mode 0.9 V |
+| `INP`, `INN` | inputs, common mode 0.9 V, driven from low and equal source impedances |
 | `OUTP`, `OUTN` | SR latch outputs, OUTP high when INP - INN is above the threshold |
 | `tp[5:0]`, `tn[5:0]` | trim bits, high loads the P or the N side; code c > 0 on tp raises the threshold |
+
+Every figure is measured with ideal sources on both inputs. The clock's rising edge kicks charge
+back into the inputs, so the threshold moves with each input's source resistance.
 
 The benches (`inirow_cells/benches/templates/`) find a threshold by bisection over one-cycle
 transients with a full bracket of +/-95.6 mV, each cycle stopped once it has decided. trim_sweep

@@ -111,10 +111,12 @@ the extracted cell of commit 3ba4a59, one corner a run, reads:
 | fs_hot | 0.986 | 0.611 | 0.981 |
 | sf_hot | 1.393 | 0.692 | 1.355 |
 
-The largest step at sf_hot is from code 1 to 2. trim_monotonic holds there, and so does
-trim_range at 64.91 mV from trim_ends. trim_step stays on the pending list with its figure. The
-LSB at sf_hot lies above the 0.72 to 1.1 mV window of finding L3, so sf_hot, not fs_hot, is now
-the strongest gate corner, and a doubled bit 0 can no longer be told from the cell by this row.
+The largest step at sf_hot is from code 1 to 2. trim_monotonic holds there, and so does trim_range
+at 64.91 mV from trim_ends. trim_step stays on the pending list with its figure. The five other gate
+corners hold it, but the step also exceeds 1.2 mV between them, at sf, 1.62 V and 1.8 V, 125 C and
+at ff, 1.98 V, 125 C. The LSB at sf_hot lies above the 0.72 to 1.1 mV window of finding L3, so
+sf_hot, not fs_hot, is now the strongest gate corner, and a doubled bit 0 can no longer be told from
+the cell by this row.
 
 ## Control-line drivers
 
